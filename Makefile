@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile: GOATS build and whole-circuit run
+# ============================================================================
+
+BUILD    := build
+IVERILOG := iverilog -g2012
+SIGNOFF  := signoff
+
+CONTROLLER := rtl/goats_ctrl.sv
+COSIM      := rtl/goats_ctrl_cosim.sv
+
+.PHONY: all sim
+
+all: $(BUILD)/goats_ctrl.vvp
+
+# controller for d_cosim
+$(BUILD)/goats_ctrl.vvp: $(COSIM) $(CONTROLLER) | $(BUILD)
+	$(IVERILOG) -o $@ $(COSIM) $(CONTROLLER)
+
+$(BUILD):
+	mkdir -p $@
+
+# whole circuit at the typical corner
+sim: all
+	$(SIGNOFF) sim signoff/goats.toml system --corner tt -j 2 --out $(BUILD)/system
+
+# sign-off of every configuration, then the open items
+# A configuration that ends SIGNOFF FAIL or ERROR fails the target only after
+# every configuration has run, so one report shows all of them.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check
+check: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,50 @@
+GOATS buffer gain error, pad at 10% and 90% inputs
+* ---------------------------------------------------------------------------
+* gain.spice  slope of the buffer path between 10% and 90% of VDD
+* ---------------------------------------------------------------------------
+.include netlist/goats_buffer.spice
+.param input_frac = 0.1
+
+* supplies and bias
+vvdd  vdd 0 {vdd}
+ven   en  0 {vdd}
+venb  enb 0 0
+xbias vdd 0 en enb ibn ibp goats_bias
+
+* source, channel and bus
+vsrc   src   0 {input_frac*vdd}
+rsrc   src   node 1k
+xtg    node  bus vdd 0 vdd 0 goats_tg
+vother other 0 {0.5*vdd}
+rother other sense 1k
+xoff1  sense bus 0 vdd vdd 0 goats_tg
+xoff2  sense bus 0 vdd vdd 0 goats_tg
+xoff3  sense bus 0 vdd vdd 0 goats_tg
+xoff4  sense bus 0 vdd vdd 0 goats_tg
+xoff5  sense bus 0 vdd vdd 0 goats_tg
+xoff6  sense bus 0 vdd vdd 0 goats_tg
+xoff7  sense bus 0 vdd vdd 0 goats_tg
+cbus   bus   0 0.2p
+
+* buffer and pad load
+xdut  bus pad ibn ibp en enb vdd 0 goats_buffer
+rload pad 0 1k
+cload pad 0 10p
+cpad  pad 0 0.3p
+
+.control
+alterparam input_frac = 0.1
+reset
+op
+let in_low  = v(src)
+let pad_low = v(pad)
+alterparam input_frac = 0.9
+reset
+op
+let in_high  = v(src)
+let pad_high = v(pad)
+let slope = (pad_high - op1.pad_low) / (in_high - op1.in_low)
+let gain_error_pct = abs(1 - slope) * 100
+echo "gain_error_pct = $&gain_error_pct"
+.endc
+.end

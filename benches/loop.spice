@@ -1,0 +1,74 @@
+GOATS buffer loop gain, broken at the feedback point
+* ---------------------------------------------------------------------------
+* loop.spice  loop gain and phase margin under the pad load
+* ---------------------------------------------------------------------------
+* The buffer is built here from its two cells, as in goats_buffer, with the
+* loop opened between pad and inn. The inn gate draws no DC current, so the
+* inductor closes the loop at DC only and the capacitor injects the test
+* signal above a few millihertz.
+.param vin_frac = 0.5
+.param cload    = 10p
+
+* supplies and bias
+vvdd  vdd 0 {vdd}
+ven   en  0 {vdd}
+venb  enb 0 0
+xbias vdd 0 en enb ibn ibp goats_bias
+
+* source, channel and bus
+vsrc   src   0 {vin_frac*vdd}
+rsrc   src   node 1k
+xtg    node  bus vdd 0 vdd 0 goats_tg
+vother other 0 {0.5*vdd}
+rother other sense 1k
+xoff1  sense bus 0 vdd vdd 0 goats_tg
+xoff2  sense bus 0 vdd vdd 0 goats_tg
+xoff3  sense bus 0 vdd vdd 0 goats_tg
+xoff4  sense bus 0 vdd vdd 0 goats_tg
+xoff5  sense bus 0 vdd vdd 0 goats_tg
+xoff6  sense bus 0 vdd vdd 0 goats_tg
+xoff7  sense bus 0 vdd vdd 0 goats_tg
+cbus   bus   0 0.2p
+
+* buffer, opened at the feedback point
+xcore  bus inn out gp gn ibn ibp en enb vdd 0 goats_amp_core
+xout   gp gn out pad vdd 0 goats_out
+cw_gp  gp  0 100f
+cw_gn  gn  0 60f
+cw_out out 0 150f
+cw_fb  pad 0 50f
+lbreak pad   inn 1e9
+cbreak drive inn 1
+vtest  drive 0 dc 0 ac 1
+
+* pad load
+rload pad 0 1k
+cl    pad 0 {cload}
+cpad  pad 0 0.3p
+
+.control
+ac dec 20 0.01 1g
+let loop  = -v(pad) / v(inn)
+let mag   = db(loop)
+let phase = cph(loop) * 180 / pi
+let logf  = log10(real(frequency))
+
+* first unity crossing, linear in log frequency
+let k    = 1
+let last = length(mag) - 1
+while k < last
+  if mag[k] <= 0
+    break
+  end
+  let k = k + 1
+end
+let share        = mag[k-1] / (mag[k-1] - mag[k])
+let phase_unity  = phase[k-1] + share * (phase[k] - phase[k-1])
+let pm_deg       = 180 + phase_unity
+let ugf_mhz      = 10^(logf[k-1] + share * (logf[k] - logf[k-1])) / 1e6
+let loop_gain_db = mag[0]
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&loop_gain_db"
+.endc
+.end

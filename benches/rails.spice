@@ -1,0 +1,59 @@
+GOATS buffer reads at the rails
+* ---------------------------------------------------------------------------
+* rails.spice  pad error at 0 V, VDD - 0.25 V and VDD
+* ---------------------------------------------------------------------------
+.include netlist/goats_buffer.spice
+.param input_frac  = 0
+.param input_back  = 0
+.param load_value  = 1k
+
+* supplies and bias
+vvdd  vdd 0 {vdd}
+ven   en  0 {vdd}
+venb  enb 0 0
+xbias vdd 0 en enb ibn ibp goats_bias
+
+* source, channel and bus
+vsrc   src   0 {input_frac*vdd - input_back}
+rsrc   src   node 1k
+xtg    node  bus vdd 0 vdd 0 goats_tg
+vother other 0 {0.5*vdd}
+rother other sense 1k
+xoff1  sense bus 0 vdd vdd 0 goats_tg
+xoff2  sense bus 0 vdd vdd 0 goats_tg
+xoff3  sense bus 0 vdd vdd 0 goats_tg
+xoff4  sense bus 0 vdd vdd 0 goats_tg
+xoff5  sense bus 0 vdd vdd 0 goats_tg
+xoff6  sense bus 0 vdd vdd 0 goats_tg
+xoff7  sense bus 0 vdd vdd 0 goats_tg
+cbus   bus   0 0.2p
+
+* buffer and pad load
+xdut  bus pad ibn ibp en enb vdd 0 goats_buffer
+rload pad 0 {load_value}
+cload pad 0 10p
+cpad  pad 0 0.3p
+
+.control
+alterparam input_frac  = 0
+alterparam load_value  = 1k
+reset
+op
+let rail_low_error_mv = abs(v(pad) - v(src)) * 1000
+echo "rail_low_error_mv = $&rail_low_error_mv"
+
+alterparam input_frac  = 1
+alterparam input_back  = 0.25
+reset
+op
+let rail_high_error_mv = abs(v(pad) - v(src)) * 1000
+echo "rail_high_error_mv = $&rail_high_error_mv"
+
+alterparam input_back  = 0
+alterparam load_value  = 100k
+reset
+op
+let rail_top_error_mv = abs(v(pad) - v(src)) * 1000
+echo "rail_top_error_mv = $&rail_top_error_mv"
+.endc
+.end

@@ -1,0 +1,155 @@
+=================
+GOATS plan review
+=================
+
+1 Result
+========
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+requirements and the plan, and again later from the plan and the specification
+alone. Both reviews worked by hand calculation and reading. Each case below
+held against the plan, and the plan carries its fix. The last column names the
+bench, row or test that shows the fix, or the pending entry that stands until
+the part exists.
+
+The following table lists the cases of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A signed figure meets a one-sided row by its sign. A loop gain of 50 dB
+       at the slow corner gives a slope error of -0.32%, which a maximum of 0.1
+       passes. Leakage and supply current read negative in one order too.
+     - serious
+     - Every one-bound figure is a magnitude. gain_error_pct is
+       abs(1 - slope) x 100, leak_na is the largest abs(I) over both orders,
+       iq_ma is the positive average supply current.
+     - gain, leakage and quiescent benches (each takes abs in the deck's own
+       measure lines, so no project script is involved)
+   * - R2
+     - The drawn core had no DRC, LVS or extraction check, so the extracted
+       rows could run on the schematic for ever.
+     - serious
+     - The drawn core gets its own configuration of kind analog with a locked
+       row, and its layout key goes into the main configuration.
+     - pending entries core_layout and core_configuration; until then the
+       rows marked extracted are judged on the schematic, and the report
+       says so for each
+   * - R3
+     - The wake hold applied only after pd fell. Leaving reset with pd low, a
+       write closed a channel 300 ns after en rose, against a bias wake of up
+       to 2.1 us.
+     - moderate
+     - One ready flag gates every select. Reset and pd clear it, and it sets
+       32 cycles after en rises.
+     - controller in the system bench (reset exit, a write during wake,
+       reads); the controller's own self-checking bench with the cases of
+       pd during break-before-make is pending (logic_bench)
+   * - R4
+     - The level shifter's worst case was misnamed. At sf, -40 C, VDD 3.63 V
+       and VDDL 1.08 V the PMOS pull-up is 1.75 times stronger than at the
+       slow corner.
+     - moderate
+     - The shifter is sized at that crossing with its pull-down at least twice
+       its pull-up.
+     - own row shifter_drive at the three corners; the crossing itself runs
+       outside CI and is pending (crossings)
+   * - R5
+     - The offset budget was too thin. With a sigma of 3 mV a 30-sample
+       estimate reads over 12 mV in 6 to 15% of seed sets.
+     - moderate
+     - Sigma is held to 2.5 mV, the summing stage to 1.5 mV referred, with
+       mirrors of 90 um2 or more.
+     - offset row, 30 samples at each corner
+   * - R6
+     - The non-dominant pole rule left out the output gate capacitance of
+       about 4 pF, giving 38 to 47 degrees at the fast corner.
+     - moderate
+     - p2 = gm2 Cm / (C1 C2 + Cm (C1 + C2)) is checked at the fast corner, with
+       the typical mid-supply unity-gain frequency at 20 to 25 MHz.
+     - loop bench, six cases at every corner
+   * - R7
+     - Above about 2 V only the NMOS pair steers, and its slew of 4 to 9 V/us
+       at the slow corner took settling to 0.84 us.
+     - moderate
+     - The NMOS tail alone is sized for 10 V/us at the slow corner.
+     - system bench settle_ns at every corner
+   * - R8
+     - A two-pole model with slew falls about 17% short of the transistors
+       without the select-path delay and slow tails, and 27% short with the
+       mid-supply unity-gain frequency.
+     - moderate
+     - The model adds the select-path delay, one slow pole, the loop at 90%,
+       and separate slew rates for each half of the step.
+     - model_settling row, pending until the model exists
+   * - R9
+     - The kit's bondpad model is an empty placeholder, so 0.2 to 0.5 pF of
+       pad is missing from the 1 pF case.
+     - moderate
+     - Every bench adds 0.3 pF of pad metal at the pad.
+     - loop bench at 1 pF, and every bench that loads the pad
+   * - R10
+     - A node above about 92% of VDD cannot be read into 1 kOhm within 12 mV.
+     - moderate
+     - The readable range into 1 kOhm is 0 to VDD - 0.25 V. The system bench
+       reads sense nodes inside 10% to 90% of VDD.
+     - system bench, rails bench (review case 3 below)
+   * - R11
+     - The stretch bandwidth of 25 MHz is out of reach with a 10 kOhm gate on
+       0.5 pF of bus.
+     - moderate (stretch)
+     - The gate is sized from a leakage sweep at the fast corner, and the bus
+       pole is kept above three times the buffer bandwidth.
+     - bandwidth_stretch row, leakage row
+   * - R12
+     - The kit rates hv gates to 3.3 V at L of 0.6 um (NMOS) and 0.5 um (PMOS),
+       and the supply reaches 3.63 V.
+     - note
+     - Every hv device that sees the full rail keeps those lengths.
+     - device lengths in each cell, read at each change
+
+The following table lists the cases of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The whole circuit read one sense node and the taps, so a swap of two
+       sense channels or of two shifter outputs would reach the tester
+       unseen.
+     - serious
+     - The system bench selects all eight channels, with five sense voltages
+       spaced well over 12 mV apart, and compares the pad with each channel's
+       own source.
+     - system bench, rows function_tt and function; planted fault
+       sense_channels_swapped (channels 2 and 3 crossed) fails function_tt
+   * - S2
+     - Leakage was judged for one off gate, but a selected node takes the
+       leakage of seven.
+     - moderate
+     - The leakage bench also measures the current into a selected node with
+       the seven other channels off and the other nodes at the opposite rail,
+       in both polarities, and leak_na is the worst case.
+     - leakage bench, row leakage
+   * - S3
+     - No bench applied an input near either rail, so the rail-to-rail input
+       was unproven.
+     - moderate
+     - Reads at 0 V and VDD - 0.25 V into 1 kOhm and at VDD into 100 kOhm.
+       The input stage held at all three corners, so no circuit change was
+       needed.
+     - rails bench, own rows rail_low, rail_high and rail_top at every
+       corner; the runs at the outside crossings are pending (crossings)

@@ -1,0 +1,13 @@
+* ---------------------------------------------------------------------------
+* goats_buffer  unity-gain buffer, feedback at the pad
+* ---------------------------------------------------------------------------
+.subckt goats_buffer inp pad ibn ibp en enb vdd vss
+xcore inp pad out gp gn ibn ibp en enb vdd vss goats_amp_core
+xout  gp gn out pad vdd vss goats_out
+
+* estimated wire loads
+cw_gp   gp   vss 100f
+cw_gn   gn   vss 60f
+cw_out  out  vss 150f
+cw_fb   pad  vss 50f
+.ends
