@@ -3,6 +3,7 @@ GOATS buffer closed-loop bandwidth at mid-supply
 * bandwidth.spice  source to pad, -3 dB frequency
 * ---------------------------------------------------------------------------
 .include netlist/goats_buffer.spice
+.include benches/channel.spice
 
 
 * supplies and bias
@@ -13,18 +14,7 @@ xbias vdd 0 en enb ibn ibp goats_bias
 
 * source, channel and bus
 vsrc   src   0 dc {0.5*vdd} ac 1
-rsrc   src   node 1k
-xtg    node  bus vdd 0 vdd 0 goats_tg
-vother other 0 {0.5*vdd}
-rother other sense 1k
-xoff1  sense bus 0 vdd vdd 0 goats_tg
-xoff2  sense bus 0 vdd vdd 0 goats_tg
-xoff3  sense bus 0 vdd vdd 0 goats_tg
-xoff4  sense bus 0 vdd vdd 0 goats_tg
-xoff5  sense bus 0 vdd vdd 0 goats_tg
-xoff6  sense bus 0 vdd vdd 0 goats_tg
-xoff7  sense bus 0 vdd vdd 0 goats_tg
-cbus   bus   0 0.2p
+xchannel src bus vdd 0 bench_channel
 
 * buffer and pad load
 xdut  bus pad ibn ibp en enb vdd 0 goats_buffer

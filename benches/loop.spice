@@ -6,6 +6,7 @@ GOATS buffer loop gain, broken at the feedback point
 * loop opened between pad and inn. The inn gate draws no DC current, so the
 * inductor closes the loop at DC only and the capacitor injects the test
 * signal above a few millihertz.
+.include benches/channel.spice
 .param vin_frac = 0.5
 .param cload    = 10p
 
@@ -17,18 +18,7 @@ xbias vdd 0 en enb ibn ibp goats_bias
 
 * source, channel and bus
 vsrc   src   0 {vin_frac*vdd}
-rsrc   src   node 1k
-xtg    node  bus vdd 0 vdd 0 goats_tg
-vother other 0 {0.5*vdd}
-rother other sense 1k
-xoff1  sense bus 0 vdd vdd 0 goats_tg
-xoff2  sense bus 0 vdd vdd 0 goats_tg
-xoff3  sense bus 0 vdd vdd 0 goats_tg
-xoff4  sense bus 0 vdd vdd 0 goats_tg
-xoff5  sense bus 0 vdd vdd 0 goats_tg
-xoff6  sense bus 0 vdd vdd 0 goats_tg
-xoff7  sense bus 0 vdd vdd 0 goats_tg
-cbus   bus   0 0.2p
+xchannel src bus vdd 0 bench_channel
 
 * buffer, opened at the feedback point
 xcore  bus inn out gp gn ibn ibp en enb vdd 0 goats_amp_core

@@ -3,6 +3,7 @@ GOATS buffer reads at the rails
 * rails.spice  pad error at 0 V, VDD - 0.25 V and VDD
 * ---------------------------------------------------------------------------
 .include netlist/goats_buffer.spice
+.include benches/channel.spice
 .param input_frac  = 0
 .param input_back  = 0
 .param load_value  = 1k
@@ -15,18 +16,7 @@ xbias vdd 0 en enb ibn ibp goats_bias
 
 * source, channel and bus
 vsrc   src   0 {input_frac*vdd - input_back}
-rsrc   src   node 1k
-xtg    node  bus vdd 0 vdd 0 goats_tg
-vother other 0 {0.5*vdd}
-rother other sense 1k
-xoff1  sense bus 0 vdd vdd 0 goats_tg
-xoff2  sense bus 0 vdd vdd 0 goats_tg
-xoff3  sense bus 0 vdd vdd 0 goats_tg
-xoff4  sense bus 0 vdd vdd 0 goats_tg
-xoff5  sense bus 0 vdd vdd 0 goats_tg
-xoff6  sense bus 0 vdd vdd 0 goats_tg
-xoff7  sense bus 0 vdd vdd 0 goats_tg
-cbus   bus   0 0.2p
+xchannel src bus vdd 0 bench_channel
 
 * buffer and pad load
 xdut  bus pad ibn ibp en enb vdd 0 goats_buffer

@@ -34,8 +34,9 @@ or the value named.
 | offset_mv, abs(mean) + 3 sigma, 5 samples, worst | 10.7 (10%) | 9.9 (10%) | 11.5 (10%) | at most 12 over 30 samples |
 | offset_mv sigma at 10%, 50%, 90%, 5 samples | 3.42, 0.69, 1.46 | 3.16, 0.69, 1.49 | 3.48, 0.77, 1.17 | plan 2.5 |
 
-The rails bench has no configured entry yet. It was run with `ngspice -b` on the deck that
-signoff writes around it (corner header, cells, `.spiceinit`), and gives the errors below in mV.
+The rails bench gives the errors below in mV, from `signoff sim signoff/goats.toml rails
+--corner tt,slow,fast`. The configuration holds them to 12 mV as its own rows rail_low,
+rail_high and rail_top.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -91,7 +92,7 @@ near 1/34.
 
 ## 4 Open items
 
-The configuration has no entry for benches/rails.spice. The loop bench builds the buffer from
+The loop bench builds the buffer from
 its two cells with the same estimated wire loads as netlist/goats_buffer.spice, because the
 loop is opened between pad and inn, which the buffer ties inside. The benches drive en and enb
 from the rails, as goats_ls is not in the path. The p2 rule of the plan was not evaluated by

@@ -27,7 +27,7 @@ The block's ports are listed below.
 
 ## 3 Performance
 
-The figures below come from `signoff sim signoff/goats.toml startup --corner CORNER -j 2 --out
+The figures below come from the schematic, through `signoff sim signoff/goats.toml startup --corner CORNER -j 2 --out
 build/mux` (the startup bench), with the bias loaded by copies of the core's reference diodes
 (NMOS 8/4 um, PMOS 40/3 um). The supply ramps from 0 to VDD in 1 us with en following it.
 Idle current is the average supply current from 15 to 20 us, output currents included.

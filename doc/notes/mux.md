@@ -1,5 +1,7 @@
 # Mux, level shifter and ladder
 
+Every figure in this note comes from the schematic.
+
 ## 1 Transmission gate
 
 Each channel is one goats_tg, an hv NMOS (4/0.6 um, two fingers) in parallel with an hv PMOS
@@ -42,10 +44,12 @@ gate sees only VDDL, so the latch is sized at sf, -40 C, VDD = 3.63 V, VDDL = 1.
 capacitor from setb to VDD and one from set to VSS tip the latch to out low whenever VDD rises
 before the input is valid.
 
-The shifter bench (`benches/shifter.spice`) has no `[[bench]]` entry in the sign-off
-configuration yet. It was run with plain `ngspice -b` on signoff's corner header (the first
-twelve lines of a `run.sp` that signoff writes) followed by goats_ls, goats_tg and the deck, at
-the three sign-off corners and the two shifter crossings. Delays are from the input's midpoint
+The shifter bench (`benches/shifter.spice`) runs at the three sign-off corners through
+`signoff sim signoff/goats.toml shifter`, where the own row shifter_drive holds the ratio to 2
+or more. The two shifter crossings, which no sign-off corner reaches, were run with plain
+`ngspice -b` on a copy of signoff's corner header (the first twelve lines of a `run.sp` that
+signoff writes) with the process and supplies changed, followed by goats_ls, goats_tg and the
+deck. Delays are from the input's midpoint
 to out at VDD/2, with one goats_tg as load. The power-up state is the highest out level over
 three orders of the supplies (VDDL first, VDD first, both together) with the input low.
 

@@ -92,7 +92,13 @@ The read error is printed in millivolts and lies under 1% of its limit at tt and
 signoff takes for a missing unit prefix, so the system bench lists `read_error_mv` under
 `as_printed`. These runs use nominal devices. The system bench has not been run with mismatch
 samples. A copy of the fast-corner deck with the inputs of channels 1 and 2 swapped read
-363 mV, so the sequence shows a swapped channel. That copy ran once outside CI and is not kept.
+363 mV, so the sequence shows a swapped channel. The same slip is kept as the planted fault
+`tests/faults/sense_channels_swapped.patch` (channels 2 and 3 crossed in the macro netlist),
+which the sign-off run catches through function_tt (660 mV at tt).
+
+The bench also reads the test register back (tr_q through dac bridges) at the end of each of
+the eight reads and prints readback_errors, the number of codes that differ from the channel
+written plus the connect bit. It is 0 at all three corners in the same run.
 
 ## 6 Design failures
 
