@@ -25,19 +25,8 @@ cpad  pad 0 0.3p
 .control
 ac dec 50 1k 1g
 let gain_db = db(v(pad) / v(src))
-let logf    = log10(real(frequency))
-
-* first fall through -3 dB, linear in log frequency
-let k    = 1
-let last = length(gain_db) - 1
-while k < last
-  if gain_db[k] <= -3
-    break
-  end
-  let k = k + 1
-end
-let share    = (gain_db[k-1] + 3) / (gain_db[k-1] - gain_db[k])
-let f3db_mhz = 10^(logf[k-1] + share * (logf[k] - logf[k-1])) / 1e6
+meas ac f3db when gain_db=-3 fall=1
+let f3db_mhz = f3db / 1e6
 echo "f3db_mhz = $&f3db_mhz"
 .endc
 .end

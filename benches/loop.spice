@@ -37,25 +37,14 @@ cl    pad 0 {cload}
 cpad  pad 0 0.3p
 
 .control
-ac dec 20 0.01 1g
-let loop  = -v(pad) / v(inn)
-let mag   = db(loop)
-let phase = cph(loop) * 180 / pi
-let logf  = log10(real(frequency))
-
-* first unity crossing, linear in log frequency
-let k    = 1
-let last = length(mag) - 1
-while k < last
-  if mag[k] <= 0
-    break
-  end
-  let k = k + 1
-end
-let share        = mag[k-1] / (mag[k-1] - mag[k])
-let phase_unity  = phase[k-1] + share * (phase[k] - phase[k-1])
+ac dec 50 0.01 1g
+let loop       = -v(pad) / v(inn)
+let mag        = db(loop)
+let loop_phase = cph(loop) * 180 / pi
+meas ac ugf when mag=0 fall=1
+meas ac phase_unity find loop_phase when mag=0 fall=1
 let pm_deg       = 180 + phase_unity
-let ugf_mhz      = 10^(logf[k-1] + share * (logf[k] - logf[k-1])) / 1e6
+let ugf_mhz      = ugf / 1e6
 let loop_gain_db = mag[0]
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"

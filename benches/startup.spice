@@ -25,7 +25,6 @@ voffp ibp_off_load ibp_off 0
 xdp2  ibp_off_load ibp_off_load vdd vdd sg13_hv_pmos w=40u l=3u ng=1
 
 .control
-set tstop = 20u
 tran 5n 20u 0 20n
 let iref = i(vin)
 let n = length(iref)
@@ -36,16 +35,8 @@ let final = iref[n-1]
 let start = 20
 if final > 2e-6
   let err = abs(iref - final) - 0.02*final
-  let k = n - 1
-  let last = 0
-  while k > 0
-    if err[k] > 0
-      let last = time[k]
-      break
-    end
-    let k = k - 1
-  end
-  let start = last*1e6
+  meas tran last_outside when err=0 fall=last
+  let start = last_outside*1e6
 end
 let ibn_ua = final*1e6
 let ibp_ua = i(vip)[n-1]*1e6

@@ -43,7 +43,7 @@ worst of 10%, 50% and 90% of VDD, and phase margin is the worst of its six cases
 | Gain error (%) | at most 0.1 | 0.0053 | 0.0034 | 0.030 | schematic |
 | Offset (mV) | within 12 | 8.2 | 7.5 | 9.1 | schematic, mismatch |
 | Offset, stretch (mV) | within 6 | 8.2 | 7.5 | 9.1 | schematic, mismatch (missed) |
-| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 34.4 | 27.8 | 42.8 | schematic |
+| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 34.5 | 27.8 | 42.8 | schematic |
 | Phase margin (deg) | at least 55 | 71.9 | 75.4 | 67.0 | schematic |
 | Settling to 0.1% (ns) | at most 1000 | 362 | 410 | 312 | whole circuit |
 | Read error, function_tt and function (mV) | at most 12 | 0.09 | 0.09 | 0.78 | whole circuit |
@@ -52,7 +52,7 @@ worst of 10%, 50% and 90% of VDD, and phase margin is the worst of its six cases
 | 90% tap ratio error (% of VDD) | within 0.4 | -0.029 | -0.034 | -0.028 | whole circuit |
 | Off-channel leakage (nA) | at most 2, fast only | | | 1.39 | schematic |
 | Quiescent current (mA) | at most 1.6, tt only | 0.958 | | | schematic |
-| Reference start-up (us) | at most 5 | 1.006 | 1.014 | 1.002 | schematic |
+| Reference start-up (us) | at most 5 | 1.011 | 1.016 | 1.004 | schematic |
 | Model against transistors, settling (%) | within 20 | | | | model not built (pending) |
 | Controller bench and reset test | no failure | | | | not built (pending) |
 | Controller flow, violations and slack | none, slack at least 0 | | | | not built (pending) |

@@ -27,7 +27,7 @@ or the value named.
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
 | gain_error_pct | 0.0053 | 0.0034 | 0.030 | at most 0.1 |
-| f3db_mhz | 34.4 | 27.8 | 42.8 | at least 15 (stretch 25) |
+| f3db_mhz | 34.5 | 27.8 | 42.8 | at least 15 (stretch 25) |
 | pm_deg, worst | 71.9 | 75.4 | 67.0 | at least 55 |
 | ugf_mhz at 10%, 50%, 90% | 11.2, 25.6, 9.1 | 9.5, 21.9, 7.7 | 13.9, 29.8, 11.3 | plan 20 to 25 at mid-supply (tt), 10 at the ends |
 | loop_gain_db at 10%, 50%, 90% | 80.9, 103.6, 97.8 | 82.1, 105.0, 99.9 | 68.9, 97.1, 90.5 | plan at least 70 |

@@ -34,9 +34,9 @@ Idle current is the average supply current from 15 to 20 us, output currents inc
 
 | Corner | start_us | ibn (uA) | ibp (uA) | Supply current (uA) | kick (mV) | Off current (nA) |
 |---|---|---|---|---|---|---|
-| tt | 1.006 | 9.73 | 10.33 | 40.6 | 5.8 | 0.016 |
-| slow | 1.014 | 7.39 | 7.79 | 31.0 | 5.8 | 0.011 |
-| fast | 1.002 | 14.09 | 14.94 | 58.3 | 5.2 | 0.66 |
+| tt | 1.011 | 9.73 | 10.33 | 40.6 | 5.8 | 0.016 |
+| slow | 1.016 | 7.39 | 7.79 | 31.0 | 5.8 | 0.011 |
+| fast | 1.004 | 14.09 | 14.94 | 58.3 | 5.2 | 0.66 |
 
 The reference current is 0.76 of typical at the slow corner and 1.45 times typical at the fast
 corner, a narrower spread than the 0.58 and 1.8 that the current budget assumes. The start-up
@@ -47,7 +47,7 @@ Two crossings were run with the same bench through `--at`. The table below gives
 | Case | start_us | ibn (uA) | kick (mV) |
 |---|---|---|---|
 | fast, VDD = 2.97 V | 1.002 | 13.71 | 3.5 |
-| slow, 125 C | 1.007 | 10.46 | 3.7 |
+| slow, 125 C | 1.010 | 10.46 | 3.7 |
 
 ## 4 Planted fault
 
