@@ -5,7 +5,6 @@ GOATS buffer closed-loop bandwidth at mid-supply
 .include netlist/goats_buffer.spice
 .include benches/channel.spice
 
-
 * supplies and bias
 vvdd  vdd 0 {vdd}
 ven   en  0 {vdd}

@@ -2,10 +2,10 @@ GOATS buffer loop gain, broken at the feedback point
 * ---------------------------------------------------------------------------
 * loop.spice  loop gain and phase margin under the pad load
 * ---------------------------------------------------------------------------
-* The buffer is built here from its two cells, as in goats_buffer, with the
-* loop opened between pad and inn. The inn gate draws no DC current, so the
-* inductor closes the loop at DC only and the capacitor injects the test
+* The loop is opened between pad and inn. The inn gate draws no DC current, so
+* the inductor closes the loop at DC only and the capacitor injects the test
 * signal above a few millihertz.
+.include netlist/goats_buffer.spice
 .include benches/channel.spice
 .param vin_frac = 0.5
 .param cload    = 10p
@@ -21,12 +21,7 @@ vsrc   src   0 {vin_frac*vdd}
 xchannel src bus vdd 0 bench_channel
 
 * buffer, opened at the feedback point
-xcore  bus inn out gp gn ibn ibp en enb vdd 0 goats_amp_core
-xout   gp gn out pad vdd 0 goats_out
-cw_gp  gp  0 100f
-cw_gn  gn  0 60f
-cw_out out 0 150f
-cw_fb  pad 0 50f
+xdut   bus inn pad ibn ibp en enb vdd 0 goats_buffer_open
 lbreak pad   inn 1e9
 cbreak drive inn 1
 vtest  drive 0 dc 0 ac 1

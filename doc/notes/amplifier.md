@@ -92,8 +92,8 @@ near 1/34.
 
 ## 4 Open items
 
-The loop bench builds the buffer from
-its two cells with the same estimated wire loads as netlist/goats_buffer.spice, because the
-loop is opened between pad and inn, which the buffer ties inside. The benches drive en and enb
+The loop bench opens the loop at inn through goats_buffer_open, the level of
+netlist/goats_buffer.spice that the closed buffer instantiates, so both carry the same cells
+and wire loads. The benches drive en and enb
 from the rails, as goats_ls is not in the path. The p2 rule of the plan was not evaluated by
 hand; the loop bench at the fast corner (67.0 degrees at 10 pF, mid-supply) stands for it.
