@@ -5,6 +5,7 @@
 BUILD    := build
 IVERILOG := iverilog -g2012
 SIGNOFF  := signoff
+PYTHON   := $(PYTHON_EXE)
 
 CONTROLLER := rtl/goats_ctrl.sv
 COSIM      := rtl/goats_ctrl_cosim.sv
@@ -29,8 +30,14 @@ sim: all
 # every configuration has run, so one report shows all of them.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# own layout-rule script against its known cases
+.PHONY: test
+test:
+	@test -n "$(PYTHON)" || { echo "make: PYTHON_EXE is not set; it names the Python with the klayout module" >&2; exit 1; }
+	$(PYTHON) tests/rules_test.py
+
 .PHONY: check
-check: all
+check: all test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
