@@ -26,41 +26,47 @@ xsn_ab   class_n class_n rep_n   vss  sg13_hv_nmos w=4u  l=1u            ; copy 
 xsn_out  rep_n   rep_n   vss     vss  sg13_hv_nmos w=6u  l=0.6u          ; output NMOS / 30
 
 * NMOS input pair, 60 uA
-xtail_n  tail_n  ibn     vss     vss  sg13_hv_nmos w=48u l=4u            ; 60 uA, slew alone at slow
-xin_np   fold_p2 inp     tail_n  vss  sg13_hv_nmos w=40u l=1u            ; 40 um2, near weak inversion
-xin_nn   fold_p1 inn     tail_n  vss  sg13_hv_nmos w=40u l=1u            ; 40 um2, near weak inversion
+* The kit draws a 3 nm length mismatch for each device whatever its area, and
+* at L = 0.5 um it gave the PMOS pair 2.4 mV of offset sigma. Both pairs are
+* therefore held at L of 1 um or more.
+xtail_n  tail_n  ibn     vss     vss  sg13_hv_nmos w=48u  l=4u             ; 60 uA, slew alone at slow
+xin_np   fold_p2 inp     tail_n  vss  sg13_hv_nmos w=96u  l=1.5u ng=16     ; 144 um2, near weak inversion
+xin_nn   fold_p1 inn     tail_n  vss  sg13_hv_nmos w=96u  l=1.5u ng=16     ; 144 um2, near weak inversion
 
-* PMOS input pair, 40 uA
-xtail_p  tail_p  ibp     vdd     vdd  sg13_hv_pmos w=160u l=3u           ; 40 uA
-xin_pp   fold_n2 inp     tail_p  vdd  sg13_hv_pmos w=64u l=0.5u          ; 32 um2, near weak inversion
-xin_pn   fold_n1 inn     tail_p  vdd  sg13_hv_pmos w=64u l=0.5u          ; 32 um2, near weak inversion
+* PMOS input pair, 50 uA
+xtail_p  tail_p  ibp     vdd     vdd  sg13_hv_pmos w=200u l=3u             ; 50 uA, gm near the low rail
+xin_pp   fold_n2 inp     tail_p  vdd  sg13_hv_pmos w=128u l=1u   ng=16     ; 128 um2, near weak inversion
+xin_pn   fold_n1 inn     tail_p  vdd  sg13_hv_pmos w=128u l=1u   ng=16     ; 128 um2, near weak inversion
 
 * summing stage, top sources and cascodes
 * The output gates sit one output-device threshold from the rail, only 0.5 V
 * at the fast corner, and a source with its cascode must fit inside it. Every
 * PMOS mirror therefore runs at 1.1 uA a square at tt.
-xtop1    fold_p1 ibp     vdd     vdd  sg13_hv_pmos w=280u l=3u           ; 70 uA, 840 um2
-xtop2    fold_p2 ibp     vdd     vdd  sg13_hv_pmos w=280u l=3u           ; 70 uA, 840 um2
-xcasp1   left_top casc_p fold_p1 vdd  sg13_hv_pmos w=200u l=0.5u ng=8    ; weak inversion, low saturation voltage
-xcasp2   gp       casc_p fold_p2 vdd  sg13_hv_pmos w=200u l=0.5u ng=8    ; weak inversion, low saturation voltage
+xtop1    fold_p1 ibp     vdd     vdd  sg13_hv_pmos w=280u l=3u   ng=32     ; 70 uA, 840 um2
+xtop2    fold_p2 ibp     vdd     vdd  sg13_hv_pmos w=280u l=3u   ng=32     ; 70 uA, 840 um2
+xcasp1   left_top casc_p fold_p1 vdd  sg13_hv_pmos w=200u l=0.5u ng=24     ; weak inversion, low saturation voltage
+xcasp2   gp       casc_p fold_p2 vdd  sg13_hv_pmos w=200u l=0.5u ng=24     ; weak inversion, low saturation voltage
 
 * summing stage, bottom mirror and cascodes
-xbot1    fold_n1 mirror  vss     vss  sg13_hv_nmos w=144u l=3u           ; 432 um2, 90 uA at 10% input
-xbot2    fold_n2 mirror  vss     vss  sg13_hv_nmos w=144u l=3u           ; 432 um2, 90 uA at 10% input
-xcasn1   mirror  casc_n  fold_n1 vss  sg13_hv_nmos w=96u l=0.6u ng=4     ; weak inversion, low saturation voltage
-xcasn2   gn      casc_n  fold_n2 vss  sg13_hv_nmos w=96u l=0.6u ng=4     ; weak inversion, low saturation voltage
+xbot1    fold_n1 mirror  vss     vss  sg13_hv_nmos w=144u l=4u   ng=16     ; 576 um2, 95 uA at 10% input
+xbot2    fold_n2 mirror  vss     vss  sg13_hv_nmos w=144u l=4u   ng=16     ; 576 um2, 95 uA at 10% input
+xcasn1   mirror  casc_n  fold_n1 vss  sg13_hv_nmos w=96u  l=0.6u ng=12     ; weak inversion, low saturation voltage
+xcasn2   gn      casc_n  fold_n2 vss  sg13_hv_nmos w=96u  l=0.6u ng=12     ; weak inversion, low saturation voltage
 
 * floating sources, left dummy and right class-AB control
-xfl_p    mirror  class_p left_top vdd sg13_hv_pmos w=10u l=1u
+* The mirror node sits above gn, so the left NMOS carries little and the left
+* PMOS nearly all of the branch current. xfl_p is twice xab_p to hold left_top
+* level with gp, which keeps xcasp1 out of triode at the fast corner.
+xfl_p    mirror  class_p left_top vdd sg13_hv_pmos w=20u l=1u
 xfl_n    left_top class_n mirror  vss sg13_hv_nmos w=4u  l=1u
 xab_p    gn      class_p gp       vdd sg13_hv_pmos w=10u l=1u
 xab_n    gp      class_n gn       vss sg13_hv_nmos w=4u  l=1u
 
 * Miller compensation, zero moved to the left half-plane
 xcm_p    gp      miller_p  cap_cmim w=31.6u l=31.6u                      ; 1.5 pF
-xrm_p    miller_p out vss  rppd w=1u l=8u b=0                       ; 2.2 kOhm, zero near 50 MHz
+xrm_p    miller_p out vss  rppd w=1u l=12u b=0                      ; 3.2 kOhm, zero near 34 MHz
 xcm_n    gn      miller_n  cap_cmim w=31.6u l=31.6u                      ; 1.5 pF
-xrm_n    miller_n out vss  rppd w=1u l=8u b=0                       ; 2.2 kOhm, zero near 50 MHz
+xrm_n    miller_n out vss  rppd w=1u l=12u b=0                      ; 3.2 kOhm, zero near 34 MHz
 
 * power-down
 xoff_bn  ibn     enb     vss     vss  sg13_hv_nmos w=1u l=0.6u
