@@ -1,17 +1,19 @@
-# Amplifier first cut
+# Amplifier
 
 ## 1 Design
 
 The buffer follows Hogervorst, Tero, Eschauzier and Huijsing (IEEE Journal of Solid-State
-Circuits, December 1994). An NMOS pair (60 uA tail) and a PMOS pair (40 uA tail) fold into one
+Circuits, December 1994). An NMOS pair (60 uA tail) and a PMOS pair (50 uA tail) fold into one
 cascode summing stage. The right branch of the summing stage carries the floating class-AB
 control between the output gates gp and gn, and the left branch an equal floating source so
 that both branches sit at the same levels. The class-AB control closes a translinear loop
 through two reference stacks, each an output-device replica at 1/30 in series with a copy of
 the floating device at 20 uA, so the output stage idles at 30 times the stack current. The
 output stage is a common-source push-pull pair with two 1.5 pF MIM Miller capacitors, each
-behind a 2.2 kOhm rppd resistor that puts the zero in the left half-plane near 50 MHz. The
-pad is driven through an 18 Ohm rppd resistor and feedback is taken at the pad.
+behind a 3.2 kOhm rppd resistor that puts the zero in the left half-plane near 34 MHz. The
+pad is driven through an 18 Ohm rppd resistor and feedback is taken at the pad. Sections 2
+and 3 describe the first sizing, and sections 4 to 8 the resizing for offset and bandwidth
+that followed it.
 
 Local bias comes from the 10 uA currents at ibn and ibp. Power-down pulls both reference
 diodes to their rails and holds gp at VDD and gn at VSS, so the output devices are off and the
@@ -50,7 +52,10 @@ goats_bias only) draws 0.93 mA enabled and 9 nA with en low. The output devices 
 31 V/us at tt and ends within 0.1 mV of the input at both levels. These last runs were made
 with plain ngspice on the same decks and are not benches of the configuration.
 
-## 3 Budgets missed
+## 3 Budgets missed by the first cut
+
+The paragraphs below describe the first sizing. Section 7 gives where each budget stands after
+the resizing.
 
 ### 3.1 Loop gain at 10% on the fast corner
 
@@ -90,10 +95,183 @@ drain-source voltage than the output devices. Buffer and bias draw 0.93 mA at tt
 plan's 0.89 mA for those blocks (limit 1.6 mA for the whole macro). The fix is a replica ratio
 near 1/34.
 
-## 4 Open items
+## 4 Offset contributors
+
+The offset was split by device group. Each group's figure comes from the decks that
+`signoff sim signoff/goats.toml offset --corner CORNER --samples 30 -j 4 --out build/DIR`
+writes, rerun with `ngspice -b` at the seeds named below with `mm_ok=0` on every MOS instance
+outside the group, so that only that group draws mismatch. These runs are outside the
+configuration. The group figures add in squares to within about 25% of the figure with every
+device drawn, so they rank the contributors and are not a budget. The following table gives
+the sigma in mV of the first cut at the fast corner, seeds 1 to 30.
+
+| Group | Devices | 10% | 50% | 90% |
+|---|---|---|---|---|
+| PMOS pair | xin_pp, xin_pn | 2.99 | 1.18 | 0.15 |
+| Bottom mirror | xbot1, xbot2 | 1.10 | 0.39 | 0.48 |
+| Top sources | xtop1, xtop2 | 0.58 | 0.27 | 0.44 |
+| NMOS pair | xin_np, xin_nn | 0.06 | 0.79 | 1.32 |
+| Bias and mux | goats_bias, goats_tg | 0.14 | 0.00 | 0.03 |
+| Class-AB reference stacks | xsp_*, xsn_* | 0.08 | 0.00 | 0.04 |
+| Cascodes, floating sources, local bias, output stage | | 0.05 or less | 0.01 or less | 0.03 or less |
+| Every device | | 2.84 | 1.28 | 1.90 |
+
+The three largest contributors at the worst input (10%) are the PMOS pair, the bottom mirror
+and the top sources. At 90% the NMOS pair leads, followed by the same two mirrors.
+
+The PMOS pair's 2.99 mV is far above the 1.1 mV that 4.5 mV um over its 32 um2 predicts. The
+kit draws a length mismatch of 3 nm sigma for each device, which does not scale with area, and
+near L = 0.5 um the hv PMOS threshold falls steeply with length. With the length mismatch set
+to zero the pair gives 1.08 mV, and with the threshold mismatch set to zero 2.40 mV (fast, 10%,
+seeds 1 to 30, the kit's `sg13g2_hv_pmos_dl_mm` or `sg13g2_hv_pmos_delvto_mm` set to zero in
+the deck). The following table gives the offset that a 3 nm longer xin_pp causes at the
+nominal operating point (fast, 10%, the kit's corner library in place of its mismatch library,
+the pair's W/L held at 128).
+
+| L of the PMOS pair (um) | 0.5 | 0.75 | 1 | 1.5 |
+|---|---|---|---|---|
+| Offset for 3 nm of length (mV) | 1.72 | 0.68 | 0.41 | 0.23 |
+
+The NMOS pair at L = 1 um gives 0.33 mV for 3 nm (fast, 90%), and 0.13 mV at L = 2 um.
+
+A sigma taken over 30 seeds is itself uncertain, and seeds 1 to 30 read low on the resized
+core. The figures below are therefore also taken over 200 seeds (201 to 400) with every device
+drawn, on the same decks. The following table gives the sigma in mV.
+
+| Sizing | Corner | 10% | 50% | 90% |
+|---|---|---|---|---|
+| first cut | tt | 2.77 | 1.33 | 1.82 |
+| first cut | slow | 2.54 | 1.25 | 1.79 |
+| first cut | fast | 2.87 | 1.44 | 1.70 |
+| resized | tt | 1.28 | 0.69 | 1.01 |
+| resized | slow | 1.20 | 0.67 | 1.00 |
+| resized | fast | 1.25 | 0.72 | 0.99 |
+
+The mean over 200 seeds is within 0.2 mV of zero in every case of the resized core. The
+following table gives the group figures of the resized core over seeds 201 to 400, in mV.
+
+| Group | Corner | 10% | 50% | 90% |
+|---|---|---|---|---|
+| PMOS pair | tt | 0.84 | 0.35 | 0.00 |
+| Bottom mirror | tt | 0.98 | 0.33 | 0.42 |
+| Top sources | tt | 0.52 | 0.22 | 0.38 |
+| NMOS pair | tt | 0.00 | 0.52 | 0.92 |
+| PMOS pair | fast | 0.86 | 0.39 | 0.04 |
+| Bottom mirror | fast | 0.92 | 0.34 | 0.41 |
+| Top sources | fast | 0.53 | 0.25 | 0.41 |
+| NMOS pair | fast | 0.08 | 0.53 | 0.89 |
+
+## 5 Resizing attempts
+
+Each attempt below started from the one before it. The runs are
+`signoff sim signoff/goats.toml BENCH -j 4 --out build/DIR` with the options in the last
+column, on the schematic. "Slow-hot" is `bandwidth --corner slow --at temp=125`, and phase
+margin is the worst of the fast corner's cases unless named.
+
+| # | Change | Result | Runs |
+|---|---|---|---|
+| 1 | NMOS pair 40/1 to 96/1.5 um, PMOS pair 64/0.5 to 128/1 um, bottom mirror L 3 to 4 um | offset 3.36 mV (fast, 10%), phase margin 60.0 deg (10 pF, mid-supply), slow-hot 25.6 MHz, nominal offset at fast, 10% of -1.26 mV with xcasp1 in triode | `offset --corner fast --samples 30`, `loop --corner tt,slow,fast`, slow-hot |
+| 2 | xfl_p 10 to 20 um | nominal offset at fast, 10% of -0.09 mV, phase margin 59.6 deg, slow-hot 25.8 MHz | operating point of the offset deck in ngspice, `loop --corner fast --at vin_frac=0.5 --at cload=10p`, slow-hot |
+| 3 | Miller resistor L 8 um to 10, 12, 14, 16, 18, 20 um | phase margin 63.3, 66.3, 68.3, 68.8, 67.5, 64.3 deg, slow-hot 26.0, 26.6, 27.9, 30.3, 36.3, 54.1 MHz, from 16 um the closed-loop gain droops early | as in 2 |
+| 4 | Miller capacitors 1.5 to 1.3 pF with 10 or 12 um of resistor, 1.2 pF with 10 um | phase margin 58.0, 60.8, 55.2 deg | `loop --corner fast`, `bandwidth --corner tt` and `fast`, slow-hot |
+| 5 | PMOS tail 40 to 50 uA, PMOS pair 192/1.5 um, bottom mirror L 6 um, resistor 14 um | slow-hot 23.5 MHz, phase margin 63.4 deg (10 pF, 10%) | `gain`, `bandwidth`, `loop`, `rails` at `--corner tt,slow,fast`, `quiescent --corner tt`, slow-hot |
+| 6 | As 5 with the PMOS pair at 128/1 um | slow-hot 24.4 MHz, phase margin 66.3 deg | as in 5 |
+| 7 | As 6 with the bottom mirror at L 4 um | slow-hot 30.8 MHz, phase margin 67.0 deg, offset 3.67 mV (tt, 10%), but a shelf in the closed-loop gain at tt from -1.8 dB at 35 MHz to -3.2 dB at 60 MHz | as in 5, `offset --corner tt,slow,fast --samples 30` |
+| 8 | As 7 with 12 um of resistor, and finger counts for layout | the figures of section 7 | as in 7, `system --corner tt,slow,fast -j 3` |
+
+Attempts 1, 2, 7 and 8 were kept. From 16 um of resistor (attempt 3) the closed-loop gain at tt
+is already -0.21 dB at 10 MHz while its -3 dB point lies at 65.4 MHz. The Miller zero then sits
+well below the unity-gain frequency and forms a doublet, so the -3 dB figure no longer measures
+the dominant response and would fall steeply with extraction. Attempt 4 leaves less than the
+62 degrees that the schematic keeps for extraction. In attempts 5 and 6 the larger pair and
+mirror load the folding nodes and the mirror node, whose pole then limits the bandwidth. Attempt
+7 at 14 um of resistor shows the start of the shelf of attempt 3, so attempt 8 takes 12 um.
+
+Changing the finger counts in attempt 8 changes the draws that seeds 1 to 30 give. The
+30-sample figure moved from 3.67 to 4.65 mV, while the sigma over seeds 201 to 400 at tt, 10%
+moved from 1.40 to 1.28 mV.
+
+## 6 Bandwidth at the slow, hot crossing
+
+At ss, 125 C and 2.97 V signoff runs the slow corner's models, supply and wcs passives at
+125 C (the header of its run.sp reads "run at ss, 2.97 V, 125 C, res wcs, cap wcs, hbt wcs").
+The first cut gave 24.8 MHz there. Its bus pole (source, TG and bus) lay at 110 MHz, from the
+bench's deck rerun in ngspice with v(bus)/v(src) measured, so the buffer itself set the figure,
+with a mid-supply unity-gain frequency of 19.5 MHz and 73.7 degrees. The resized core gives
+28.4 MHz, with 23.5 MHz and 75.7 degrees. The NMOS pair's wider W/L (64 against 40), the
+50 uA PMOS tail and the 3.2 kOhm Miller resistors give the gain. The crossing stands as the
+own stretch row bandwidth_slow_hot.
+
+The following table gives the closed-loop gain in dB of the resized core, from the bandwidth
+decks rerun in ngspice with the gain curve written out.
+
+| Frequency (MHz) | 11.5 | 20 | 34.7 | 45.7 | 60.3 |
+|---|---|---|---|---|---|
+| tt | -0.05 | -0.54 | -2.07 | -3.12 | -4.29 |
+| slow | -0.25 | -1.12 | -2.90 | -3.78 | -4.63 |
+| fast | +0.10 | -0.02 | -1.12 | -2.29 | -3.93 |
+| ss, 125 C, 2.97 V | -0.34 | -1.52 | -4.04 | -5.64 | -7.72 |
+
+The fast corner peaks by 0.10 dB near 13 MHz. At the crossing the unity-gain frequency at the
+ends is 9.6 MHz (10%) and 7.4 MHz (90%), below the 10 MHz that the plan sets at the sign-off
+corners (`loop --corner slow --at temp=125`).
+
+## 7 Figures after resizing
+
+The following table gives every row through the buffer on the resized schematic, from
+`signoff sim signoff/goats.toml BENCH --corner tt,slow,fast -j 4 --out build/final_BENCH`
+(offset `--corner CORNER --samples 30 -j 4 --out build/offset_CORNER`, quiescent `--corner tt`,
+system `-j 3 --out build/sys_a5`). Offset is abs(mean) + 3 sigma over seeds 1 to 30, and the
+loop figures are the worst of the six cases of vin_frac and cload, or the value named.
+
+| Figure | tt | slow | fast | Row or plan |
+|---|---|---|---|---|
+| gain_error_pct | 0.0032 | 0.0028 | 0.0043 | at most 0.1 |
+| offset_mv at 10%, 50%, 90% | 4.65, 2.49, 3.46 | 4.35, 2.37, 3.40 | 4.59, 2.69, 3.44 | within 12 (stretch 6) |
+| f3db_mhz | 44.3 | 35.8 | 52.1 | at least 15 (stretch 25) |
+| f3db_mhz at 125 C | | 28.4 | | stretch 25, own row |
+| pm_deg, worst | 72.9 | 76.5 | 66.6 | at least 55, plan 62 on the schematic |
+| ugf_mhz at 10%, 50%, 90% (10 pF) | 12.6, 31.1, 14.3 | 11.0, 27.6, 12.7 | 15.9, 34.4, 16.2 | plan 20 to 25 at mid-supply (tt), 10 at the ends |
+| loop_gain_db at 10%, 50%, 90% | 82.2, 106.2, 100.2 | 83.7, 107.7, 102.4 | 70.6, 99.5, 92.6 | plan at least 70 |
+| rail_low_error_mv | 0.20 | 0.13 | 2.95 | at most 12, own row |
+| rail_high_error_mv | 0.0003 | 0.0025 | 0.0064 | at most 12, own row |
+| rail_top_error_mv | 0.80 | 0.79 | 0.85 | at most 12, own row |
+| iq_ma | 0.960 | | | at most 1.6 |
+| settle_ns | 414 | 383 | 375 | at most 1000 |
+| read_error_mv | 0.083 | 0.079 | 0.115 | at most 12 |
+| leak_na | | | 1.39 | at most 2 (goats_tg unchanged) |
+
+The budgets of section 3 stand as follows. The loop gain at 10% on the fast corner is 70.6 dB.
+Its cascode xcasp2 still has only 0.02 V above saturation there, and xcasp1, which was in
+triode, now has 0.03 V, so the nominal offset at that point is -0.12 mV (operating point of the
+offset deck with the kit's corner library). The unity-gain frequency at the ends is 10.9 MHz or
+more at every corner (10.96 MHz at slow, 10%, 1 pF). Sigma is 1.28 mV or less over 200 seeds,
+within the plan's 2.5 mV and its stretch budget of 1.5 mV. The mid-supply unity-gain frequency
+at tt is 31.1 MHz, above the plan's 20 to 25 MHz, because the Miller zero now lies inside the
+loop's band. The phase margin of 66.6 degrees at the fast corner stands for the p2 rule. The
+quiescent current of section 3.4 was not part of this work.
+
+## 8 Matched groups for layout
+
+Every matched group has a finger count that splits each device into four equal units of whole
+fingers, so the pairs can be drawn as ABBA/BAAB with dummies at the ends and the summing stage's
+sources and mirrors interdigitated. The following table gives the groups.
+
+| Group | Devices | W/L (um) | Fingers | Finger width (um) | Units per device |
+|---|---|---|---|---|---|
+| NMOS pair | xin_np, xin_nn | 96/1.5 | 16 | 6 | 4 of 4 fingers |
+| PMOS pair | xin_pp, xin_pn | 128/1 | 16 | 8 | 4 of 4 fingers |
+| Top sources | xtop1, xtop2 | 280/3 | 32 | 8.75 | 4 of 8 fingers |
+| Top cascodes | xcasp1, xcasp2 | 200/0.5 | 24 | 8.33 | 4 of 6 fingers |
+| Bottom mirror | xbot1, xbot2 | 144/4 | 16 | 9 | 4 of 4 fingers |
+| Bottom cascodes | xcasn1, xcasn2 | 96/0.6 | 12 | 8 | 2 of 6 fingers |
+
+## 9 Open items
 
 The loop bench opens the loop at inn through goats_buffer_open, the level of
 netlist/goats_buffer.spice that the closed buffer instantiates, so both carry the same cells
-and wire loads. The benches drive en and enb
-from the rails, as goats_ls is not in the path. The p2 rule of the plan was not evaluated by
-hand; the loop bench at the fast corner (67.0 degrees at 10 pF, mid-supply) stands for it.
+and wire loads. The benches drive en and enb from the rails, as goats_ls is not in the path.
+The p2 rule of the plan was not evaluated by hand; the loop bench at the fast corner (66.6
+degrees at 10 pF, mid-supply) stands for it. Every figure in sections 4 to 8 comes from the
+schematic. The drawn core will add capacitance at the folding nodes, the mirror node and the
+output gates, and its figures will come from the extraction.
