@@ -9,9 +9,30 @@ SIGNOFF  := signoff
 CONTROLLER := rtl/goats_ctrl.sv
 COSIM      := rtl/goats_ctrl_cosim.sv
 
-.PHONY: all sim
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   := $(or $(PYTHON_EXE),python3)
+LAYERS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-all: $(BUILD)/goats_ctrl.vvp
+.PHONY: all sim layout picture
+
+all: $(BUILD)/goats_ctrl.vvp layout
+
+layout: $(BUILD)/layout/goats_amp_core.gds
+
+# amplifier core layout
+# Magic writes the cells and a GDS into magic/, and the GDS beside it gains
+# the EXTBlock layer that Magic leaves off its rppd resistors.
+$(BUILD)/layout/goats_amp_core.gds: layout/goats_amp_core.tcl layout/extblock.py
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout/magic
+	cd $(BUILD)/layout/magic && $(MAGIC) ../../../layout/goats_amp_core.tcl < /dev/null > magic.log 2>&1 \
+	    || { cat magic.log; exit 1; }
+	grep -q "^goats_amp_core bbox" $(BUILD)/layout/magic/magic.log || { cat $(BUILD)/layout/magic/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $(BUILD)/layout/magic/goats_amp_core.gds $@
+
+# layout picture for the design note
+picture: $(BUILD)/layout/goats_amp_core.gds
+	$(PYTHON) layout/render.py $< $(LAYERS) doc/goats_amp_core.png
 
 # controller for d_cosim
 $(BUILD)/goats_ctrl.vvp: $(COSIM) $(CONTROLLER) | $(BUILD)

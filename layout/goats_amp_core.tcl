@@ -1,0 +1,499 @@
+# ============================================================================
+# goats_amp_core.tcl  amplifier core layout from the kit's generators
+# ============================================================================
+
+# ---------------------------------------------------------------- devices
+# Total W as sized, split into equal units of equal fingers.
+#        name      type  drain     gate     source    W     L    units fingers
+set device_table {
+    xin_np    n     fold_p2   inp      tail_n     40    1      4     2
+    xin_nn    n     fold_p1   inn      tail_n     40    1      4     2
+    xtail_n   n     tail_n    ibn      vss        48    4      2     2
+    xbot1     n     fold_n1   mirror   vss       144    3      4     2
+    xbot2     n     fold_n2   mirror   vss       144    3      4     2
+    xcasn1    n     mirror    casc_n   fold_n1    96    0.6    4     2
+    xcasn2    n     gn        casc_n   fold_n2    96    0.6    4     2
+    xbn       n     ibn       ibn      vss         8    4      1     1
+    xcn_dio   n     casc_n    casc_n   vss         4    4      1     1
+    xcp_snk   n     casc_p    ibn      vss         8    4      1     1
+    xsp_snk   n     class_p   ibn      vss        16    4      1     2
+    xsn_ab    n     class_n   class_n  rep_n       4    1      1     1
+    xsn_out   n     rep_n     rep_n    vss         6    0.6    1     1
+    xfl_n     n     left_top  class_n  mirror      4    1      1     1
+    xab_n     n     gp        class_n  gn          4    1      1     1
+    xoff_bn   n     ibn       enb      vss         1    0.6    1     1
+    xoff_gn   n     gn        enb      vss         4    0.6    1     1
+    xin_pp    p     fold_n2   inp      tail_p     64    0.5    4     2
+    xin_pn    p     fold_n1   inn      tail_p     64    0.5    4     2
+    xtail_p   p     tail_p    ibp      vdd       160    3      4     2
+    xtop1     p     fold_p1   ibp      vdd       280    3      4     2
+    xtop2     p     fold_p2   ibp      vdd       280    3      4     2
+    xcasp1    p     left_top  casc_p   fold_p1   200    0.5    4     4
+    xcasp2    p     gp        casc_p   fold_p2   200    0.5    4     4
+    xbp       p     ibp       ibp      vdd        40    3      1     2
+    xcn_src   p     casc_n    ibp      vdd        40    3      1     2
+    xsn_src   p     class_n   ibp      vdd        80    3      2     2
+    xcp_dio   p     casc_p    casc_p   vdd        16    3      1     1
+    xsp_ab    p     class_p   class_p  rep_p      10    1      1     1
+    xsp_out   p     rep_p     rep_p    vdd        50    0.5    1     5
+    xfl_p     p     mirror    class_p  left_top   10    1      1     1
+    xab_p     p     gn        class_p  gp         10    1      1     1
+    xoff_bp   p     ibp       en       vdd         1    0.5    1     1
+    xoff_gp   p     gp        en       vdd         4    0.5    1     1
+}
+
+# Miller branches: capacitor top plate, resistor far end, sizes in um
+#        name    top   middle     far   cap_w  cap_l  res_w  res_l
+set miller_table {
+    p       gp    miller_p   out   31.6   31.6   1      8
+    n       gn    miller_n   out   31.6   31.6   1      8
+}
+
+# ---------------------------------------------------------------- floorplan
+# Rows from the bottom. A unit list names a device once per unit, and
+# "dummy" is a one-finger unit of the neighbour's size with every terminal
+# on the rail. Each matched pair is ABBA BAAB.
+set row_table {
+    n  {dummy xbot1 xbot2 xbot2 xbot1 xbot2 xbot1 xbot1 xbot2 dummy}
+    n  {dummy xcasn1 xcasn2 xcasn2 xcasn1 xcasn2 xcasn1 xcasn1 xcasn2 dummy xtail_n xtail_n}
+    n  {dummy xin_np xin_nn xin_nn xin_np xin_nn xin_np xin_np xin_nn dummy
+        xbn xcp_snk xsp_snk xcn_dio xsn_out xsn_ab xfl_n xab_n xoff_bn xoff_gn}
+    p  {dummy xin_pp xin_pn xin_pn xin_pp xin_pn xin_pp xin_pp xin_pn dummy
+        xcp_dio xsp_out xsp_ab xfl_p xab_p xoff_bp xoff_gp}
+    p  {dummy xcasp1 xcasp2 xcasp2 xcasp1 xcasp2 xcasp1 xcasp1 xcasp2 dummy}
+    p  {dummy xtop1 xtop2 xtop2 xtop1 xtop2 xtop1 xtop1 xtop2 dummy}
+    p  {xtail_p xtail_p xtail_p xtail_p xbp xcn_src xsn_src xsn_src}
+}
+
+set ports {inp inn out gp gn ibn ibp en enb vdd vss}
+
+# ---------------------------------------------------------------- wiring rules
+set grid          0.005
+set track_pitch   0.8
+set track_width   0.3
+set stub_width    0.24
+set via_size      0.3
+set spine_pitch   1.2
+set spine_width   0.5
+set channel_gap   0.8
+set guard_margin  0.8
+
+# ---------------------------------------------------------------- helpers
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc via {type x y {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack with pads that meet the minimum metal area
+proc stack {x y vias} {
+    global via_size
+    foreach type $vias {
+        via $type $x $y $via_size
+    }
+    foreach layer {metal2 metal3 metal4} {
+        via $layer $x $y 0.42
+    }
+}
+
+proc cell_name {text} {
+    return [string map {. p - m} $text]
+}
+
+# one generated cell, drawn at its own origin
+proc generate {name generator parameters} {
+    load $name -silent
+    box values 0 0 0 0
+    $generator $parameters
+    save $name
+}
+
+proc fixed_bbox {name} {
+    load $name -silent
+    units microns
+    set bbox [property FIXED_BBOX]
+    if {$bbox eq ""} {
+        select top cell
+        set bbox [box values]
+        select clear
+    }
+    return $bbox
+}
+
+proc label_position {name text} {
+    load $name -silent
+    units microns
+    box values 0 0 0 0
+    findlabel $text
+    set found [box values]
+    return [list [expr {([lindex $found 0] + [lindex $found 2]) / 2.0}] \
+                 [expr {([lindex $found 1] + [lindex $found 3]) / 2.0}]]
+}
+
+proc mos_parameters {type width length fingers} {
+    if {$type eq "n"} {
+        set parameters [sg13g2::sg13_hv_nmos_defaults]
+    } else {
+        set parameters [sg13g2::sg13_hv_pmos_defaults]
+    }
+    dict set parameters w $width
+    dict set parameters l $length
+    dict set parameters nf $fingers
+    dict set parameters guard 1
+    dict set parameters topc 0
+    dict set parameters botc 1
+    dict set parameters conn_gates 0
+    # A ring 0.3 um wide gets a thick-oxide strip under TGO.f's 0.86 um
+    # wherever it stands clear of its device, so the rings are widened and
+    # moved out by the added half width.
+    dict set parameters diff_width 0.4
+    dict set parameters diff_tap_space [expr {[dict get $sg13g2::ruleset diff_spacing] + 0.05}]
+    return $parameters
+}
+
+proc mos_generator {type} {
+    if {$type eq "n"} {return sg13g2::sg13_hv_nmos_draw}
+    return sg13g2::sg13_hv_pmos_draw
+}
+
+# ---------------------------------------------------------------- unit list
+foreach {name type drain gate source width length units fingers} $device_table {
+    set device($name) [list $type $drain $gate $source $width $length $units $fingers]
+    set placed($name) 0
+}
+
+# Each row entry: instance type drain gate source finger_width length fingers
+set row_index 0
+foreach {type names} $row_table {
+    set entries {}
+    set count [llength $names]
+    for {set k 0} {$k < $count} {incr k} {
+        set name [lindex $names $k]
+        if {$name eq "dummy"} {
+            set neighbour [lindex $names [expr {$k == 0 ? 1 : $k - 1}]]
+            lassign $device($neighbour) - - - - width length units fingers
+            set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+            set finger_width [expr {$width / double($units * $fingers)}]
+            incr dummy_count($row_index)
+            lappend entries [list xdummy[expr {$row_index + 1}]_$dummy_count($row_index) \
+                $type $rail $rail $rail $finger_width $length 1]
+        } else {
+            lassign $device($name) device_type drain gate source width length units fingers
+            set finger_width [expr {$width / double($units * $fingers)}]
+            incr placed($name)
+            set instance [expr {$units > 1 ? "${name}_$placed($name)" : $name}]
+            lappend entries [list $instance $type $drain $gate $source \
+                $finger_width $length $fingers]
+        }
+    }
+    set row_entries($row_index) $entries
+    set row_type($row_index) $type
+    incr row_index
+}
+set row_count $row_index
+
+foreach name [array names device] {
+    if {$placed($name) != [lindex $device($name) 6]} {
+        error "$name: $placed($name) units placed, [lindex $device($name) 6] in the table"
+    }
+}
+
+# ---------------------------------------------------------------- unit cells
+# A first drawing at a known guard distance gives each unit's core height,
+# and the units of a row are redrawn so that all rings share one height.
+for {set row 0} {$row < $row_count} {incr row} {
+    set core_height 0
+    foreach entry $row_entries($row) {
+        lassign $entry - type - - - finger_width length fingers
+        set probe [cell_name probe_${type}_${finger_width}_${length}_$fingers]
+        if {![info exists probed($probe)]} {
+            set parameters [mos_parameters $type $finger_width $length $fingers]
+            dict set parameters set_y_to_guard 1.0
+            generate $probe [mos_generator $type] $parameters
+            set bbox [fixed_bbox $probe]
+            set probed($probe) [expr {[lindex $bbox 3] - [lindex $bbox 1] - 2.0}]
+        }
+        set core_height [expr {max($core_height, $probed($probe))}]
+    }
+    set ring_height($row) [snap [expr {$core_height + 2 * $guard_margin}]]
+    foreach entry $row_entries($row) {
+        lassign $entry - type - - - finger_width length fingers
+        set probe [cell_name probe_${type}_${finger_width}_${length}_$fingers]
+        set unit [cell_name unit_${type}_${finger_width}_${length}_${fingers}_$ring_height($row)]
+        if {![info exists unit_geometry($unit)]} {
+            set parameters [mos_parameters $type $finger_width $length $fingers]
+            dict set parameters set_y_to_guard [expr {($ring_height($row) - $probed($probe)) / 2.0}]
+            generate $unit [mos_generator $type] $parameters
+            set bbox [fixed_bbox $unit]
+            set gate [expr {$fingers > 1 ? "G0" : "G"}]
+            set unit_geometry($unit) [list [expr {[lindex $bbox 2] - [lindex $bbox 0]}] \
+                [expr {[lindex $bbox 3] - [lindex $bbox 1]}] [lindex [label_position $unit $gate] 1]]
+        }
+        lappend row_units($row) $unit
+    }
+}
+
+# ---------------------------------------------------------------- placement
+load goats_amp_core -silent
+box values 0 0 0 0
+select clear
+units microns
+
+# Row heights first, then the channels between them, bottom up.
+proc add_net {list_name net} {
+    upvar $list_name nets
+    if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+}
+
+for {set row 0} {$row < $row_count} {incr row} {
+    set rail [expr {$row_type($row) eq "n" ? "vss" : "vdd"}]
+    set upper_nets($row) [list $rail]
+    set lower_nets($row) {}
+    foreach entry $row_entries($row) {
+        lassign $entry - - drain gate source
+        add_net upper_nets($row) $drain
+        add_net upper_nets($row) $source
+        add_net lower_nets($row) $gate
+    }
+}
+
+# channel k lies below row k; channel row_count lies above the last row
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    set below [expr {$channel > 0 ? $upper_nets([expr {$channel - 1}]) : {}}]
+    set above [expr {$channel < $row_count ? $lower_nets($channel) : {}}]
+    set channel_tracks($channel) [concat $below $above]
+    set channel_split($channel) [llength $below]
+}
+
+set y 0.0
+for {set row 0} {$row <= $row_count} {incr row} {
+    set tracks [llength $channel_tracks($row)]
+    set channel_bottom($row) $y
+    set y [expr {$y + $channel_gap + $tracks * $track_pitch + $channel_gap}]
+    if {$row < $row_count} {
+        set row_center($row) [snap [expr {$y + $ring_height($row) / 2.0}]]
+        set y [expr {$y + $ring_height($row)}]
+    }
+}
+set array_top $y
+
+proc track_y {channel net part} {
+    global channel_tracks channel_split channel_bottom channel_gap track_pitch
+    set tracks $channel_tracks($channel)
+    if {$part eq "below"} {
+        set index [lsearch -exact [lrange $tracks 0 [expr {$channel_split($channel) - 1}]] $net]
+    } else {
+        set index [lsearch -exact [lrange $tracks $channel_split($channel) end] $net]
+        incr index $channel_split($channel)
+    }
+    return [snap [expr {$channel_bottom($channel) + $channel_gap + ($index + 0.5) * $track_pitch}]]
+}
+
+# units side by side, guard rings sharing their vertical strips
+set array_right 0.0
+for {set row 0} {$row < $row_count} {incr row} {
+    set x 0.0
+    set row_boundaries($row) [list $x]
+    foreach entry $row_entries($row) unit $row_units($row) {
+        lassign $entry instance type drain gate source finger_width length fingers
+        lassign $unit_geometry($unit) ring_width unit_height gate_y
+        set center [snap [expr {$x + $ring_width / 2.0}]]
+        box values 0 0 0 0
+        getcell $unit child 0 0 parent $center $row_center($row)
+        identify $instance
+        set pitch [expr {$length + 0.38}]
+        for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+            set net [expr {$stripe % 2 == 0 ? $drain : $source}]
+            set stripe_x [expr {$center + ($stripe - $fingers / 2.0) * $pitch}]
+            lappend stubs_up($row) [list $net $stripe_x]
+        }
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set pad_x [expr {$center + ($finger + 0.5 - $fingers / 2.0) * $pitch}]
+            lappend stubs_down($row) [list $gate $pad_x [expr {$row_center($row) + $gate_y}]]
+        }
+        set x [expr {$x + $ring_width}]
+        lappend row_boundaries($row) $x
+        lappend row_ring_tops($row) [expr {$row_center($row) + $unit_height / 2.0}]
+    }
+    set row_width($row) $x
+    set array_right [expr {max($array_right, $x)}]
+}
+
+# ---------------------------------------------------------------- stubs
+# Source and drain stripes rise to the channel above their row, gates fall
+# to the channel below, and the guard ring joins the rail track above.
+proc track_reach {channel part net x} {
+    global track_left track_right
+    set key $channel,$part,$net
+    if {![info exists track_left($key)]} {
+        set track_left($key) $x
+        set track_right($key) $x
+    }
+    set track_left($key) [expr {min($track_left($key), $x)}]
+    set track_right($key) [expr {max($track_right($key), $x)}]
+}
+
+for {set row 0} {$row < $row_count} {incr row} {
+    set channel [expr {$row + 1}]
+    foreach stub $stubs_up($row) {
+        lassign $stub net x
+        set top [track_y $channel $net below]
+        vwire metal2 $x $row_center($row) $top $stub_width
+        via via2 $x $top $via_size
+        track_reach $channel below $net $x
+    }
+    set rail [expr {$row_type($row) eq "n" ? "vss" : "vdd"}]
+    set top [track_y $channel $rail below]
+    foreach x [list [lindex $row_boundaries($row) 0] [lindex $row_boundaries($row) end]] \
+            ring_top [list [lindex $row_ring_tops($row) 0] [lindex $row_ring_tops($row) end]] {
+        via via1 $x $ring_top $via_size
+        vwire metal2 $x $ring_top $top $via_size
+        via via2 $x $top $via_size
+        track_reach $channel below $rail $x
+    }
+    foreach stub $stubs_down($row) {
+        lassign $stub net x pad_y
+        set bottom [track_y $row $net above]
+        vwire metal2 $x $pad_y $bottom $stub_width
+        via via2 $x $bottom $via_size
+        track_reach $row above $net $x
+    }
+}
+
+# ---------------------------------------------------------------- spines
+# A net on more than one track, and every port, gets a vertical Metal4 spine
+# right of the array, and its tracks run out to it.
+foreach key [array names track_left] {
+    lassign [split $key ,] channel part net
+    lappend net_tracks($net) $channel
+}
+set spine_x [expr {$array_right + 2.0}]
+foreach net [lsort [array names net_tracks]] {
+    if {[llength $net_tracks($net)] > 1 || [lsearch -exact $ports $net] >= 0} {
+        set spine($net) [snap $spine_x]
+        set spine_x [expr {$spine_x + $spine_pitch}]
+    }
+}
+set spines_right $spine_x
+
+foreach key [array names track_left] {
+    lassign [split $key ,] channel part net
+    set y [track_y $channel $net $part]
+    set right $track_right($key)
+    if {[info exists spine($net)]} {
+        set right $spine($net)
+        via via3 $right $y $via_size
+        lappend spine_reach($net) $y
+    }
+    hwire metal3 $y [expr {$track_left($key) - $via_size / 2.0}] [expr {$right + $via_size / 2.0}] $track_width
+}
+
+# ---------------------------------------------------------------- miller branches
+# Each capacitor sits right of the spines beside the rows of its output gate,
+# its resistor beside it, and the top plate comes down to Metal3 through a
+# tab clear of the bottom plate.
+set miller_x [expr {$spines_right + 20.0}]
+set miller_rows {p 5 n 1}
+foreach {branch top middle far cap_w cap_l res_w res_l} $miller_table {
+    set row [dict get $miller_rows $branch]
+    set center_y $row_center($row)
+    set capacitor [cell_name cap_${cap_w}_$cap_l]
+    set parameters [sg13g2::cap_cmim_defaults]
+    dict set parameters w $cap_w
+    dict set parameters l $cap_l
+    generate $capacitor sg13g2::cap_cmim_draw $parameters
+    set resistor [cell_name res_${res_w}_$res_l]
+    set parameters [sg13g2::rppd_defaults]
+    dict set parameters w $res_w
+    dict set parameters l $res_l
+    dict set parameters bar 0
+    # A ring this close shares the resistor's pSD, and its contacts then fall
+    # under Rppd.c, so the resistor stands on the substrate without one.
+    dict set parameters guard 0
+    generate $resistor sg13g2::rppd_draw $parameters
+    set res_end [label_position $resistor R1]
+    set res_bbox [fixed_bbox $resistor]
+
+    load goats_amp_core -silent
+    box values 0 0 0 0
+    units microns
+    getcell $capacitor child 0 0 parent $miller_x $center_y
+    identify xcm_$branch
+    set plate_half [expr {$cap_w / 2.0 + 0.8}]
+    set resistor_x [expr {$miller_x + $plate_half + 6.0}]
+    getcell $resistor child 0 0 parent $resistor_x $center_y
+    identify xrm_$branch
+
+    # top plate tab and stack to Metal3, then to the spine
+    set tab_x [expr {$miller_x - $plate_half - 2.5}]
+    hwire metal6 $center_y [expr {$miller_x - $cap_w / 2.0 + 1.0}] [expr {$tab_x - 1.0}] 2.0
+    via via5 $tab_x $center_y 1.0
+    stack $tab_x $center_y {via4 via3}
+    hwire metal3 $center_y [expr {$spine($top) - $via_size / 2.0}] $tab_x $track_width
+    via via3 $spine($top) $center_y $via_size
+    lappend spine_reach($top) $center_y
+
+    # bottom plate tab to the resistor's near end
+    set near_y [expr {$center_y + [lindex $res_end 1]}]
+    set bottom_x [expr {$miller_x + $plate_half + 2.0}]
+    hwire metal5 $near_y [expr {$miller_x + $cap_w / 2.0}] [expr {$bottom_x + 0.5}] 1.0
+    stack $bottom_x $near_y {via4 via3 via2}
+    hwire metal2 $near_y [expr {$bottom_x - $via_size / 2.0}] $resistor_x $via_size
+
+    # far end to the output rail
+    set far_y [expr {$center_y - [lindex $res_end 1]}]
+    set out_x [expr {$resistor_x + [lindex $res_bbox 2] + 2.0}]
+    hwire metal2 $far_y $resistor_x [expr {$out_x + $via_size / 2.0}] $via_size
+    lappend out_reach $far_y
+}
+set out_top    [expr {max([lindex $out_reach 0], [lindex $out_reach 1])}]
+set out_bottom [expr {min([lindex $out_reach 0], [lindex $out_reach 1])}]
+vwire metal2 $out_x [expr {$out_bottom - $via_size / 2.0}] [expr {$out_top + $via_size / 2.0}] $via_size
+
+# ---------------------------------------------------------------- spines and ports
+foreach net [array names spine] {
+    set high [expr {[tcl::mathfunc::max {*}$spine_reach($net)] + $via_size / 2.0}]
+    set low  [expr {[tcl::mathfunc::min {*}$spine_reach($net)] - $via_size / 2.0}]
+    vwire metal4 $spine($net) $low $high $spine_width
+    set spine_low($net) $low
+}
+foreach net $ports {
+    if {$net eq "out"} {
+        set x $out_x
+        set y $out_bottom
+        set layer metal2
+    } else {
+        set x $spine($net)
+        set y [expr {$spine_low($net) + 0.3}]
+        set layer metal4
+    }
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net center $layer
+    port make
+}
+
+# ---------------------------------------------------------------- output
+select top cell
+puts "goats_amp_core bbox [box values] um"
+save goats_amp_core
+gds write goats_amp_core.gds
+quit -noprompt
