@@ -412,7 +412,8 @@ foreach key [array names track_left] {
 # its resistor beside it, and the top plate comes down to Metal3 through a
 # tab clear of the bottom plate.
 set miller_x [expr {$spines_right + 20.0}]
-set miller_rows {p 5 n 1}
+# beside the cascode rows whose drains are gp and gn
+set miller_rows {p 4 n 1}
 foreach {branch top middle far cap_w cap_l res_w res_l} $miller_table {
     set row [dict get $miller_rows $branch]
     set center_y $row_center($row)

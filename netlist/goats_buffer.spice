@@ -8,6 +8,8 @@ xcore inp inn out gp gn ibn ibp en enb vdd vss goats_amp_core
 xout  gp gn out pad vdd vss goats_out
 
 * estimated wire loads
+* The core's own wiring comes from its extraction. These stand for the routes
+* from the drawn core to the output stage and the pad, which are not drawn.
 cw_gp   gp   vss 100f
 cw_gn   gn   vss 60f
 cw_out  out  vss 150f
