@@ -42,11 +42,11 @@ set device_table {
     xoff_gp   p     gp        en       vdd         4    0.5    1     1
 }
 
-# Miller branches: capacitor top plate, resistor far end, sizes in um
-#        name    top   middle     far   cap_w  cap_l  res_w  res_l
+# Miller branches, top plate on the output gate, both resistors ending on out
+#        branch  top   cap_w  cap_l  res_w  res_l
 set miller_table {
-    p       gp    miller_p   out   31.6   31.6   1      8
-    n       gn    miller_n   out   31.6   31.6   1      8
+    p       gp    31.6   31.6   1      8
+    n       gn    31.6   31.6   1      8
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -294,7 +294,6 @@ for {set row 0} {$row <= $row_count} {incr row} {
         set y [expr {$y + $ring_height($row)}]
     }
 }
-set array_top $y
 
 proc track_y {channel net part} {
     global channel_tracks channel_split channel_bottom channel_gap track_pitch
@@ -320,6 +319,8 @@ for {set row 0} {$row < $row_count} {incr row} {
         box values 0 0 0 0
         getcell $unit child 0 0 parent $center $row_center($row)
         identify $instance
+        # The generator's finger pitch is the gate length plus one contact
+        # column of 0.38 um, drain stripes on the even positions.
         set pitch [expr {$length + 0.38}]
         for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
             set net [expr {$stripe % 2 == 0 ? $drain : $source}]
@@ -414,7 +415,7 @@ foreach key [array names track_left] {
 set miller_x [expr {$spines_right + 20.0}]
 # beside the cascode rows whose drains are gp and gn
 set miller_rows {p 4 n 1}
-foreach {branch top middle far cap_w cap_l res_w res_l} $miller_table {
+foreach {branch top cap_w cap_l res_w res_l} $miller_table {
     set row [dict get $miller_rows $branch]
     set center_y $row_center($row)
     set capacitor [cell_name cap_${cap_w}_$cap_l]
