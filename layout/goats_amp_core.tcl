@@ -6,11 +6,11 @@
 # Total W as sized, split into equal units of equal fingers.
 #        name      type  drain     gate     source    W     L    units fingers
 set device_table {
-    xin_np    n     fold_p2   inp      tail_n     40    1      4     2
-    xin_nn    n     fold_p1   inn      tail_n     40    1      4     2
+    xin_np    n     fold_p2   inp      tail_n     96    1.5    4     2
+    xin_nn    n     fold_p1   inn      tail_n     96    1.5    4     2
     xtail_n   n     tail_n    ibn      vss        48    4      2     2
-    xbot1     n     fold_n1   mirror   vss       144    3      4     2
-    xbot2     n     fold_n2   mirror   vss       144    3      4     2
+    xbot1     n     fold_n1   mirror   vss       144    4      4     2
+    xbot2     n     fold_n2   mirror   vss       144    4      4     2
     xcasn1    n     mirror    casc_n   fold_n1    96    0.6    4     2
     xcasn2    n     gn        casc_n   fold_n2    96    0.6    4     2
     xbn       n     ibn       ibn      vss         8    4      1     1
@@ -23,9 +23,10 @@ set device_table {
     xab_n     n     gp        class_n  gn          4    1      1     1
     xoff_bn   n     ibn       enb      vss         1    0.6    1     1
     xoff_gn   n     gn        enb      vss         4    0.6    1     1
-    xin_pp    p     fold_n2   inp      tail_p     64    0.5    4     2
-    xin_pn    p     fold_n1   inn      tail_p     64    0.5    4     2
-    xtail_p   p     tail_p    ibp      vdd       160    3      4     2
+    xoff_cn   n     class_n   enb      vss         1    0.6    1     1
+    xin_pp    p     fold_n2   inp      tail_p    128    1      4     2
+    xin_pn    p     fold_n1   inn      tail_p    128    1      4     2
+    xtail_p   p     tail_p    ibp      vdd       200    3      5     2
     xtop1     p     fold_p1   ibp      vdd       280    3      4     2
     xtop2     p     fold_p2   ibp      vdd       280    3      4     2
     xcasp1    p     left_top  casc_p   fold_p1   200    0.5    4     4
@@ -36,17 +37,18 @@ set device_table {
     xcp_dio   p     casc_p    casc_p   vdd        16    3      1     1
     xsp_ab    p     class_p   class_p  rep_p      10    1      1     1
     xsp_out   p     rep_p     rep_p    vdd        50    0.5    1     5
-    xfl_p     p     mirror    class_p  left_top   10    1      1     1
+    xfl_p     p     mirror    class_p  left_top   20    1      1     2
     xab_p     p     gn        class_p  gp         10    1      1     1
     xoff_bp   p     ibp       en       vdd         1    0.5    1     1
     xoff_gp   p     gp        en       vdd         4    0.5    1     1
+    xoff_cp   p     class_p   en       vdd         1    0.5    1     1
 }
 
 # Miller branches, top plate on the output gate, both resistors ending on out
 #        branch  top   cap_w  cap_l  res_w  res_l
 set miller_table {
-    p       gp    31.6   31.6   1      8
-    n       gn    31.6   31.6   1      8
+    p       gp    31.6   31.6   1      12
+    n       gn    31.6   31.6   1      12
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -57,12 +59,12 @@ set row_table {
     n  {dummy xbot1 xbot2 xbot2 xbot1 xbot2 xbot1 xbot1 xbot2 dummy}
     n  {dummy xcasn1 xcasn2 xcasn2 xcasn1 xcasn2 xcasn1 xcasn1 xcasn2 dummy xtail_n xtail_n}
     n  {dummy xin_np xin_nn xin_nn xin_np xin_nn xin_np xin_np xin_nn dummy
-        xbn xcp_snk xsp_snk xcn_dio xsn_out xsn_ab xfl_n xab_n xoff_bn xoff_gn}
+        xbn xcp_snk xsp_snk xcn_dio xsn_out xsn_ab xfl_n xab_n xoff_bn xoff_gn xoff_cn}
     p  {dummy xin_pp xin_pn xin_pn xin_pp xin_pn xin_pp xin_pp xin_pn dummy
-        xcp_dio xsp_out xsp_ab xfl_p xab_p xoff_bp xoff_gp}
+        xcp_dio xsp_out xsp_ab xfl_p xab_p xoff_bp xoff_gp xoff_cp}
     p  {dummy xcasp1 xcasp2 xcasp2 xcasp1 xcasp2 xcasp1 xcasp1 xcasp2 dummy}
     p  {dummy xtop1 xtop2 xtop2 xtop1 xtop2 xtop1 xtop1 xtop2 dummy}
-    p  {xtail_p xtail_p xtail_p xtail_p xbp xcn_src xsn_src xsn_src}
+    p  {xtail_p xtail_p xtail_p xtail_p xtail_p xbp xcn_src xsn_src xsn_src}
 }
 
 set ports {inp inn out gp gn ibn ibp en enb vdd vss}
