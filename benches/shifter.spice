@@ -39,6 +39,18 @@ vmu   drain_p 0 {vdd/2}
 xpdn  drain_n vddl4 0 0 sg13_hv_nmos w=4u l=0.6u ng=2
 xpup  drain_p 0 vdd4 vdd4 sg13_hv_pmos w=1u l=3u ng=1
 
+* keeper against pull-up as the latch flips, copies of xn1, xp1, xk2 and xp2
+* The pulled-down side settles at a level set by xn1 against xp1, and the
+* other side flips only while that level lies below the gate voltage at
+* which the keeper takes over from xp2.
+xfn   fight  vddl4  0    0    sg13_hv_nmos w=4u   l=0.6u ng=2
+xfp   fight  0      vdd4 vdd4 sg13_hv_pmos w=1u   l=3u   ng=1
+vgate gate_k 0      0
+vmk   drain_k 0 {vdd/2}
+vmq   drain_q 0 {vdd/2}
+xkeep drain_k gate_k 0    0    sg13_hv_nmos w=0.3u l=1u   ng=1
+xpull drain_q gate_k vdd4 vdd4 sg13_hv_pmos w=1u   l=3u   ng=1
+
 * on-resistance, one gate held on at the shifter's output levels
 vtest  test_a  0 {vdd/2}
 vdelta test_b  test_a 10m
@@ -53,8 +65,12 @@ let pullup_ua = abs(i(vmu))*1e6
 echo "pull_ratio = $&pull_ratio"
 echo "pulldown_ua = $&pulldown_ua"
 echo "pullup_ua = $&pullup_ua"
+let fight_v = v(fight)
+set fight_level = "$&fight_v"
+echo "fight_v = $&fight_v"
 
 let supply_dc = v(vdd5)
+set gate_top = "$&supply_dc"
 let ron_mid_kohm = 0.01/abs(i(vdelta))*1e-3
 echo "ron_mid_kohm = $&ron_mid_kohm"
 let low = 0.1*supply_dc
@@ -63,6 +79,14 @@ let step = 0.02*supply_dc
 dc vtest $&low $&high $&step
 let ron_max_kohm = vecmax(0.01/abs(i(vdelta)))*1e-3
 echo "ron_max_kohm = $&ron_max_kohm"
+
+dc vgate 0 $gate_top 0.005
+let balance = abs(i(vmq)) - abs(i(vmk))
+meas dc handover when balance=0 fall=1
+let keeper_trip_v = handover
+let flip_margin_v = keeper_trip_v - $fight_level
+echo "keeper_trip_v = $&keeper_trip_v"
+echo "flip_margin_v = $&flip_margin_v"
 
 tran 0.1n 25u 0 1n
 let supply = v(vdd1)[length(v(vdd1))-1]
@@ -75,11 +99,14 @@ meas tran out1_pre max v(out1) from=1u to=9.9u
 meas tran out2_pre max v(out2) from=0.5u to=25u
 meas tran out3_pre max v(out3) from=0.5u to=25u
 let powerup_out_v = max(max(out1_pre, out2_pre), out3_pre)
+meas tran outb2_low min v(outb2) from=1.5u to=5u
+let powerup_outb_drop_v = supply - outb2_low
 meas tran out1_on min v(out1) from=15u to=19.9u
 let out_high_v = out1_on
 echo "tplh_ns = $&tplh_ns"
 echo "tphl_ns = $&tphl_ns"
 echo "powerup_out_v = $&powerup_out_v"
+echo "powerup_outb_drop_v = $&powerup_outb_drop_v"
 echo "out_high_v = $&out_high_v"
 .endc
 .end

@@ -67,4 +67,8 @@ xoff_bn  ibn     enb     vss     vss  sg13_hv_nmos w=1u l=0.6u
 xoff_bp  ibp     en      vdd     vdd  sg13_hv_pmos w=1u l=0.5u
 xoff_gp  gp      en      vdd     vdd  sg13_hv_pmos w=4u l=0.5u           ; output PMOS held off
 xoff_gn  gn      enb     vss     vss  sg13_hv_nmos w=4u l=0.6u           ; output NMOS held off
+* The class-AB gates float in power-down, and xab_n then conducts between the
+* gp and gn switches above, so both gates are taken to their rails.
+xoff_cn  class_n enb     vss     vss  sg13_hv_nmos w=1u l=0.6u
+xoff_cp  class_p en      vdd     vdd  sg13_hv_pmos w=1u l=0.5u
 .ends

@@ -97,3 +97,54 @@ netlist/goats_buffer.spice that the closed buffer instantiates, so both carry th
 and wire loads. The benches drive en and enb
 from the rails, as goats_ls is not in the path. The p2 rule of the plan was not evaluated by
 hand; the loop bench at the fast corner (67.0 degrees at 10 pF, mid-supply) stands for it.
+
+## 5 Power-down with the pad held
+
+In power-down (en and every select low) the pad can be held anywhere between the rails by the
+tester or by another macro on the line. The power-down bench (`benches/powerdown.spice`) holds
+the pad of two whole macros at 0, VDD/2 or VDD through 1 kOhm (parameter pad_frac) with 10 pF of
+line and 0.3 pF of pad metal, and spreads the five sense nodes over 0, 0.25, 0.5, 0.75 and 1 of
+VDD. Macro a is never enabled. Macro b reads channel 0 from 3 us and enters power-down at 5 us as
+the controller leaves it, so its floating nodes keep the levels of operation. The figure idd_ua
+is the larger of the two VDD currents, each averaged over a transient from 8 to 10 us. The own
+rows powerdown_supply (at most 1 uA at tt and slow) and powerdown_supply_fast (at most 5 uA at
+fast) hold it at all three pad levels.
+
+The following table gives the worst figure over the three pad levels, from the schematic, by
+`signoff sim signoff/goats.toml powerdown --corner CORNER -j 2 --at pad_frac=0,0.5,1 --out
+build/pd` before the fix and
+`signoff sim signoff/goats.toml shifter leakage quiescent startup powerup powerdown gain loop
+bandwidth rails --corner tt,slow,fast -j 1 --out build/after` after it.
+
+| Corner | First cut, never enabled (uA) | First cut, after operation (uA) | Fixed (uA) | Row (uA) |
+|---|---|---|---|---|
+| tt | 13.1 | 21.2 | 0.0023 | 1 |
+| slow | 55.0 | 77.0 | 0.0013 | 1 |
+| fast | 0.63 | 0.85 | 0.177 | 5 |
+
+**Cause.** The class-AB gates class_n and class_p are set only by the reference stacks, whose
+currents stop in power-down, so both floated (0.84 V and 2.74 V in macro a at tt). xab_n and
+xab_p then conducted between gp, held at VDD by xoff_gp, and gn, held at VSS by xoff_gn. The
+current did not depend on the pad level. The first cut's figure of 9 nA came from a run with
+the pad near 0 V and different floating levels.
+
+**Fix.** Two small switches in the power-down section of goats_amp_core take class_n to VSS
+(xoff_cn, NMOS 1/0.6 um on enb) and class_p to VDD (xoff_cp, PMOS 1/0.5 um on en). Both gates
+are then held at the rail that turns xab_n, xab_p, xfl_n and xfl_p off.
+
+**Other floating gates.** With the fix, every path from VDD to VSS through the core, the output
+stage, the bias and the ladder passes through a device whose gate a power-down switch or the
+enable pair holds at the rail that turns it off: the tails and summing sources (xtail_n,
+xtail_p, xtop1, xtop2), the cascode and class-AB bias sources (xcn_src, xcp_snk, xsp_snk,
+xsn_src), the floating devices (xab_n, xab_p, xfl_n, xfl_p), the output devices, the clamps,
+the bias loop and the ladder switches. A scratch script, not part of the project, traced the
+channel connections of goats_amp_core, goats_out, goats_bias and goats_ladder with those gates
+at their rails and found no path from VDD to VSS, and one through xab_p and xab_n without the
+fix. The nodes that still float (casc_n, casc_p, mirror, the tails, the folding nodes, left_top,
+rep_n, rep_p, and the input gates on the bus and the pad) gate only devices in series with one
+of the held devices, so their level moves leakage alone. In the bench at tt they sat between
+0.07 V (mirror) and 3.5 V (fold_p1, charged above VDD when en fell).
+
+The enabled figures did not move with the fix. Gain error, bandwidth, phase margin, the rail
+reads and the quiescent current (0.9576 mA at tt) agree to four digits with the runs before it,
+in the same run after the fix.

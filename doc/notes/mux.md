@@ -42,28 +42,47 @@ goats_ls is a cross-coupled hv latch (pull-downs 4/0.6 um, pull-ups 1/3 um) behi
 inverter on vddl, with hv output inverters so the TG gates do not load the latch. The pull-down
 gate sees only VDDL, so the latch is sized at sf, -40 C, VDD = 3.63 V, VDDL = 1.08 V. A MOS
 capacitor from setb to VDD and one from set to VSS tip the latch to out low whenever VDD rises
-before the input is valid.
+before the input is valid. Two weak hv NMOS keepers (0.3/1 um), cross-coupled from set and setb
+to VSS, then hold that state while VDDL is off. Without them nothing pulls set down, and the
+leakage of its pull-up lifts it to mid-rail (section 4).
 
 The shifter bench (`benches/shifter.spice`) runs at the three sign-off corners through
-`signoff sim signoff/goats.toml shifter`, where the own row shifter_drive holds the ratio to 2
-or more. The two shifter crossings, which no sign-off corner reaches, were run with plain
-`ngspice -b` on a copy of signoff's corner header (the first twelve lines of a `run.sp` that
-signoff writes) with the process and supplies changed, followed by goats_ls, goats_tg and the
-deck. Delays are from the input's midpoint
-to out at VDD/2, with one goats_tg as load. The power-up state is the highest out level over
-three orders of the supplies (VDDL first, VDD first, both together) with the input low.
+`signoff sim signoff/goats.toml shifter --corner tt,slow,fast -j 2 --out build/mux`, where the
+own row shifter_drive holds the pull-down to at least twice the pull-up. The two crossings of
+the sizing case, which no sign-off corner reaches, run through the crossing configuration with
+`signoff sim crossings/crossings.toml shifter --corner sf_cold,fs_cold -j 2 --out build/mux`.
+Delays are from the input's midpoint to out at VDD/2, with one goats_tg as load. The power-up
+state is the highest out level over three orders of the supplies (VDDL first, VDD first, both
+together) with the input low. The following table gives the figures of the schematic.
 
 | Case | Pull-down (uA) | Pull-up (uA) | Ratio | tplh (ns) | tphl (ns) | Power-up out (V) |
 |---|---|---|---|---|---|---|
-| tt | 157.0 | 28.5 | 5.51 | 0.98 | 4.03 | 0.21 |
-| slow | 97.6 | 25.0 | 3.91 | 1.28 | 4.48 | 0.27 |
-| fast | 200.7 | 29.1 | 6.89 | 0.87 | 4.20 | 0.12 |
-| sf, -40 C, 3.63 V, 1.08 V | 116.6 | 43.4 | 2.69 | 1.42 | 3.88 | 0.25 |
-| fs, -40 C, 3.63 V, 1.08 V | 154.3 | 40.2 | 3.84 | 1.11 | 3.47 | 0.24 |
+| tt | 157.0 | 28.5 | 5.51 | 1.00 | 3.92 | 0.21 |
+| slow | 97.6 | 25.0 | 3.91 | 1.31 | 4.32 | 0.28 |
+| fast | 200.7 | 29.1 | 6.89 | 0.89 | 4.18 | 0.13 |
+| sf, -40 C, 3.63 V, 1.08 V | 116.6 | 43.4 | 2.69 | 1.43 | 3.72 | 0.26 |
+| fs, -40 C, 3.63 V, 1.08 V | 154.3 | 40.2 | 3.84 | 1.14 | 3.33 | 0.25 |
 
 The pull-up at sf is 1.74 times that at the slow corner, and the pull-down there is 2.69 times
-the pull-up. Note that the bench's pull-down and pull-up devices are copies of xn1 and xp1 and
-must be kept equal to them.
+the pull-up.
+
+A keeper must not stop the latch from flipping. While xn1 pulls setb down against xp1, setb
+settles at a low level, and set rises only if xp2 then beats the keeper xk2 with both gates at
+that level. The bench finds the gate voltage at which the keeper takes over from xp2 (keeper
+trip) and the own row shifter_keeper holds it at least 0.5 V above the low level. The bench also
+prints the drop of outb below VDD while VDD is up and VDDL is off (powerup_outb_drop_v), which
+stays under 1 uV in every case below. The following table gives the figures of the same runs.
+
+| Case | Low level (mV) | Keeper trip (V) | Margin (V) |
+|---|---|---|---|
+| tt | 48 | 1.29 | 1.24 |
+| slow | 46 | 1.18 | 1.14 |
+| fast | 53 | 1.38 | 1.32 |
+| sf, -40 C, 3.63 V, 1.08 V | 81 | 1.42 | 1.34 |
+| fs, -40 C, 3.63 V, 1.08 V | 59 | 1.34 | 1.28 |
+
+Note that the bench's pull-down, pull-up and keeper devices are copies of xn1, xp1, xp2 and xk2
+and must be kept equal to them.
 
 ## 3 Ladder
 
@@ -84,3 +103,40 @@ Tap errors are given in % of VDD.
 **First gate leaked over the limit.** A first TG of NMOS 10/0.6 um and PMOS 20/0.5 um leaked
 2.28 nA at ff, 125 C with one gate alone, before the seven-channel case was counted. The sweep
 in section 1 set the present size.
+
+**Latch left floating with VDDL off.** With VDD ramped over 1 us and VDDL held at 0 V, every
+select and en at 0 V and the sense nodes alternately at 0 V and VDD behind 1 kOhm, set rose to
+about 1.5 V within 3 us in every shifter, because with no VDDL both pull-downs are off and
+nothing held set low against the leakage of xp2. Each outb inverter then sat half on (off0 at
+2.41 V at tt), so VDD drew 0.76 mA and the sense nodes exchanged 0.79 uA through the half-on TG
+PMOS devices (tt, `signoff sim signoff/goats.toml powerup --corner tt -j 1 --out build/pu` on
+the first latch). The shifter bench's VDD-first case watched only out, which stayed low, and
+its outb dropped 0.91 V below VDD at tt. The fix is the pair of cross-coupled keepers of
+section 2, which turn the latch into a full CMOS latch on VDD that holds its power-up state
+without VDDL. The following table gives the keeper sizes tried at tt and at the sf and fs
+crossings, with delays in ns, from the shifter bench through a scratch configuration that
+included `signoff/goats.toml` and the two crossing corners now held by the crossing
+configuration.
+
+| Keeper W/L (um) | tplh tt | tphl tt | tplh sf | tphl sf | tplh fs | tphl fs |
+|---|---|---|---|---|---|---|
+| none (first latch) | 0.98 | 4.03 | 1.42 | 3.88 | 1.11 | 3.47 |
+| 0.5/10 | 1.26 | 6.04 | 1.92 | 5.76 | 1.48 | 5.21 |
+| 0.3/4 | 1.05 | 4.49 | 1.55 | 4.22 | 1.21 | 3.81 |
+| 0.3/2 | 1.02 | 4.15 | 1.48 | 3.90 | 1.16 | 3.51 |
+| 0.3/1 (taken) | 1.00 | 3.92 | 1.43 | 3.72 | 1.14 | 3.33 |
+
+The keeper's gate loads the other side of the latch, so the long keepers slowed the falling
+edge by up to 50%. At 0.3/1 um the delays stay within 3% of the first latch or below them, and
+the keeper trip level still lies more than 1.1 V above the low level in every case. The power-up
+bench now gives the figures below in the whole macro, from
+`signoff sim signoff/goats.toml shifter leakage quiescent startup powerup powerdown gain loop
+bandwidth rails --corner tt,slow,fast -j 1 --out build/after`, held by
+the own rows powerup_sense (at most 2 nA) and powerup_supply (at most 5 uA).
+
+| Corner | Largest sense-node current (nA) | VDD current (uA) |
+|---|---|---|
+| tt | 0.0002 | 0.0013 |
+| slow | 0.000004 | 0.0003 |
+| fast | 0.109 | 0.178 |
+
