@@ -266,6 +266,10 @@ sources and mirrors interdigitated. The following table gives the groups.
 | Bottom mirror | xbot1, xbot2 | 144/4 | 16 | 9 | 4 of 4 fingers |
 | Bottom cascodes | xcasn1, xcasn2 | 96/0.6 | 12 | 8 | 2 of 6 fingers |
 
+The drawn core keeps these W and L and four units a device, but with fewer and wider fingers
+(two for most units), which keeps each row near 90 um long. The drawn split is given in the
+layout note (Amplifier core layout, section 2), and the schematic follows it.
+
 ## 9 Open items
 
 The loop bench opens the loop at inn through goats_buffer_open, the level of
