@@ -114,6 +114,9 @@ and the rail reads are DC figures, which the capacitance-only extraction leaves 
 
 ## 6 Design failures
 
+Each failure below was reported by `signoff run signoff/goats_core.toml --only drc,lvs` on the
+layout of its time, with the first sizes, and the counts are from those runs.
+
 ### 6.1 Gate bar against the middle stripe
 
 With `conn_gates 1` and gate contacts at the bottom only, the generator joins the finger pads
