@@ -11,7 +11,6 @@ CONTROLLER := rtl/goats_ctrl.sv
 COSIM      := rtl/goats_ctrl_cosim.sv
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON   := $(or $(PYTHON_EXE),python3)
 LAYERS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: all sim layout picture

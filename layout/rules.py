@@ -138,12 +138,28 @@ def space_margins_um(layout, top):
     return margins
 
 
+# The sign-off hands over the netlist that it simulates for the cell. Its
+# margins count only if that netlist is the extraction of this very GDS cell.
+def check_netlist(path, cell):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error}")
+    if f"* {cell}, extracted by Magic" not in text:
+        raise RuleError(f"{path} holds no extraction of {cell}, so the layout measured is not the one simulated")
+    if f".subckt {cell} " not in text:
+        raise RuleError(f"{path} has no subcircuit {cell}")
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: rules.py LAYOUT.gds", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: rules.py LAYOUT.gds [EXTRACTED.spice]", file=sys.stderr)
         return 2
     try:
         layout, top = load(argv[1])
+        if len(argv) == 3:
+            check_netlist(argv[2], top.name)
         distance = tie_distance_um(layout, top)
         margins = space_margins_um(layout, top)
     except RuleError as error:

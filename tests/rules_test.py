@@ -27,14 +27,23 @@ KNOWN = [
     ("short_run",        "space_margin_um",                2.0),
 ]
 
-# inputs that must fail
-REFUSED = ["no_tie", "no_wide_metal", "garbled", "missing"]
+# inputs that must fail, with the netlist handed over beside the GDS
+REFUSED = [
+    ("no_tie",        None),
+    ("no_wide_metal", None),
+    ("garbled",       None),
+    ("missing",       None),
+    ("tie_19",        "schematic"),
+    ("tie_19",        "other"),
+    ("tie_19",        "missing"),
+]
 
 
-def run(case):
-    path = os.path.join(FOLDER, case + ".gds")
-    result = subprocess.run([sys.executable, "layout/rules.py", path],
-                            capture_output=True, text=True)
+def run(case, netlist=None):
+    command = [sys.executable, "layout/rules.py", os.path.join(FOLDER, case + ".gds")]
+    if netlist:
+        command.append(os.path.join(FOLDER, netlist + ".spice"))
+    result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -47,7 +56,7 @@ def main():
     passed = failed = 0
 
     for case, figure, expected in KNOWN:
-        code, figures = run(case)
+        code, figures = run(case, "extracted")
         value = figures.get(figure)
         if code == 0 and value is not None and abs(value - expected) <= TOLERANCE:
             passed += 1
@@ -55,13 +64,13 @@ def main():
             failed += 1
             print(f"FAIL {case}: {figure} = {value}, expected {expected}, exit {code}")
 
-    for case in REFUSED:
-        code, figures = run(case)
+    for case, netlist in REFUSED:
+        code, figures = run(case, netlist)
         if code != 0 and not figures:
             passed += 1
         else:
             failed += 1
-            print(f"FAIL {case}: exit {code} with {figures}, expected a refusal")
+            print(f"FAIL {case} with {netlist}: exit {code} with {figures}, expected a refusal")
 
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0

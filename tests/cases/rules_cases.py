@@ -136,6 +136,12 @@ def main(argv):
     os.makedirs(folder, exist_ok=True)
     for name, make in CASES.items():
         make().write(os.path.join(folder, name + ".gds"))
+    with open(os.path.join(folder, "extracted.spice"), "w") as handle:
+        handle.write("* case, extracted by Magic\n.subckt case a b\n.ends\n")
+    with open(os.path.join(folder, "schematic.spice"), "w") as handle:
+        handle.write("* case, schematic\n.subckt case a b\n.ends\n")
+    with open(os.path.join(folder, "other.spice"), "w") as handle:
+        handle.write("* other, extracted by Magic\n.subckt other a b\n.ends\n")
     with open(os.path.join(folder, "garbled.gds"), "wb") as handle:
         handle.write(b"\x00\x06\x00\x02\x02\x58 this is no stream file \xff\xfe")
     return 0
