@@ -37,3 +37,36 @@ check: all
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the crossings outside CI, then doc/crossings.md
+# from signoff's tables. The system bench runs two crossings at a time on one
+# core each, so the whole set takes 11 to 13 minutes on 2 cores.
+CROSSING_CONFIG  := crossings/crossings.toml
+CROSSINGS        := slow ss_hot ff_hot_low sf_cold fs_cold ss_passive_bcs ff_passive_wcs
+CROSSING_BENCHES := startup shifter leakage gain loop bandwidth rails quiescent powerup powerdown
+CROSSING_SAMPLES := 5
+CROSSING_OUT     := $(BUILD)/crossings
+
+.PHONY: crossings
+crossings: all
+	python3 -m unittest tests/test_crossings_report.py
+	rm -rf $(CROSSING_OUT)
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$crossing -j 2 \
+	        --out $(CROSSING_OUT)/$$crossing/benches || status=1; \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) offset --corner $$crossing --samples $(CROSSING_SAMPLES) -j 2 \
+	        --out $(CROSSING_OUT)/$$crossing/offset || status=1; \
+	done; \
+	printf '%s\n' $(CROSSINGS) | xargs -P 2 -I CROSSING \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) system --corner CROSSING -j 1 \
+	    --out $(CROSSING_OUT)/CROSSING/system || status=1; \
+	python3 crossings/report.py --root $(CROSSING_OUT) --crossings "$(CROSSINGS)" \
+	    --parts "benches offset system" \
+	    --config signoff/goats.limits.toml --config crossings/crossings.limits.toml \
+	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CROSSING -j 2 --out $(CROSSING_OUT)/CROSSING/benches" \
+	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) offset --corner CROSSING --samples $(CROSSING_SAMPLES) -j 2 --out $(CROSSING_OUT)/CROSSING/offset" \
+	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) system --corner CROSSING -j 1 --out $(CROSSING_OUT)/CROSSING/system" \
+	    --output doc/crossings.md || status=1; \
+	exit $$status
