@@ -50,11 +50,12 @@ sim: all
 # every configuration has run, so one report shows all of them.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# own layout-rule script against its known cases
+# own scripts against their known cases
 .PHONY: test
 test:
 	@test -n "$(PYTHON)" || { echo "make: PYTHON_EXE is not set; it names the Python with the klayout module" >&2; exit 1; }
 	$(PYTHON) tests/rules_test.py
+	python3 -m unittest tests/test_crossings_report.py
 
 .PHONY: check
 check: all test
@@ -76,8 +77,7 @@ CROSSING_SAMPLES := 5
 CROSSING_OUT     := $(BUILD)/crossings
 
 .PHONY: crossings
-crossings: all
-	python3 -m unittest tests/test_crossings_report.py
+crossings: all test
 	rm -rf $(CROSSING_OUT)
 	@status=0; \
 	for crossing in $(CROSSINGS); do \
