@@ -4,8 +4,13 @@ GOATS buffer loop gain, broken at the feedback point
 * ---------------------------------------------------------------------------
 * The loop is opened between pad and inn. The inn gate draws no DC current, so
 * the inductor closes the loop at DC only and the capacitor injects the test
-* signal above a few millihertz.
+* signal above a few millihertz. The drawn core's configuration runs this deck
+* as core_loop and lists the core alone, so the cells around it are included
+* here, and the main configuration drops these copies for its own.
 .include netlist/goats_buffer.spice
+.include cells/goats_out.spice
+.include cells/goats_bias.spice
+.include cells/goats_tg.spice
 .include benches/channel.spice
 .param vin_frac = 0.5
 .param cload    = 10p

@@ -7,10 +7,11 @@ GOATS plan review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the
 requirements and the plan, and again later from the plan and the specification
-alone. Both reviews worked by hand calculation and reading. Each case below
-held against the plan, and the plan carries its fix. The last column names the
-bench, row or test that shows the fix, or the pending entry that stands until
-the part exists.
+alone. Both reviews worked by hand calculation and reading. A third review ran
+the landed first circuit with decks outside the project, at the three corners
+and at crossings. Each case below held, and the design carries its fix. The
+last column names the bench, row or test that shows the fix, or the pending
+entry that stands until the part exists.
 
 The following table lists the cases of the first review.
 
@@ -39,9 +40,10 @@ The following table lists the cases of the first review.
      - serious
      - The drawn core gets its own configuration of kind analog with a locked
        row, and its layout key goes into the main configuration.
-     - pending entries core_layout and core_configuration; until then the
-       rows marked extracted are judged on the schematic, and the report
-       says so for each
+     - signoff/goats_core.toml with DRC, LVS, extraction and
+       core_phase_margin on the extracted core at every corner, with the
+       planted fault core_pair_drain_crossed caught by LVS; the core's layout
+       key in signoff/goats.toml puts the extraction under every bench
    * - R3
      - The wake hold applied only after pd fell. Leaving reset with pd low, a
        write closed a channel 300 ns after en rose, against a bias wake of up
@@ -60,7 +62,8 @@ The following table lists the cases of the first review.
      - The shifter is sized at that crossing with its pull-down at least twice
        its pull-up.
      - own row shifter_drive at the three corners; the crossing itself runs
-       outside CI and is pending (crossings)
+       outside CI in make crossings (sf_cold and fs_cold in the crossing
+       record)
    * - R5
      - The offset budget was too thin. With a sigma of 3 mV a 30-sample
        estimate reads over 12 mV in 6 to 15% of seed sets.
@@ -152,4 +155,58 @@ The following table lists the cases of the second review.
        The input stage held at all three corners, so no circuit change was
        needed.
      - rails bench, own rows rail_low, rail_high and rail_top at every
-       corner; the runs at the outside crossings are pending (crossings)
+       corner; the rails bench at every crossing in make crossings
+
+The following table lists the cases of the review of the first circuit, which
+was run on the landed netlists with decks outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With VDD up and VDDL at 0 V for 5 us, each shifter's set node floated
+       to about 1.5 V and every outb sat half on (2.41 V at tt). VDD drew
+       0.76 mA at tt, and sense nodes at opposite rails exchanged up to 4.8 uA
+       through half-on gates. The shifter bench watched out alone, which
+       stayed low.
+     - serious
+     - Two weak cross-coupled NMOS keepers (0.3/1 um) hold each shifter's
+       power-up state while VDDL is absent, with out low and outb at VDD.
+     - powerup bench, own rows powerup_sense (2 nA) and powerup_supply
+       (5 uA) at every corner; own row shifter_keeper; shifter bench at the
+       sf_cold and fs_cold crossings
+   * - C2
+     - In power-down with the pad held at VDD/2 through 1 kOhm, class_n and
+       class_p floated and xab_n conducted between the gp and gn switches, so
+       VDD drew 18.7 uA (tt), 64 uA (slow) and 0.9 uA (fast).
+     - serious
+     - Two switches take class_n to VSS and class_p to VDD in power-down.
+       Every other path from VDD to VSS passes a device that a power-down
+       switch holds off.
+     - powerdown bench with the pad at 0, VDD/2 and VDD, own rows
+       powerdown_supply (1 uA, tt and slow) and powerdown_supply_fast (5 uA)
+   * - C3
+     - Offset was 9.1 mV of 12 at the fast corner and 10% input, with a sigma
+       near 3 mV. The kit's length mismatch of about 3 nm a device, which does
+       not shrink with area, gave the PMOS pair at L = 0.5 um 2.4 mV of sigma.
+       The bottom mirror and the top sources came next.
+     - moderate
+     - Both pairs are held at L of 1 um or more (NMOS 96/1.5 um, PMOS
+       128/1 um), the PMOS tail carries 50 uA, the bottom mirror is 4 um long,
+       and xfl_p is doubled so that xcasp1 leaves triode.
+     - offset and offset_stretch rows, 30 samples at each corner, on the
+       extracted core; attempts in the amplifier note, section 5
+   * - C4
+     - Bandwidth at ss, 125 C and 2.97 V was 24.8 MHz on the schematic, under
+       the stretch 25 MHz, before extraction.
+     - moderate (stretch)
+     - The NMOS pair moves to W/L of 64, the PMOS tail to 50 uA and the
+       Miller resistors to 3.2 kOhm.
+     - own stretch row bandwidth_slow_hot on the extracted core; ss_hot in
+       the crossing record

@@ -1,51 +1,0 @@
-GOATS buffer loop gain around the drawn core
-* ---------------------------------------------------------------------------
-* core_loop.spice  loop gain and phase margin, extracted core
-* ---------------------------------------------------------------------------
-* The configuration of the drawn core lists the core alone, so the output
-* stage, bias, mux and channel come in here as schematics. The loop is opened
-* between pad and inn as in the buffer's own loop bench.
-.include netlist/goats_buffer.spice
-.include cells/goats_out.spice
-.include cells/goats_bias.spice
-.include cells/goats_tg.spice
-.include benches/channel.spice
-.param vin_frac = 0.5
-.param cload    = 10p
-
-* supplies and bias
-vvdd  vdd 0 {vdd}
-ven   en  0 {vdd}
-venb  enb 0 0
-xbias vdd 0 en enb ibn ibp goats_bias
-
-* source, channel and bus
-vsrc   src   0 {vin_frac*vdd}
-xchannel src bus vdd 0 bench_channel
-
-* buffer, opened at the feedback point
-xdut   bus inn pad ibn ibp en enb vdd 0 goats_buffer_open
-lbreak pad   inn 1e9
-cbreak drive inn 1
-vtest  drive 0 dc 0 ac 1
-
-* pad load
-rload pad 0 1k
-cl    pad 0 {cload}
-cpad  pad 0 0.3p
-
-.control
-ac dec 50 0.01 1g
-let loop       = -v(pad) / v(inn)
-let mag        = db(loop)
-let loop_phase = cph(loop) * 180 / pi
-meas ac ugf when mag=0 fall=1
-meas ac phase_unity find loop_phase when mag=0 fall=1
-let pm_deg       = 180 + phase_unity
-let ugf_mhz      = ugf / 1e6
-let loop_gain_db = mag[0]
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "loop_gain_db = $&loop_gain_db"
-.endc
-.end

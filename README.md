@@ -26,59 +26,96 @@ register and sequences the selects with break-before-make.
 
 The leaf blocks are hand-written SPICE subcircuits in `cells/`. `netlist/goats_buffer.spice`
 joins the core and the output stage, and `netlist/goats_analog.spice` is the whole analog macro
-with estimated wire loads. The controller is `rtl/goats_ctrl.sv`, and the benches are plain
-ngspice decks in `benches/`.
+with estimated wire loads. The amplifier core goats_amp_core is drawn by the Magic script
+`layout/goats_amp_core.tcl` from the kit's device generators, with common-centroid input pairs,
+and every bench that holds the core simulates its extraction. The controller is
+`rtl/goats_ctrl.sv`, and the benches are plain ngspice decks in `benches/`.
+
+![goats_amp_core layout](doc/goats_amp_core.png)
+
+The picture shows the drawn core (167 x 210 um), rendered by `make picture`.
 
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
-worst figure at each corner. Every figure comes from the schematic (no block is drawn yet), in
-the sign-off run `make check` of 2026-12-25 with signoff 1.6c. The rows that the specification
-takes on the extracted amplifier (gain error, bandwidth, phase margin) are held to the
-schematic until the core is drawn. Offset is abs(mean) + 3 sigma over 30 seeded samples,
-worst of 10%, 50% and 90% of VDD, and phase margin is the worst of its six cases.
+worst figure at each corner. The figures come from `signoff run signoff/goats.toml -j 5` and
+`signoff run signoff/goats_core.toml -j 4` of 2026-12-25 with signoff 1.6c, and CI's
+`make check` repeats them. The amplifier core is simulated from its Magic extraction in every
+bench that holds it (gain, offset, bandwidth, loop, rails, system, quiescent, power-up and
+power-down), and every other block from its schematic. In a configuration of kind models
+signoff words each verdict "on the schematic" even so, and each run's cells.spice names the core
+"extracted by Magic". The specification takes the offset row on the schematic with mismatch,
+so the extracted figure carries the core's wiring as well. Offset is abs(mean) + 3 sigma over 30
+seeded samples, worst of 10%, 50% and 90% of VDD, and phase margin is the worst of its six
+cases.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 0.1 | 0.0053 | 0.0034 | 0.030 | schematic |
-| Offset (mV) | within 12 | 8.2 | 7.5 | 9.1 | schematic, mismatch |
-| Offset, stretch (mV) | within 6 | 8.2 | 7.5 | 9.1 | schematic, mismatch (missed) |
-| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 34.5 | 27.8 | 42.8 | schematic |
-| Phase margin (deg) | at least 55 | 71.9 | 75.4 | 67.0 | schematic |
-| Settling to 0.1% (ns) | at most 1000 | 362 | 410 | 312 | whole circuit |
-| Read error, function_tt and function (mV) | at most 12 | 0.09 | 0.09 | 0.78 | whole circuit |
-| 10% tap ratio error (% of VDD) | within 0.4 | +0.021 | +0.016 | +0.012 | whole circuit |
-| 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.002 | whole circuit |
-| 90% tap ratio error (% of VDD) | within 0.4 | -0.029 | -0.034 | -0.028 | whole circuit |
+| Gain error (%) | at most 0.1 | 0.0031 | 0.0028 | 0.0041 | extracted core |
+| Offset (mV) | within 12 | 3.45 | 3.43 | 3.25 | extracted core, mismatch |
+| Offset, stretch (mV) | within 6 | 3.45 | 3.43 | 3.25 | extracted core, mismatch |
+| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 44.1 | 35.7 | 51.4 | extracted core |
+| Phase margin (deg) | at least 55 | 70.1 | 73.8 | 63.9 | extracted core |
+| Settling to 0.1% (ns) | at most 1000 | 438 | 440 | 391 | whole circuit, extracted core |
+| Read error, function_tt and function (mV) | at most 12 | 0.08 | 0.08 | 0.11 | whole circuit, extracted core |
+| 10% tap ratio error (% of VDD) | within 0.4 | +0.022 | +0.016 | +0.030 | whole circuit, extracted core |
+| 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.002 | whole circuit, extracted core |
+| 90% tap ratio error (% of VDD) | within 0.4 | -0.030 | -0.034 | -0.030 | whole circuit, extracted core |
 | Off-channel leakage (nA) | at most 2, fast only | | | 1.39 | schematic |
-| Quiescent current (mA) | at most 1.6, tt only | 0.958 | | | schematic |
+| Quiescent current (mA) | at most 1.6, tt only | 0.956 | | | extracted core, rest schematic |
 | Reference start-up (us) | at most 5 | 1.011 | 1.016 | 1.004 | schematic |
+| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 70.1 | 73.8 | 63.9 | extracted core |
 | Model against transistors, settling (%) | within 20 | | | | model not built (pending) |
 | Controller bench and reset test | no failure | | | | not built (pending) |
 | Controller flow, violations and slack | none, slack at least 0 | | | | not built (pending) |
-| Read at 0 V into 1 kOhm (mV), own row | at most 12 | 0.22 | 0.16 | 2.77 | schematic |
-| Read at VDD - 0.25 V into 1 kOhm (mV), own row | at most 12 | 0.05 | 0.01 | 0.12 | schematic |
-| Read at VDD into 100 kOhm (mV), own row | at most 12 | 0.80 | 0.79 | 0.86 | schematic |
-| Shifter pull-down over pull-up, own row | at least 2 | 5.5 | 3.9 | 6.9 | schematic |
-| Test register read back, wrong codes, own row | 0 | 0 | 0 | 0 | whole circuit |
 
-The whole circuit is every analog block in transistors with the controller's source running in
-ngspice through d_cosim. Both planted circuit faults (a start-up device on the wrong node, two
-sense channels crossed) are caught in the same run. Everything not yet built or not yet met
-stands in `signoff/pending`, which `make check` prints. The readable range into 1 kOhm is 0 V to
-VDD - 0.25 V.
+The project's own rows follow. The bandwidth at ss, 125 C and 2.97 V is a stretch row, and the
+power-state rows hold the macro with VDDL absent and in power-down with the pad held by the line.
+
+| Own row | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.19 | 0.13 | 2.98 | extracted core |
+| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.0004 | 0.0018 | 0.0072 | extracted core |
+| Read at VDD into 100 kOhm (mV) | at most 12 | 0.80 | 0.79 | 0.85 | extracted core |
+| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 28.5 | | extracted core |
+| Shifter pull-down over pull-up | at least 2 | 5.5 | 3.9 | 6.9 | schematic |
+| Shifter keeper hand-over margin (V) | at least 0.5 | 1.24 | 1.14 | 1.32 | schematic |
+| Sense-node current, VDD up with VDDL off (nA) | at most 2 | 0.0002 | 0.000004 | 0.116 | extracted core, rest schematic |
+| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.003 | 0.002 | 0.183 | extracted core, rest schematic |
+| VDD current in power-down, pad at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.004 | 0.003 | 0.184 | extracted core, rest schematic |
+| Test register read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
+| LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
+| Wide-metal spacing margin, own script (um) | at least 0 | 2.00 (cap) | | | drawn core |
+
+The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS. It
+covers 34,993 um2 (goats_amp_core.area_um2) and carries 1,982 fF of extracted wiring. The
+whole circuit is every analog block in transistors with the controller's source running in
+ngspice through d_cosim. The planted faults (a start-up device on the wrong node, two sense
+channels crossed, and one unit of the NMOS pair on its partner's drain in the layout script) are
+each caught by the sign-off run. The readable range into 1 kOhm is 0 V to VDD - 0.25 V.
+
+Each block's shortest bench also runs at the crossings that the specification's ranges allow,
+outside CI, and `doc/crossings.md` records every figure with the command that made it. Every
+row holds there, the stretch rows included. Everything not yet built stands in `signoff/pending`, which
+`make check` prints.
 
 ## 3 Use
 
 The project needs the machine's `signoff` command, ngspice 45 with the kit's OSDI models,
-Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's
-sign-off. A run is signed off only when its last line is SIGNOFF PASS; SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`.
+Icarus Verilog 13, Magic, KLayout's Python module (the Python that `$PYTHON_EXE` names) and the
+IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. A run is signed off only
+when its last line is SIGNOFF PASS; SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+The following table lists the make targets.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller for ngspice's d_cosim from source |
+| `make` | builds the controller for ngspice's d_cosim and the core's layout (`build/layout/`) from source |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make check` | runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`) |
+| `make check` | runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about 12 minutes on 2 cores) |
+| `make picture` | renders the core's layout into `doc/goats_amp_core.png` |
 
 `make check` is the test command, and CI runs it through `.ci/run`.

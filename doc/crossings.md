@@ -28,54 +28,42 @@ The figures come from the following commands, with CROSSING replaced by each nam
 ## 2 Results
 
 The following table gives the worst figure of each row at each crossing, over the
-row's input levels and loads, as signoff judged it, and the netlist that signoff
-simulated for the row. A row marked missed fails its limit there. The offset rows
-take abs(mean) + 3 sigma of 5 samples, which spreads more than the 30 samples of
-sign-off.
+row's input levels and loads, as signoff judged it, and the view that signoff names
+in its verdict. In a configuration of kind models signoff names the schematic even
+where a cell with a layout key is simulated from its extraction, so the amplifier core
+is extracted in every bench that holds it (each run's cells.spice says "extracted by
+Magic"). A row marked missed fails its limit there. The offset rows take
+abs(mean) + 3 sigma of 5 samples, which spreads more than the 30 samples of sign-off.
 
-| Row | Limit | Unit | View | slow | ss_hot | ff_hot_low | sf_cold | fs_cold | ss_passive_bcs | ff_passive_wcs |
+| Row | Limit | Unit | View named | slow | ss_hot | ff_hot_low | sf_cold | fs_cold | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain error, slope between inputs at 10% and 90% of VDD (extracted amplifier, nominal devices) | at most 0.1 | % | schematic | 0.0034035 | 0.01073 | 0.03605 | 0.0025878 | 0.0026675 | 0.003348 | 0.016816 |
-| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 27.768 | 24.788 | 41.417 | 36.982 | 36.771 | 44.674 | 26.692 |
-| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 27.768 | 24.788 (missed) | 41.417 | 36.982 | 36.771 | 44.674 | 26.692 |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 75.377 | 73.657 | 65.997 | 73.139 | 73.244 | 67.156 | 74.404 |
+| Gain error, slope between inputs at 10% and 90% of VDD (extracted amplifier, nominal devices) | at most 0.1 | % | schematic | 0.0027722 | 0.0056867 | 0.0060945 | 0.0020306 | 0.0020595 | 0.0027947 | 0.0031305 |
+| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 35.72 | 28.525 | 46.375 | 54.797 | 54.572 | 56.583 | 33.154 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 35.72 | 28.525 | 46.375 | 54.797 | 54.572 | 56.583 | 33.154 |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 73.819 | 72.664 | 62.428 | 71.331 | 71.577 | 63.738 | 69.314 |
 | Off-channel leakage into a sensed node, 125 C, fast corner (schematic) | at most 2 | nA | schematic | 5.1965e-05 | 0.18852 | 1.1491 | 0.0026326 | 8.9791e-05 | 5.1965e-05 | 1.391 |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 0.69481 | 0.99557 | 1.3222 | 0.89106 | 0.87891 | 0.93013 | 1.0627 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 0.69546 | 0.99244 | 1.3162 | 0.89139 | 0.87887 | 0.93019 | 1.059 |
 | Reference start-up from a 1 us supply ramp, to within 2% of its final current (schematic) | at most 5 | us | schematic | 1.0163 | 1.0097 | 1.0021 | 1.0131 | 1.0132 | 1.0085 | 1.0111 |
-| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (schematic) | at most 12 | mV | schematic | 0.16083 | 0.70765 | 2.5886 | 0.14578 | 0.13848 | 0.13304 | 2.0848 |
-| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (schematic) | at most 12 | mV | schematic | 0.010318 | 0.10415 | 0.083955 | 0.00099671 | 0.0029578 | 0.0031967 | 0.15504 |
-| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (schematic) | at most 12 | mV | schematic | 0.78954 | 0.86166 | 0.73762 | 0.83356 | 0.86056 | 0.68432 | 0.95906 |
-| Stretch: -3 dB bandwidth at mid-supply, run at 125 C (extracted) | at least 25 | MHz | schematic | 24.788 (missed) | 24.788 (missed) | 41.417 | 32.907 | 32.788 | 39.798 | 26.692 |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.13196 | 0.68498 | 2.7549 | 0.11511 | 0.10952 | 0.10346 | 2.1148 |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.0018051 | 0.031117 | 0.01113 | 0.0036998 | 0.0052616 | 0.0012353 | 0.0083939 |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.78905 | 0.86058 | 0.72654 | 0.83301 | 0.86003 | 0.68364 | 0.95747 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 28.525 | 28.525 | 46.375 | 40.007 | 40.155 | 42.394 | 33.154 |
 | Level shifter latch pull-down current over pull-up current at mid-rail (schematic) | at least 2 |  | schematic | 3.9075 | 3.9554 | 5.3872 | 2.6858 | 3.8408 | 3.9075 | 6.8911 |
 | Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (schematic) | at least 0.5 | V | schematic | 1.1376 | 1.127 | 1.1049 | 1.3362 | 1.2793 | 1.1376 | 1.3241 |
-| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (schematic) | at most 2 | nA | schematic | 4.2092e-06 | 0.015238 | 0.092099 | 0.00037133 | 7.9147e-06 | 4.2092e-06 | 0.10932 |
-| VDD up with VDDL off, VDD current averaged from 6 to 8 us (schematic) | at most 5 | uA | schematic | 0.00027293 | 0.031058 | 0.14829 | 0.0010053 | 0.00068872 | 0.00027303 | 0.17788 |
-| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (schematic) | at most 1 | uA | schematic | 0.0013355 | 0.031238 | 0.14739 | 0.0018112 | 0.001252 | 0.001341 | 0.17662 |
-| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (schematic) | at most 5 | uA | schematic | 0.0013355 | 0.031238 | 0.14739 | 0.0018112 | 0.001252 | 0.001341 | 0.17662 |
-| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (schematic, mismatch) | at least -12, at most 12 | mV | schematic | -9.9173 | -10.124 | -11.522 | -11.123 | -10.825 | -10.023 | -10.744 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | at least -6, at most 6 | mV | schematic | -9.9173 (missed) | -10.124 (missed) | -11.522 (missed) | -11.123 (missed) | -10.825 (missed) | -10.023 (missed) | -10.744 (missed) |
-| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (whole circuit, transistors) | at most 1000 | ns | schematic | 410.19 | 360.12 | 303.91 | 381.32 | 373.87 | 332.32 | 373.87 |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (transistors) | at most 12 | mV | schematic | 0.0854 | 0.1498 | 0.7763 | 0.0729 | 0.079 | 0.09 | 0.3518 |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (transistors) | at most 12 | mV | schematic | 0.0854 | 0.1498 | 0.7763 | 0.0729 | 0.079 | 0.09 | 0.3518 |
-| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | 0.015724 | 0.02965 | 0.011583 | 0.017118 | 0.014556 | 0.019559 | 0.017581 |
-| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.0080808 | -0.0038384 | 0.0013805 | -0.0018182 | -0.0063636 | -0.009798 | 0.0014325 |
-| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.03367 | -0.039529 | -0.03303 | -0.022314 | -0.029036 | -0.041313 | -0.021047 |
+| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (extracted core) | at most 2 | nA | schematic | 3.7435e-06 | 0.015812 | 0.09697 | 0.00037189 | 8.4671e-06 | 3.7435e-06 | 0.11575 |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (extracted core) | at most 5 | uA | schematic | 0.0016131 | 0.032382 | 0.1534 | 0.0034144 | 0.00052463 | 0.0016124 | 0.1833 |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 1 | uA | schematic | 0.0027645 | 0.034644 | 0.15337 | 0.0032485 | 0.0027548 | 0.0027727 | 0.1835 |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 5 | uA | schematic | 0.0027645 | 0.034644 | 0.15337 | 0.0032485 | 0.0027548 | 0.0027727 | 0.1835 |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (schematic, mismatch) | at least -12, at most 12 | mV | schematic | -5.6612 | -5.9532 | -5.8609 | -5.652 | -5.7634 | -5.6822 | -5.3505 |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | at least -6, at most 6 | mV | schematic | -5.6612 | -5.9532 | -5.8609 | -5.652 | -5.7634 | -5.6822 | -5.3505 |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (whole circuit, transistors) | at most 1000 | ns | schematic | 440.29 | 418.55 | 376.39 | 403.29 | 387.08 | 360.25 | 476 |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (transistors) | at most 12 | mV | schematic | 0.0764 | 0.1039 | 0.1326 | 0.0616 | 0.0639 | 0.0762 | 0.0812 |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (transistors) | at most 12 | mV | schematic | 0.0764 | 0.1039 | 0.1326 | 0.0616 | 0.0639 | 0.0762 | 0.0812 |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | 0.015835 | 0.031195 | 0.033256 | 0.01743 | 0.014972 | 0.019849 | 0.025036 |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.0081481 | -0.0041751 | 0.0010101 | -0.0018457 | -0.0063912 | -0.0098653 | 0.0011846 |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.034007 | -0.042357 | -0.035286 | -0.022452 | -0.029118 | -0.041448 | -0.024518 |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (controller in d_cosim) | at most 0 | reads | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## 3 Misses
 
-The following table lists every row missed at a crossing, with the case where
-signoff found its worst figure.
-
-| Row | Crossing | Where | Figure | Limit |
-|---|---|---|---|---|
-| Stretch: -3 dB bandwidth at mid-supply (extracted) | ss_hot | ss_hot | 24.788 | at least 25 |
-| Stretch: -3 dB bandwidth at mid-supply, run at 125 C (extracted) | slow | slow temp=125 | 24.788 | at least 25 |
-| Stretch: -3 dB bandwidth at mid-supply, run at 125 C (extracted) | ss_hot | ss_hot temp=125 | 24.788 | at least 25 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | slow | slow vin_frac=0.1, 3sigma of 5 samples | -9.9173 | at least -6, at most 6 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | ss_hot | ss_hot vin_frac=0.1, 3sigma of 5 samples | -10.124 | at least -6, at most 6 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | ff_hot_low | ff_hot_low vin_frac=0.1, 3sigma of 5 samples | -11.522 | at least -6, at most 6 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | sf_cold | sf_cold vin_frac=0.1, 3sigma of 5 samples | -11.123 | at least -6, at most 6 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | fs_cold | fs_cold vin_frac=0.1, 3sigma of 5 samples | -10.825 | at least -6, at most 6 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | ss_passive_bcs | ss_passive_bcs vin_frac=0.1, 3sigma of 5 samples | -10.023 | at least -6, at most 6 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | ff_passive_wcs | ff_passive_wcs vin_frac=0.1, 3sigma of 5 samples | -10.744 | at least -6, at most 6 |
+No row was missed at any crossing.

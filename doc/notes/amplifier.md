@@ -270,17 +270,7 @@ The drawn core keeps these W and L and four units a device, but with fewer and w
 (two for most units), which keeps each row near 90 um long. The drawn split is given in the
 layout note (Amplifier core layout, section 2), and the schematic follows it.
 
-## 9 Open items
-
-The loop bench opens the loop at inn through goats_buffer_open, the level of
-netlist/goats_buffer.spice that the closed buffer instantiates, so both carry the same cells
-and wire loads. The benches drive en and enb from the rails, as goats_ls is not in the path.
-The p2 rule of the plan was not evaluated by hand; the loop bench at the fast corner (66.6
-degrees at 10 pF, mid-supply) stands for it. Every figure in sections 4 to 8 comes from the
-schematic. The drawn core will add capacitance at the folding nodes, the mirror node and the
-output gates, and its figures will come from the extraction.
-
-## 10 Power-down with the pad held
+## 9 Power-down with the pad held
 
 In power-down (en and every select low) the pad can be held anywhere between the rails by the
 tester or by another macro on the line. The power-down bench (`benches/powerdown.spice`) holds
@@ -330,3 +320,13 @@ of the held devices, so their level moves leakage alone. In the bench at tt they
 The enabled figures did not move with the fix. Gain error, bandwidth, phase margin, the rail
 reads and the quiescent current (0.9576 mA at tt) agree to four digits with the runs before it,
 in the same run after the fix.
+
+## 10 Open items
+
+The loop bench opens the loop at inn through goats_buffer_open, the level of
+netlist/goats_buffer.spice that the closed buffer instantiates, so both carry the same cells
+and wire loads. The benches drive en and enb from the rails, as goats_ls is not in the path.
+The p2 rule of the plan was not evaluated by hand; the loop bench at the fast corner (66.6
+degrees at 10 pF, mid-supply) stands for it. Every figure in sections 4 to 8 comes from the
+schematic. The figures of the drawn core, from its extraction, are in the layout note (Amplifier
+core layout, section 5).

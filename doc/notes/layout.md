@@ -112,19 +112,47 @@ bandwidth_slow_hot.
 The core's wiring costs about 2 degrees of phase margin and 1 to 2% of bandwidth. Gain error
 and the rail reads are DC figures, which the capacitance-only extraction leaves unchanged.
 
-## 6 Design failures
+## 6 Own rule measurement
+
+`layout/rules.py` measures two of the kit's rules on the core's GDS beside the kit's deck and
+prints each margin. For LU.b it takes N+ active outside every NWell and PWell block, and finds
+the largest distance from any of its points to a substrate tie (pSD active outside a well) by
+halving the distance until the grown ties cover it to 2 nm. For the wide-metal rules it finds
+the parts of Metal1 to Metal5 and TopMetal2 wider than each rule's width and measures every
+space to them with a parallel run above the rule's run, up to 2 um beyond the rule's space. It
+runs as the command bench rules of `signoff/goats_core.toml`, and refuses a netlist that is
+not Magic's extraction of the cell it measures, so the layout measured is the one simulated.
+`make test` checks it against known cases that `tests/cases/rules_cases.py` writes into
+`build/rules_cases/` (ties at 19 and 21 um, Metal2 spaces of 0.21 to 0.25 um, Metal1 spaces of
+0.21 and 0.23 um, the worse of two cases in both orders, and missing, garbled and mismatched
+inputs, which must fail).
+
+The following table gives its figures on the drawn core from `signoff run
+signoff/goats_core.toml -j 4`.
+
+| Figure | Value (um) | Row |
+|---|---|---|
+| tie_distance_um | 4.74 | |
+| tie_margin_um | 15.26 | tie_distance, at least 0 |
+| space_margin_um | 2.00 | wide_metal_space, at least 0 |
+
+The spacing margin reads the 2 um cap. The core draws no Metal1 wider than 0.3 um, and none of
+its wide pieces on Metal2 to Metal5 (4, 4, 26 and 4 of them after merging) has a neighbour
+within 2 um over a run above 1 um.
+
+## 7 Design failures
 
 Each failure below was reported by `signoff run signoff/goats_core.toml --only drc,lvs` on the
 layout of its time, with the first sizes, and the counts are from those runs.
 
-### 6.1 Gate bar against the middle stripe
+### 7.1 Gate bar against the middle stripe
 
 With `conn_gates 1` and gate contacts at the bottom only, the generator joins the finger pads
 with a Metal2 bar that ends 0.15 um below the source stripe between the fingers, and the deck
 reported 253 M2.b errors. Every finger now keeps its own pad (`conn_gates 0`), and the script
 drops one Metal2 stub from each pad to the gate track.
 
-### 6.2 Thick-oxide strips over the rings
+### 7.2 Thick-oxide strips over the rings
 
 A generated ring is 0.3 um of hv diffusion. Where a unit's ring stands farther from its
 device than the generator's own distance, which happens to every unit shorter than the
@@ -134,12 +162,12 @@ height instead made rings of unequal height meet in T-junctions, which gave Cnt.
 and Act.b errors. The rings are now 0.4 um wide (`diff_width`) and moved out by the added
 0.05 um (`diff_tap_space`), and every unit of a row is redrawn to one ring height.
 
-### 6.3 Via stacks under the minimum area
+### 7.3 Via stacks under the minimum area
 
 The stacks from the capacitor plates to Metal3 left Metal3 and Metal4 islands of 0.09 um2
 against M3.d and M4.d's 0.144 um2. Each stack now has 0.42 um pads on Metal2 to Metal4.
 
-### 6.4 The rppd resistors
+### 7.4 The rppd resistors
 
 LVS found no rppd, because Magic writes no EXTBlock (111/0) and the kit's deck then does not
 recognise the resistor. `layout/extblock.py` adds EXTBlock over the resistor's poly, grown by
