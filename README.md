@@ -91,13 +91,13 @@ The drawn core passes the kit's KLayout DRC with no error and matches its schema
 covers 34,993 um2 (goats_amp_core.area_um2) and carries 1,982 fF of extracted wiring. The
 whole circuit is every analog block in transistors with the controller's source running in
 ngspice through d_cosim. The planted faults (a start-up device on the wrong node, two sense
-channels crossed, and one unit of the NMOS pair on its partner's drain in the layout script) are
-each caught by the sign-off run. The readable range into 1 kOhm is 0 V to VDD - 0.25 V.
+channels crossed, and the inn half of the NMOS pair on its partner's drain in the layout script)
+are each caught by the sign-off run. The readable range into 1 kOhm is 0 V to VDD - 0.25 V.
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
-outside CI, and `doc/crossings.md` records every figure with the command that made it. Every
-row holds there, the stretch rows included. Everything not yet built stands in `signoff/pending`, which
-`make check` prints.
+outside CI, and `doc/crossings.md` records every figure with the command that made it. Every row
+holds there, the stretch rows included. Everything not yet built stands in `signoff/pending`,
+which `make check` prints.
 
 ## 3 Use
 
