@@ -70,18 +70,22 @@ def tie_in_well():
     return layout
 
 
-def space_at(layer, space):
+def tied():
+    # A tie beside a small N+ area, so LU.b holds and only spacing is tested.
     layout, cell = new()
     tie(cell, layout, -2, -10)
     nplus(cell, layout, 2, -10)
+    return layout, cell
+
+
+def space_at(layer, space):
+    layout, cell = tied()
     wide_pair(cell, layout, layer, 0, space)
     return layout
 
 
 def space_two(first, second):
-    layout, cell = new()
-    tie(cell, layout, -2, -10)
-    nplus(cell, layout, 2, -10)
+    layout, cell = tied()
     wide_pair(cell, layout, METAL2, 0, first)
     wide_pair(cell, layout, METAL2, 20, second)
     return layout
@@ -89,9 +93,7 @@ def space_two(first, second):
 
 def short_run():
     # A run of 0.8 um is under the rule's 1 um, so only the 2 um search window remains.
-    layout, cell = new()
-    tie(cell, layout, -2, -10)
-    nplus(cell, layout, 2, -10)
+    layout, cell = tied()
     box(cell, layout, METAL2, 0, 0, 1, 5)
     box(cell, layout, METAL2, 1.1, 0, 1.3, 0.8)
     return layout
