@@ -56,6 +56,8 @@ test:
 	@test -n "$(PYTHON)" || { echo "make: PYTHON_EXE is not set; it names the Python with the klayout module" >&2; exit 1; }
 	$(PYTHON) tests/rules_test.py
 	python3 -m unittest tests/test_crossings_report.py
+	python3 -m unittest tests/test_characteristics.py
+	python3 -m unittest tests/test_plots.py
 
 .PHONY: check
 check: all test
@@ -97,3 +99,31 @@ crossings: all test
 	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) system --corner CROSSING -j 1 --out $(CROSSING_OUT)/CROSSING/system" \
 	    --output doc/crossings.md || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- datasheet
+# The characteristics table comes from the last sign-off run of each
+# configuration, so run make check first.
+SIGNOFF_RUNS := $(BUILD)/signoff
+
+.PHONY: datasheet
+datasheet:
+	python3 doc/characteristics.py \
+	    --config signoff/goats.toml=$(SIGNOFF_RUNS)/goats \
+	    --config signoff/goats_core.toml=$(SIGNOFF_RUNS)/goats_core \
+	    --pending signoff/pending --datasheet doc/datasheet.md
+
+# Plot decks run through a configuration outside signoff/, so CI never runs
+# them, and the picture script draws what they wrote.
+PLOT_PYTHON := python3
+PLOT_CONFIG := plots/plots.toml
+PLOT_OUT    := $(BUILD)/plots
+
+.PHONY: plots
+plots: all
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+	rm -rf $(PLOT_OUT)
+	$(SIGNOFF) sim $(PLOT_CONFIG) loop_curve --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out $(PLOT_OUT)/loop
+	$(PLOT_PYTHON) plots/plots.py \
+	    --loop $(PLOT_OUT)/loop/spec/loop_curve/*/loop_curve.txt \
+	    --loop-caption "Buffer loop gain at tt into 10 pF parallel 1 kOhm, extracted core" \
+	    --loop-output doc/goats_loop.png

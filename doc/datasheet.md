@@ -1,0 +1,379 @@
+# GOATS analog test-access macro
+
+## 1 Description
+
+GOATS connects one of eight internal nodes of an optical-link transceiver on IHP SG13G2 to one
+analog pad for the production tester. Five channels take sense nodes and three take the 10%, 50%
+and 90% taps of an rppd ladder inside the macro, which serve as self-test references. The
+selected node passes through an hv transmission gate to a rail-to-rail unity-gain buffer, which
+drives the pad into 10 pF parallel 1 kOhm with at most 0.1% gain error.
+
+The buffer's complementary NMOS and PMOS input pairs fold into one shared cascode summing stage,
+so the input reaches both rails. A floating class-AB control sets the quiescent current of a
+Miller-compensated common-source push-pull stage, which drives the pad through an rppd series
+resistor. Feedback is taken at the pad, so the drop across that resistor lies inside the loop.
+In power-down the output devices are off and off-state hv NMOS and PMOS clamps hold the pad.
+
+A beta-multiplier reference with an rppd resistor and a start-up branch biases the buffer. Nine
+cross-coupled level shifters take the eight selects and the enable from the 1.2 V logic to the
+3.3 V supply. The controller goats_ctrl on the 1.2 V logic holds a 4-bit test register, drives
+one-hot selects with two clock cycles of break-before-make and sequences power-down and wake.
+The block diagram below shows the signal path.
+
+```
+  sense0..4 ──┐   ┌─────────────┐
+  ladder taps ┼──►│ 8 x TG      ├─ bus ─► inp ┌───────────────┐ gp,gn ┌─────────┐ out  Rs   pad
+  10/50/90 %  ┘   │ (goats_tg)  │             │ goats_amp_core├──────►│goats_out├──/\/\──┬──► tester
+                  └──▲──────────┘       ┌────►│ inn       Cm  │◄─out──│ clamps  │        │  10 pF || 1 k
+                     │ on/onb x8        │     └──▲────────────┘       └─────────┘        │
+               ┌─────┴──────┐           └──────────────────── feedback at the pad ───────┘
+  clk,rst_n ──►│ goats_ctrl ├─sel[7:0],en─► 9 x goats_ls (1.2 V to 3.3 V)
+  pd, tr_* ───►│ (1.2 V)    │                  │ en_h/en_hb ──► goats_bias (ibn, ibp) ──► core
+               └────────────┘                  └────────────► goats_ladder enable
+```
+
+The amplifier core goats_amp_core, from the input pairs to the Miller capacitors, is drawn in
+Magic with common-centroid input pairs and simulated from its extraction. Every other analog
+block is a hand-written SPICE schematic. The picture below shows the drawn core (167 x 210 um),
+rendered by `make picture`.
+
+![goats_amp_core layout](goats_amp_core.png)
+
+## 2 Pins
+
+The analog macro goats_analog has the pins below.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| sense0 to sense4 | analog input | VDD | sensed nodes of channels 0 to 4 |
+| sel0 to sel7 | input | VDDL | one-hot channel selects, high closes the channel |
+| en | input | VDDL | enables the reference, the buffer and the ladder together |
+| pad | analog output | VDD | buffered channel, to the tester's pad |
+| vdd | supply | | 3.3 V analog supply |
+| vddl | supply | | 1.2 V logic supply of the level shifters' input inverters |
+| vss | ground | | common ground of both supplies |
+
+The ladder taps are internal nodes of the macro and reach the pad only through channels 5 to 7.
+The controller goats_ctrl has the pins below. Its sel[7:0] and en drive sel0 to sel7 and en of
+the macro.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| clk | input | VDDL | 10 MHz clock, rising edge |
+| rst_n | input | VDDL | asynchronous reset, active low |
+| pd | input | VDDL | power-down, active high, sampled at the rising edge |
+| tr_we | input | VDDL | test register write enable, sampled at the rising edge |
+| tr_d[3:0] | input | VDDL | test register data |
+| tr_q[3:0] | output | VDDL | test register read-back |
+| sel[7:0] | output | VDDL | one-hot channel selects |
+| en | output | VDDL | macro enable |
+| ready | output | VDDL | high once en has been high for 32 cycles, gates every select |
+
+## 3 Operating conditions
+
+The macro is specified over the conditions below.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Analog supply VDD | 2.97 | 3.3 | 3.63 | V |
+| Logic supply VDDL | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Clock frequency | | 10 | | MHz |
+| Pad load | | 10 pF parallel 1 kOhm | | |
+| Source impedance of a sense node | | 1 kOhm | | |
+| Sense node level | 0 | | VDD | V |
+
+The wake time of 32 cycles and the settling time of section 4 assume the 10 MHz clock. Every
+bench adds an estimated 0.3 pF of pad metal to the load, because the kit's bondpad model is
+empty. The phase margin is also taken with 1 pF parallel 1 kOhm.
+
+Sign-off runs every bench at the three corners below. MOS devices take the process corner,
+resistors and MIM capacitors the kit's corner in the third column.
+
+| Corner | MOS | rppd, MIM | VDD (V) | VDDL (V) | Temperature (C) |
+|---|---|---|---|---|---|
+| tt | tt | typical | 3.30 | 1.20 | 27 |
+| slow | ss | wcs | 2.97 | 1.08 | -40 |
+| fast | ff | bcs | 3.63 | 1.32 | 125 |
+
+Each block's shortest bench also runs once, outside CI, at the crossings that these three
+leave out (ss at 125 C and 2.97 V, ff at 125 C and 2.97 V, sf and fs at -40 C with VDD of 3.63 V
+and VDDL of 1.08 V, and the passives at the opposite extreme to the transistors). The document
+GOATS crossings gives every figure there in section 2, and its section 3 lists no row missed at
+any crossing.
+
+## 4 Electrical characteristics
+
+The tables below come from the last sign-off run of each configuration, written by `make
+datasheet`. Each figure is the worst at its corner over the row's input levels and loads, as
+signoff printed it. A blank cell is a corner that the row does not name. The offset figure is
+the bound of mean plus or minus 3 sigma that lies farther from zero, with its sign. The view
+names what the amplifier core was simulated from, since every bench that holds the core
+simulates its Magic extraction while signoff words each verdict of the models configuration
+"on the schematic". Every other analog block is simulated from its schematic, and the
+controller runs from its source in ngspice through d_cosim in the system bench. A row that is
+not measured yet carries its reason from the pending list.
+
+<!-- generated by doc/characteristics.py (make datasheet) from signoff's values.csv and report.json; edit the script, not this block -->
+The following table gives the rows of `signoff run signoff/goats.toml` (signoff 1.6c, verdict OPEN).
+
+| Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 0.00309 | 0.00277 | 0.00407 | extracted core | gain | met |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | -3.45 | -3.43 | -3.25 | extracted core, mismatch, 30 samples | offset | met |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | -3.45 | -3.43 | -3.25 | extracted core, mismatch, 30 samples | offset | met (stretch) |
+| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 44.1 | 35.7 | 51.4 | extracted core | bandwidth | met |
+| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 44.1 | 35.7 | 51.4 | extracted core | bandwidth | met (stretch) |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 70.1 | 73.8 | 63.9 | extracted core | loop | met |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 438 | 440 | 391 | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.08 |  |  | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.08 | 0.0764 | 0.108 | extracted core | system | met |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0218 | 0.0158 | 0.0303 | extracted core | system | met |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.00318 | -0.00815 | 0.00152 | extracted core | system | met |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0302 | -0.034 | -0.0299 | extracted core | system | met |
+| Off-channel leakage into a sensed node, 125 C, fast corner (`leakage`) | at most 2 | nA |  |  | 1.39 | schematic | leakage | met |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (`quiescent`) | at most 1.6 | mA | 0.956 |  |  | extracted core | quiescent | met |
+| Reference start-up from a 1 us supply ramp, to within 2% of its final current (`startup`) | at most 5 | us | 1.01 | 1.02 | 1 | schematic | startup | met |
+| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | not measured | not measured | not measured | model | model | pending, the real-number model and its command bench are not built yet |
+| Self-checking controller bench around the model: failed checks (`logic_bench`) | at most 0 | checks | not measured |  |  | Icarus | logic | pending, the controller's self-checking bench around the model is not built yet |
+| Reset test: controller output bits unknown after reset (`logic_reset`) | at most 0 | bits | not measured |  |  | Icarus | logic | pending, the controller's reset test in Icarus is not built yet |
+| Controller through the stock OpenROAD flow: routing and antenna violations (`flow_violations`) | at most 0 | violations | not measured |  |  | OpenROAD | flow | pending, the controller's OpenROAD flow script is not built yet |
+| Controller worst setup slack at the slow and fast library corners, 5% derate, 10 MHz (`flow_setup`) | at least 0 | ns | not measured |  |  | OpenROAD | flow | pending, the controller's OpenROAD flow script is not built yet |
+| Controller worst hold slack at the slow and fast library corners, 5% derate (`flow_hold`) | at least 0 | ns | not measured |  |  | OpenROAD | flow | pending, the controller's OpenROAD flow script is not built yet |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.193 | 0.132 | 2.98 | extracted core | rails | met |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.000382 | 0.00181 | 0.00719 | extracted core | rails | met |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.798 | 0.789 | 0.846 | extracted core | rails | met |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 28.5 |  | extracted core | bandwidth | met (stretch) |
+| Level shifter latch pull-down current over pull-up current at mid-rail (`shifter_drive`) | at least 2 |  | 5.51 | 3.91 | 6.89 | schematic | shifter | met |
+| Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (`shifter_keeper`) | at least 0.5 | V | 1.24 | 1.14 | 1.32 | schematic | shifter | met |
+| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (`powerup_sense`) | at most 2 | nA | 0.000223 | 3.74e-06 | 0.116 | extracted core | powerup | met |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.00323 | 0.00161 | 0.183 | extracted core | powerup | met |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.00433 | 0.00276 |  | extracted core | powerdown | met |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.184 | extracted core | powerdown | met |
+| Whole circuit, test register read back after each of its eight writes, wrong codes (`register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | system | met |
+
+The following table gives the planted faults of the same run.
+
+| Check | Item | Status | Result |
+|---|---|---|---|
+| faults | startup_kick_wrong_node | pass | caught by spec:startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
+| faults | sense_channels_swapped | pass | caught by spec:function_tt: 660.002 mV (at most 12) at tt |
+
+The following table gives the rows of `signoff run signoff/goats_core.toml` (signoff 1.6c, verdict PASS).
+
+| Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 70.1 | 73.8 | 63.9 | extracted core | core_loop | met |
+| LU.b, 20 um less the farthest distance from N+ outside a well to a substrate tie (`tie_distance`) | at least 0 | um | 15.3 |  |  | drawn core, own script | rules | met |
+| Wide-metal spacing on Metal1 to Metal5 and TopMetal2, least space less the rule's, capped at 2 um (`wide_metal_space`) | at least 0 | um | 2 |  |  | drawn core, own script | rules | met |
+
+The following table gives the layout checks and planted faults of the same run.
+
+| Check | Item | Status | Result |
+|---|---|---|---|
+| drc | goats_amp_core | pass | no violation |
+| lvs | goats_amp_core | pass | 94 devices and 11 ports match |
+| pex | goats_amp_core | pass | 1982 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
+| faults | core_pair_drain_crossed | pass | caught by lvs:goats_amp_core: unmatched nets of the layout: net@(3.41,57.87) (2 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), net@(3.25,120.57) (2 sg13_hv_pmos source/drain); unmatched nets of the schematic: fold_p2 (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), fold_p1 (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), left_top (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain) |
+<!-- end of the block generated by doc/characteristics.py -->
+
+The loop gain and phase of the buffer at the three input levels are plotted below. The curves
+come from the extracted core at tt into 10 pF parallel 1 kOhm, written by the deck
+`plots/loop_curve.spice` (the loop bench's circuit) through `signoff sim plots/plots.toml
+loop_curve --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out build/plots/loop`, which `make
+plots` runs. The phase margins in the legend are those of the phase_margin row at tt with
+10 pF. Both input pairs conduct at mid-supply, so the unity-gain frequency there is about twice
+that at 10% and 90%.
+
+![Loop gain and phase at 10%, 50% and 90% of VDD](goats_loop.png)
+
+## 5 Test register and timing
+
+The test register holds the channel and a connect bit, as listed below. tr_q shows the register
+at all times.
+
+| Bit | Name | Function |
+|---|---|---|
+| 3 | connect | 1 closes the channel in bits 2 to 0, 0 opens every channel |
+| 2 to 0 | channel | channel number |
+
+The channels are numbered as below.
+
+| Channel | Node | Write code tr_d |
+|---|---|---|
+| 0 to 4 | sense0 to sense4 | 8 to 12 |
+| 5 | 10% ladder tap | 13 |
+| 6 | 50% ladder tap | 14 |
+| 7 | 90% ladder tap | 15 |
+
+A write is tr_we high at a rising clock edge, which loads tr_d into the register at that edge.
+The table below gives the edge at which each event takes effect.
+
+| Event | Effect |
+|---|---|
+| rst_n low | register, selects, en and ready cleared at once |
+| write that changes the one-hot value | every select low at the write's edge, new select high two edges later |
+| write that leaves the one-hot value | no select moves |
+| pd high at an edge | ready and every select low at that edge, en low at the next edge |
+| pd low at an edge | en high at the next edge |
+| en high for 32 edges | ready high |
+| ready high | selects follow the register from the next edge |
+
+A write during break-before-make restarts the two-cycle gap. A write during wake loads the
+register, and its select rises one edge after ready. Leaving reset with pd low raises en at the
+second edge. No sequence closes a channel before the buffer has been enabled for 3.2 us.
+
+The diagrams below follow the controller's source, rtl/goats_ctrl.sv. Inputs change at the
+falling edge, and each edge is labelled above the clock. A write of channel 7 while channel 5 is
+closed gives two full cycles of break-before-make.
+
+```
+edge        E-1     E       E+1     E+2     E+3
+clk         /‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___
+tr_we       ____/‾‾‾‾‾‾‾\___________________________
+tr_d        ====X 1111  X===========================
+tr_q        1101    X 1111
+sel[5]      ‾‾‾‾‾‾‾‾\_______________________________
+sel[7]      ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                    |<- 2 cycles -->|
+```
+
+In power-down the selects open at the first edge that sees pd high and en falls one edge later,
+so the buffer is still biased while the channel opens.
+
+```
+edge        P-1     P       P+1     P+2
+clk         /‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___
+pd          ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+sel[7]      ‾‾‾‾‾‾‾‾\_______________________
+ready       ‾‾‾‾‾‾‾‾\_______________________
+en          ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+```
+
+On wake en rises first, ready follows 32 cycles later, and the select held in the register
+closes one edge after ready.
+
+```
+edge        W-1     W       W+1     W+2      W+32    W+33    W+34
+clk         /‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\_//_/‾‾‾\___/‾‾‾\___/‾‾‾\___
+pd          ‾‾‾‾\_________________________//_________________________
+en          ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾//‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ready       ______________________________//_________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+sel[7]      ______________________________//_________________/‾‾‾‾‾‾‾
+```
+
+The system bench reads the register back through tr_q after each of its eight writes, and the
+register_readback row of section 4 counts the codes that differ from the one written.
+
+## 6 Power-up and power-down
+
+rst_n must stay low until both VDD and VDDL are valid. The normal order is VDDL first, then VDD,
+then rst_n released with pd high. The reset holds every select and en low, so the level
+shifters come up with every channel open and the reference, buffer and ladder off. pd then
+falls, and the first write may follow at once, since its select waits for ready.
+
+VDD may also rise before VDDL. Each level shifter's latch is then tipped to its off state by two
+MOS capacitors as VDD rises, and two weak cross-coupled NMOS keepers hold it there while VDDL is
+absent. Every transmission gate stays off and the macro stays disabled. The rows powerup_sense
+(current into a sense node, neighbours at opposite rails) and powerup_supply (VDD current) of
+section 4 hold this state at every corner.
+
+While the macro is disabled (en low, which follows one edge after pd rises) the output devices
+are off and the pad is left to the off-state clamps, so the tester or another macro on the line
+may hold the pad anywhere between VSS and VDD. The power-down switches pull both output gates and
+both class-AB gates to their rails, so neither the output stage nor the class-AB control
+conducts. The rows powerdown_supply and powerdown_supply_fast of section 4 hold the VDD current
+with the pad held at 0, VDD/2 and VDD through 1 kOhm. The pad must not be driven beyond the
+rails, because the clamps' drain junctions then conduct. Driving the pad while VDD is off has not
+been simulated.
+
+## 7 Readable range and device rating
+
+The readable range into 1 kOhm is 0 V to VDD - 0.25 V. Above about 92% of VDD the output PMOS
+runs out of overdrive while it sources the load current through the series resistor, so a higher
+node cannot be read into 1 kOhm within 12 mV. Into a light load (100 kOhm) the range reaches VDD.
+The table below lists the rows that read nodes at the ends of the range and inside it, each
+within 12 mV.
+
+| Node level | Load | Row of section 4 |
+|---|---|---|
+| 0 V | 10 pF parallel 1 kOhm | rail_low |
+| 10% to 90% of VDD, eight nodes | 10 pF parallel 1 kOhm | function_tt, function |
+| 10% and 90% of VDD, slope | 10 pF parallel 1 kOhm | gain_error |
+| VDD - 0.25 V | 10 pF parallel 1 kOhm | rail_high |
+| VDD | 10 pF parallel 100 kOhm | rail_top |
+
+The kit rates hv devices for a gate voltage of 3.3 V, the NMOS at L of 0.6 um or more and the
+PMOS at L of 0.5 um or more. The supply reaches 3.63 V, 10% above that rating. Every hv NMOS of
+the macro has L of 0.6 um or more and every hv PMOS L of 0.5 um or more, as read from the cell
+netlists and from the core's extracted netlist of the sign-off run. The only thin-oxide devices
+of the macro are the level shifters' input inverters, which sit on VDDL.
+
+## 8 Self-test with the ladder taps
+
+The ladder is ten equal rppd units of 10 kOhm between an enable switch at each end, so its taps
+sit at 10%, 50% and 90% of VDD whatever the supply. The enable switches add about 30 to 45 Ohm
+to each end, which raises the 10% tap and lowers the 90% tap by about 0.02 to 0.03% of VDD (Mux,
+level shifter and ladder, section 3). The tester reads the three taps as follows.
+
+1. Hold rst_n low until VDD and VDDL are valid, then release it with pd high.
+2. Take pd low. en rises one edge later.
+3. Measure VDD at the macro, since every tap is a fraction of it.
+4. Write 14 (50% tap) and read the pad no earlier than 1 us after the write's clock edge.
+5. Write 13 (10% tap) and read the pad no earlier than 1 us after the write's clock edge.
+6. Write 15 (90% tap) and read the pad no earlier than 1 us after the write's clock edge.
+
+The select of the first write after wake closes one edge after ready, 34 edges after the edge
+that samples pd low, so the first read comes no earlier than 1 us after that, about 4.5 us after
+pd falls at 10 MHz. The step from the 10% tap to the 90% tap is the one that the settling row of
+section 4 times, from the write's clock edge with break-before-make included. Each read must lie
+within 0.4% of VDD of its tap's fraction, as the tap_ratio rows of section 4 require.
+
+The table below gives the expected pad voltage of each tap and its limits at the three supplies.
+The design value is the tap's fraction of VDD, and the limits are 0.4% of VDD either side of it.
+The simulated pad voltage comes from the whole circuit at tt (27 C) with the extracted core,
+from `signoff sim signoff/goats.toml system --corner tt --at vdd=2.97,3.3,3.63 -j 2 --out
+build/taps`, read at the end of each read window.
+
+| VDD (V) | Tap | Design value (V) | Lower limit (V) | Upper limit (V) | Simulated pad at tt (V) | Ratio error (% of VDD) |
+|---|---|---|---|---|---|---|
+| 2.97 | 10% | 0.2970 | 0.2851 | 0.3089 | 0.29768 | +0.023 |
+| 2.97 | 50% | 1.4850 | 1.4731 | 1.4969 | 1.48489 | -0.004 |
+| 2.97 | 90% | 2.6730 | 2.6611 | 2.6849 | 2.67203 | -0.033 |
+| 3.30 | 10% | 0.3300 | 0.3168 | 0.3432 | 0.33072 | +0.022 |
+| 3.30 | 50% | 1.6500 | 1.6368 | 1.6632 | 1.64990 | -0.003 |
+| 3.30 | 90% | 2.9700 | 2.9568 | 2.9832 | 2.96901 | -0.030 |
+| 3.63 | 10% | 0.3630 | 0.3485 | 0.3775 | 0.36377 | +0.021 |
+| 3.63 | 50% | 1.8150 | 1.8005 | 1.8295 | 1.81490 | -0.003 |
+| 3.63 | 90% | 3.2670 | 3.2525 | 3.2815 | 3.26598 | -0.028 |
+
+The three reads P10, P50 and P90 give the path's slope s and offset o, taken as a straight line
+through the 10% and 90% reads, and the residual r of the 50% read from that line.
+
+    s = (P90 - P10) / (0.8 VDD)
+    o = (9 P10 - P90) / 8
+    r = P50 - (P10 + P90) / 2
+
+An offset shifts all three reads by the same voltage, so it appears in o alone. A gain error
+grows with the level, so it appears in s and moves the 90% read about nine times as far as the
+10% read. A fault at one channel or at the ladder's middle shows in r. The ladder's own end
+error compresses the taps towards mid-supply, so a sound path reads s slightly below 1 and o
+slightly above 0. In the runs above s - 1 is -0.069%, -0.065% and -0.062% at 2.97, 3.3 and
+3.63 V, o is 0.89, 0.93 and 0.99 mV, and r is 0.03 mV, computed from the printed pad voltages.
+The taps therefore check the path to the tap_ratio limits and not to the gain_error row, which
+the gain bench holds with sources at exactly 10% and 90% of VDD. A VDD at the macro that differs
+from the value used in the ratios looks exactly like a gain error, which is why step 3 measures
+it.
+
+The table below lists the patterns that point to a fault.
+
+| Reads | Likely cause |
+|---|---|
+| all three near 0 V | no output, because the buffer is disabled (pd high, rst_n low, VDDL absent) or the path to the pad is broken, so the 1 kOhm load pulls the pad down |
+| all three equal at another level | no channel closes and the bus holds its last level, or the buffer output is stuck |
+| each read off by the same voltage | offset in the buffer |
+| error growing with the level | gain error in the buffer or its feedback, or VDD measured wrongly |
+| 10% and 50% right, 90% low | the output stage cannot source the load (weak output PMOS or high series resistance), since the 90% tap lies below VDD - 0.25 V at every supply |
+| reads in the wrong order, for example the 10% write giving the 50% level | crossed selects or register bits, told apart by tr_q |
+| 10% near 0 V, 90% near the upper swing limit | an open ladder unit |
+| all three taps at one rail while sense nodes read correctly | a ladder enable switch stuck off |
