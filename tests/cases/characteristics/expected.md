@@ -11,7 +11,7 @@ The following table gives the rows of `signoff run signoff/demo.toml` (signoff 1
 | Bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 44.1 | 35.7 | 51.4 | extracted core | gain | met |
 | Offset, \|mean\| + 3 sigma (`offset`) | within ±12 | mV | -3.45 | 2.5 | 4.5 | extracted core, mismatch, 30 samples | gain | met |
 | Leakage into a node (`leakage`) | at most 2 | nA |  |  | 1.39 | schematic | leak | met |
-| Settling to 0.1% (`settling`) | at most 1000 | ns | 438 | 1040 | 391 | extracted core | system | missed |
+| Settling to 0.1% (`settling`) | at most 1000 | ns | 438 | 1040 | 391 | extracted core | system | missed, pending, the slow corner's tail is still being shortened |
 | Model against transistors (`model_settling`) | within ±20 | % | not measured | not measured | not measured | model | model | pending, the model is not built yet |
 | Stretch: bandwidth at ss, 125 C (`bandwidth_hot`) | at least 25 | MHz |  | 28.5 |  | extracted core | gain | met (stretch) |
 
