@@ -47,27 +47,30 @@ def load_toml(root, name):
         raise CharacteristicsError(f"{name}: {error}")
 
 
-def load_config(root, name):
-    """The configuration with its includes, included rows first."""
+def merge_config(root, name):
     data = load_toml(root, name)
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
-    merged = {"kind": None, "corner": [], "spec": [], "bench": [], "cell": [], "library": {}}
+    merged = {"corner": [], "spec": [], "bench": [], "cell": [], "library": {}}
     for included in includes:
-        part = load_config(root, included)
-        merged["kind"] = merged["kind"] or part["kind"]
+        part = merge_config(root, included)
         for key in ("corner", "spec", "bench", "cell"):
             merged[key].extend(part[key])
         merged["library"].update(part["library"])
-    merged["kind"] = data.get("kind", merged["kind"])
     for key in ("corner", "spec", "bench", "cell"):
         merged[key].extend(data.get(key, []))
     merged["library"].update(data.get("library", {}))
     merged["name"] = data.get("name", pathlib.Path(name).stem)
-    if not merged["corner"]:
-        raise CharacteristicsError(f"{name}: no [[corner]]")
     return merged
+
+
+def load_config(root, name):
+    """The configuration with its includes, included rows first."""
+    config = merge_config(root, name)
+    if not config["corner"]:
+        raise CharacteristicsError(f"{name}: no [[corner]]")
+    return config
 
 
 def drawn_cells(config):
