@@ -84,8 +84,8 @@ The macro is specified over the conditions below.
 | Sense node level | 0 | | VDD | V |
 
 The wake time of 32 cycles and the settling time of section 4 assume the 10 MHz clock. Every
-bench adds an estimated 0.3 pF of pad metal to the load, because the kit's bondpad model is
-empty. The phase margin is also taken with 1 pF parallel 1 kOhm.
+bench that holds the pad adds an estimated 0.3 pF of pad metal to the load, because the kit's
+bondpad model is empty. The phase margin is also taken with 1 pF parallel 1 kOhm.
 
 Sign-off runs every bench at the three corners below. MOS devices take the process corner,
 resistors and MIM capacitors the kit's corner in the third column.
