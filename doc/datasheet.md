@@ -187,6 +187,30 @@ that at 10% and 90%.
 
 ![Loop gain and phase at 10%, 50% and 90% of VDD](goats_loop.png)
 
+The output noise below is an estimate from a small-signal `.noise` run, since ngspice gives no
+noise in a transient. It covers the path of the gain bench with the extracted core, from the
+1 kOhm source and the selected channel to the pad loaded by 10 pF parallel 1 kOhm, and comes from
+`signoff sim plots/plots.toml noise --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out build/noise`
+and the same with `--corner slow,fast --out build/noise_corners`. The deck is
+`plots/noise.spice`. The density is that at the pad, and the total is integrated from 1 Hz to
+1 GHz.
+
+| Corner | Input (% of VDD) | At 1 kHz (nV/rtHz) | At 100 kHz (nV/rtHz) | At 10 MHz (nV/rtHz) | Total (uV rms) |
+|---|---|---|---|---|---|
+| tt | 10 | 117 | 23.0 | 19.8 | 123 |
+| tt | 50 | 62.7 | 12.5 | 12.6 | 143 |
+| tt | 90 | 94.1 | 22.3 | 23.3 | 142 |
+| slow | 10 | 101 | 20.5 | 17.5 | 109 |
+| slow | 50 | 55.5 | 11.3 | 11.7 | 129 |
+| slow | 90 | 84.6 | 20.3 | 20.4 | 125 |
+| fast | 10 | 125 | 23.9 | 21.6 | 142 |
+| fast | 50 | 72.6 | 14.2 | 14.0 | 164 |
+| fast | 90 | 103 | 25.1 | 26.2 | 161 |
+
+Near the rails only one input pair conducts and one device of the transmission gate carries the
+signal, so the density there is about twice that at mid-supply. The totals differ less than the
+densities, because the bandwidth at mid-supply is about twice that near the rails.
+
 ## 5 Test register and timing
 
 The test register holds the channel and a connect bit, as listed below. tr_q shows the register
@@ -327,7 +351,9 @@ The select of the first write after wake closes one edge after ready, 34 edges a
 that samples pd low, so the first read comes no earlier than 1 us after that, about 4.5 us after
 pd falls at 10 MHz. The step from the 10% tap to the 90% tap is the one that the settling row of
 section 4 times, from the write's clock edge with break-before-make included. Each read must lie
-within 0.4% of VDD of its tap's fraction, as the tap_ratio rows of section 4 require.
+within 0.4% of VDD of its tap's fraction, as the tap_ratio rows of section 4 require. A single
+sample of the pad carries up to about 0.16 mV rms of wideband noise (the noise estimate of
+section 4), so the tester averages each read or limits its bandwidth.
 
 The table below gives the expected pad voltage of each tap and its limits at the three supplies.
 The design value is the tap's fraction of VDD, and the limits are 0.4% of VDD either side of it.
