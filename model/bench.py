@@ -28,8 +28,6 @@ READ_TIME = 1.2e-6
 RISE_TIME = 100e-9
 FALL_TIME = 1.6e-6
 
-MODEL_SOURCES = ["model/tap_step.sv", "model/goats_model.sv", "rtl/goats_ctrl.sv"]
-
 
 class BenchError(Exception):
     pass
@@ -157,12 +155,13 @@ def step_part(folder, supply):
     result["sr_fall_single_vus"] = -fall_single / 1e6
     result["split_fall_v"] = 0.45 * supply if split_fall is None else split_fall
 
-    # slow tail of the rising step
-    step = measure.value_at(times, pads, FALL_TIME - 10e-9) - measure.value_at(times, pads, RISE_TIME)
-    amplitude, tau = measure.tail_fit(times, pads, RISE_TIME, FALL_TIME - 10e-9, 1e-3 * abs(step))
-    result["tail_fraction"] = -amplitude / step
+    # slow tail of the rising step, and its settling
+    final_time = FALL_TIME - 10e-9
+    step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, RISE_TIME)
+    _, tau = measure.tail_fit(times, pads, RISE_TIME, final_time, 1e-3 * abs(step))
     result["tail_ns"] = tau * 1e9
-    return result
+    settle = measure.settling(times, pads, RISE_TIME, RISE_TIME, final_time, RISE_TIME)
+    return result, settle
 
 
 def tap_part(folder, supply, logic_supply):
@@ -210,25 +209,61 @@ def write_parameters(path, parameters, corner):
             handle.write(f"{name} = {parameters[name]:.9g}\n")
 
 
-def run_model(folder, parameter_path, supply, tap10, tap90):
-    binary = os.path.join(folder, "tap_step.vvp")
+def compile_model(folder, bench):
+    binary = os.path.join(folder, bench + ".vvp")
+    sources = [os.path.join(ROOT, "model", bench + ".sv"), os.path.join(ROOT, "model", "goats_model.sv")]
+    if bench == "tap_step":
+        sources.append(os.path.join(ROOT, "rtl", "goats_ctrl.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog {bench}: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(folder, binary, parameter_path, arguments):
+    """Runs a model testbench and returns its 0.1% settling time (s) from its edge."""
     trace = os.path.join(folder, "model_trace.txt")
     if os.path.exists(trace):
         os.remove(trace)
-    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog: {compile_run.stderr.strip()}")
-    model_run = subprocess.run(["vvp", "-n", binary, f"+parameters={parameter_path}",
-                                f"+vdd={supply}", f"+tap10={tap10}", f"+tap90={tap90}",
-                                f"+trace={trace}"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as log:
-        log.write(model_run.stdout + model_run.stderr)
-    if model_run.returncode != 0 or "FATAL" in model_run.stdout + model_run.stderr:
-        raise BenchError(f"vvp: {(model_run.stdout + model_run.stderr).strip()}")
+    result = subprocess.run(["vvp", "-n", binary, f"+parameters={parameter_path}", f"+trace={trace}"]
+                            + [f"+{name}={value}" for name, value in arguments.items()],
+                            cwd=folder, capture_output=True, text=True)
+    output = (result.stdout + result.stderr).strip()
+    with open(os.path.join(folder, "model.log"), "a") as log:
+        log.write(output + "\n")
+    if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
+        raise BenchError(f"vvp: {output}")
     times, _, pads, edge = measure.read_trace(trace)
     return measure.settling(times, pads, edge, edge - 10e-9, edge + READ_TIME - 10e-9, edge - 40e-9)
+
+
+def fit_tail(folder, parameters, corner, supply, target):
+    """Slow-tail amplitude at which the model's large step settles with the transistors'.
+
+    The model's settling time grows with the amplitude, so it is bisected
+    between 0 and 5% of the step. With no tail the model may already settle
+    later than the transistors, and the amplitude is then 0.
+    """
+    binary = compile_model(folder, "large_step")
+    path = os.path.join(folder, "parameters_fit.txt")
+
+    def settle(fraction):
+        write_parameters(path, dict(parameters, tail_fraction=fraction), corner)
+        return run_model(folder, binary, path, {"vdd": supply})
+
+    low, high = 0.0, 0.05
+    if settle(low) >= target:
+        return low
+    if settle(high) < target:
+        raise BenchError(f"model large step settles under {1e9 * target:.1f} ns with the largest tail")
+    while high - low > 1e-5:
+        middle = 0.5 * (low + high)
+        if settle(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 # ---------------------------------------------------------------- main
@@ -260,21 +295,26 @@ def main():
     parameters.update(bus_part(folder, bus_log))
 
     run_ngspice("step", header, netlist, folder, ["step.txt"])
-    parameters.update(step_part(folder, supply))
+    slew, step_settle = step_part(folder, supply)
+    parameters.update(slew)
 
     run_ngspice("tap", header, netlist, folder, ["tap.txt"])
     delays, transistors = tap_part(folder, supply, logic_supply)
     parameters.update(delays)
 
+    parameters["tail_fraction"] = fit_tail(folder, parameters, corner, supply, step_settle)
+
     parameter_path = os.path.join(folder, "parameters.txt")
     write_parameters(parameter_path, parameters, corner)
-    model_settle = 1e9 * run_model(folder, parameter_path, supply,
-                                   transistors["tap10_v"], transistors["tap90_v"])
+    model_settle = 1e9 * run_model(folder, compile_model(folder, "tap_step"), parameter_path,
+                                   {"vdd": supply, "tap10": transistors["tap10_v"],
+                                    "tap90": transistors["tap90_v"]})
 
     error = 100.0 * (model_settle - transistors["settle_ns"]) / transistors["settle_ns"]
     print(f"settle_error_pct = {error:.4g}")
     print(f"transistor_settle_ns = {transistors['settle_ns']:.6g}")
     print(f"model_settle_ns = {model_settle:.6g}")
+    print(f"step_settle_ns = {1e9 * step_settle:.6g}")
     for name in PARAMETER_ORDER:
         print(f"{name} = {parameters[name]:.6g}")
     return 0

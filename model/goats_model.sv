@@ -190,6 +190,7 @@ module goats_model (
     endfunction
 
     real node [0:7];
+    bit  loaded = 1'b0;  // parameters in place
     real drive;          // amplifier state ahead of the non-dominant pole
     real slow;           // input seen through the slow tail pole
 
@@ -254,6 +255,7 @@ module goats_model (
         drive  = 0.0;
         slow   = 0.0;
         read_parameters();
+        loaded = 1'b1;
         forever begin
             #(STEP_NS);
             repeat (SUBSTEPS)
@@ -265,11 +267,16 @@ module goats_model (
     // Turn-on and turn-off delays differ, so the gap at the bus is the
     // controller's two cycles plus t_on_ns less t_off_ns.
     for (genvar channel = 0; channel < 8; channel++) begin : select_path
-        always @(sel[channel])
-            if (sel[channel] === 1'b1)
-                closed[channel] <= #(t_on_ns) 1'b1;
-            else
-                closed[channel] <= #(t_off_ns) 1'b0;
+        initial begin
+            wait (loaded);
+            forever begin
+                if (sel[channel] === 1'b1)
+                    closed[channel] <= #(t_on_ns) 1'b1;
+                else
+                    closed[channel] <= #(t_off_ns) 1'b0;
+                @(sel[channel]);
+            end
+        end
     end
 
 endmodule

@@ -41,7 +41,7 @@ def read_table(path, signals):
 
 
 def read_trace(path):
-    """Reads the model's trace: rows of time (ns), bus and pad, then the select edge."""
+    """Reads the model's trace: rows of time (ns), bus and pad, and the edge a step is timed from."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -53,7 +53,7 @@ def read_trace(path):
         if not fields:
             continue
         try:
-            if fields[0] == "select_edge" and len(fields) == 2:
+            if fields[0] == "edge" and len(fields) == 2:
                 edge = float(fields[1]) * 1e-9
                 continue
             if len(fields) != 3:
@@ -67,7 +67,7 @@ def read_trace(path):
         bus.append(values[1])
         pad.append(values[2])
     if edge is None:
-        raise MeasureError(f"{path}: no select edge")
+        raise MeasureError(f"{path}: no edge")
     if len(times) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     return times, bus, pad, edge

@@ -74,7 +74,7 @@ module tap_step;
         write(4'b1111, select_edge);
         #(SLOT_NS - ($realtime - select_edge));
         tracing = 1'b0;
-        $fdisplay(trace, "select_edge %.3f", select_edge);
+        $fdisplay(trace, "edge %.3f", select_edge);
         $fclose(trace);
         $finish;
     end
