@@ -45,6 +45,22 @@ $(BUILD):
 sim: all
 	$(SIGNOFF) sim signoff/goats.toml system --corner tt -j 2 --out $(BUILD)/system
 
+# ---------------------------------------------------------------- model
+# The model bench at the three corners, then the model's full-range DC sweep
+# with the parameters that each corner's run wrote. The sweep runs the three
+# corners side by side and takes about 2 minutes.
+MODEL_OUT := $(BUILD)/model
+MODEL_RUN  = $(SIGNOFF) sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out $(MODEL_OUT)
+
+.PHONY: model linearity
+model: all
+	$(MODEL_RUN)
+
+linearity: model
+	python3 model/linearity.py --build $(MODEL_OUT) --output doc/linearity.md \
+	    --command "$(MODEL_RUN)" \
+	    tt=$(MODEL_OUT)/spec/model/tt slow=$(MODEL_OUT)/spec/model/slow fast=$(MODEL_OUT)/spec/model/fast
+
 # sign-off of every configuration, then the open items
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target only after
 # every configuration has run, so one report shows all of them.
@@ -56,6 +72,7 @@ test:
 	@test -n "$(PYTHON)" || { echo "make: PYTHON_EXE is not set; it names the Python with the klayout module" >&2; exit 1; }
 	$(PYTHON) tests/rules_test.py
 	python3 -m unittest tests/test_crossings_report.py
+	python3 -m unittest tests/model_bench_test.py
 
 .PHONY: check
 check: all test

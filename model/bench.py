@@ -147,13 +147,12 @@ def step_part(folder, supply):
     split_fall = measure.split_level(times, pads, FALL_TIME, 0.25 * supply, 0.55 * supply,
                                      fall_both, fall_single, 5e-9)
 
-    # Where the two rates lie within 5%, the split sits mid-way and has no effect.
     result["sr_rise_vus"] = rise_both / 1e6
     result["sr_rise_single_vus"] = rise_single / 1e6
-    result["split_rise_v"] = 0.55 * supply if split_rise is None else split_rise
+    result["split_rise_v"] = split_rise
     result["sr_fall_vus"] = -fall_both / 1e6
     result["sr_fall_single_vus"] = -fall_single / 1e6
-    result["split_fall_v"] = 0.45 * supply if split_fall is None else split_fall
+    result["split_fall_v"] = split_fall
 
     # slow tail of the rising step, and its settling
     final_time = FALL_TIME - 10e-9

@@ -143,11 +143,10 @@ def split_level(times, values, start, low, high, rate_both, rate_single, window)
     """Pad level between low and high where the local slope first falls to the
     mean of the two slew rates.
 
-    The local slope is taken over window seconds. Returns None when the two
-    rates lie within 5% of each other, where the split has no effect.
+    The local slope is taken over window seconds. Where it never falls that far
+    inside the band, the hand-over between the pairs merges with the approach
+    to the final value, and the far end of the band is returned.
     """
-    if abs(rate_both - rate_single) < 0.05 * abs(rate_both):
-        return None
     rising = rate_both > 0
     threshold = 0.5 * (abs(rate_both) + abs(rate_single))
     begin = crossing(times, values, low if rising else high, start, rising)
@@ -158,7 +157,7 @@ def split_level(times, values, start, low, high, rate_both, rate_single, window)
         if slope < threshold:
             return value_at(times, values, when + 0.5 * window)
         when += 0.25 * window
-    raise MeasureError(f"slope never falls to {threshold:.4g} V/s between {low:.4g} and {high:.4g} V")
+    return high if rising else low
 
 
 def tail_fit(times, values, step_time, final_time, band):

@@ -1,0 +1,284 @@
+# ============================================================================
+# model_bench_test.py: known answers for the model bench's measures
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import bench      # noqa: E402
+import linearity  # noqa: E402
+import measure    # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def first_order_step(edge, tau, start, stop, initial=0.5, final=2.5, step=0.2e-9):
+    times, values = [], []
+    when = 0.0
+    while when <= stop:
+        if when < start:
+            value = initial
+        else:
+            value = final + (initial - final) * math.exp(-(when - start) / tau)
+        times.append(when)
+        values.append(value)
+        when += step
+    return times, values
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+class Settling(unittest.TestCase):
+
+    def test_first_order_rising(self):
+        # 0.1% of a first-order step is reached after tau ln(1000), here 69.08 ns
+        # after the step, which starts 200 ns after the edge.
+        times, values = first_order_step(0.0, 10e-9, 200e-9, 1.5e-6)
+        settle = measure.settling(times, values, 0.0, 150e-9, 1.4e-6, 100e-9)
+        self.assertAlmostEqual(settle * 1e9, 200 + 10 * math.log(1000), delta=0.2)
+
+    def test_first_order_falling(self):
+        times, values = first_order_step(0.0, 20e-9, 200e-9, 1.5e-6, initial=2.5, final=0.5)
+        settle = measure.settling(times, values, 50e-9, 150e-9, 1.4e-6, 100e-9)
+        self.assertAlmostEqual(settle * 1e9, 150 + 20 * math.log(1000), delta=0.3)
+
+    def test_step_never_settles(self):
+        times, values = first_order_step(0.0, 300e-9, 200e-9, 1.0e-6)
+        with self.assertRaises(MeasureError):
+            measure.settling(times, values, 0.0, 150e-9, 1.0e-6 - 1e-12, 100e-9)
+
+    def test_flat_trace_fails(self):
+        times = [index * 1e-9 for index in range(1000)]
+        with self.assertRaises(MeasureError):
+            measure.settling(times, [1.0] * 1000, 0.0, 10e-9, 900e-9, 0.0)
+
+
+class Slew(unittest.TestCase):
+
+    def ramp(self, rate):
+        times = [index * 1e-9 for index in range(400)]
+        values = [1.0 + rate * max(0.0, when - 50e-9) for when in times]
+        return times, values
+
+    def test_rising_rate(self):
+        times, values = self.ramp(20e6)
+        self.assertAlmostEqual(measure.slew_rate(times, values, 0.0, 1.5, 3.0) / 1e6, 20.0, places=6)
+
+    def test_falling_rate_keeps_sign(self):
+        times, values = self.ramp(-15e6)
+        self.assertAlmostEqual(measure.slew_rate(times, values, 0.0, 0.5, -2.0) / 1e6, -15.0, places=6)
+
+    def test_split_between_two_rates(self):
+        # 30 V/us up to 2.0 V, then 15 V/us
+        times = [index * 0.1e-9 for index in range(2000)]
+        values = []
+        for when in times:
+            climb = 0.5 + 30e6 * when
+            values.append(climb if climb < 2.0 else 2.0 + 15e6 * (when - 1.5 / 30e6))
+        split = measure.split_level(times, values, 0.0, 1.0, 2.5, 30e6, 15e6, 5e-9)
+        self.assertAlmostEqual(split, 2.0, delta=0.04)
+
+
+class Tail(unittest.TestCase):
+
+    def test_amplitude_and_time_constant(self):
+        # 2 V step with a fast part (5 ns) and a slow tail of -2 mV, 120 ns
+        times, values = [], []
+        for index in range(30000):
+            when = index * 0.1e-9
+            if when < 100e-9:
+                value = 0.0
+            else:
+                age = when - 100e-9
+                value = 2.0 - 2.0 * math.exp(-age / 5e-9) - 2e-3 * math.exp(-age / 120e-9)
+            times.append(when)
+            values.append(value)
+        amplitude, tau = measure.tail_fit(times, values, 100e-9, 2.9e-6, 2e-3)
+        self.assertAlmostEqual(amplitude * 1e3, -2.0, delta=0.02)
+        self.assertAlmostEqual(tau * 1e9, 120.0, delta=1.0)
+
+
+class Loop(unittest.TestCase):
+
+    def one_pole(self, gain, pole):
+        frequencies, gain_db, phase_deg = [], [], []
+        for index in range(401):
+            frequency = 10 ** (2 + index * 0.02)
+            response = gain / complex(1.0, frequency / pole)
+            frequencies.append(frequency)
+            gain_db.append(20 * math.log10(abs(response)))
+            phase_deg.append(math.degrees(math.atan2(response.imag, response.real)))
+        return frequencies, gain_db, phase_deg
+
+    def test_one_pole_unity_gain(self):
+        # 60 dB at DC with a pole at 10 kHz crosses unity near 10 MHz with 90.06 degrees
+        frequency, margin = measure.unity_gain(*self.one_pole(1000.0, 1e4))
+        self.assertAlmostEqual(frequency / 1e6, 1e4 * math.sqrt(1000.0 ** 2 - 1) / 1e6, delta=0.01)
+        self.assertAlmostEqual(margin, 180 - math.degrees(math.atan(frequency / 1e4)), delta=0.05)
+        self.assertAlmostEqual(margin, 90.06, delta=0.05)
+
+    def test_two_poles_margin(self):
+        frequencies, gain_db, phase_deg = [], [], []
+        for index in range(401):
+            frequency = 10 ** (2 + index * 0.02)
+            response = 1e4 / (complex(1.0, frequency / 1e3) * complex(1.0, frequency / 20e6))
+            frequencies.append(frequency)
+            gain_db.append(20 * math.log10(abs(response)))
+            phase_deg.append(math.degrees(math.atan2(response.imag, response.real))
+                             - (360.0 if response.imag > 0 else 0.0))
+        frequency, margin = measure.unity_gain(frequencies, gain_db, phase_deg)
+        expected = 180 - math.degrees(math.atan(frequency / 1e3)) - math.degrees(math.atan(frequency / 20e6))
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+        self.assertLess(margin, 75.0)
+
+    def test_no_crossing_fails(self):
+        frequencies, gain_db, phase_deg = self.one_pole(1000.0, 1e4)
+        with self.assertRaises(MeasureError):
+            measure.unity_gain(frequencies[:100], [value + 200 for value in gain_db[:100]], phase_deg[:100])
+
+    def test_corner_frequency(self):
+        frequencies, gain_db, _ = self.one_pole(1.0, 5e6)
+        self.assertAlmostEqual(measure.corner_frequency(frequencies, gain_db) / 1e6, 5.0, delta=0.02)
+
+
+class Transfer(unittest.TestCase):
+
+    def test_line_with_clipping(self):
+        supply = 3.0
+        inputs = [index * 0.01 for index in range(301)]
+        outputs = [min(2.9, 0.998 * value + 2e-3) for value in inputs]
+        gain, offset, lowest, highest = measure.transfer(inputs, outputs, supply)
+        self.assertAlmostEqual(gain, 0.998, places=9)
+        self.assertAlmostEqual(offset * 1e3, 2.0 - 0.002 * 1.5 * 1e3, places=6)
+        self.assertAlmostEqual(lowest, 2e-3, places=9)
+        self.assertAlmostEqual(highest, 2.9, places=9)
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(measure.worst([1.0, -3.0, 2.0]), -3.0)
+        self.assertEqual(measure.worst([2.0, -3.0, 1.0]), -3.0)
+        self.assertEqual(measure.worst([-1.0, 3.0]), 3.0)
+        self.assertEqual(measure.worst([3.0, -1.0]), 3.0)
+
+
+class Linearity(unittest.TestCase):
+
+    def test_bow_against_best_fit(self):
+        # A parabolic bow of 1 mV peak over 0 to 2 V has an INL of half that
+        # against its best-fit line at the middle and the ends.
+        inputs = [index * 1e-3 for index in range(2001)]
+        outputs = [value + 1e-3 * (1 - (value - 1.0) ** 2) for value in inputs]
+        inl, slope, intercept = linearity.best_fit_error(inputs, outputs, 0.0, 2.0)
+        self.assertAlmostEqual(abs(inl) * 1e3, 2.0 / 3.0, delta=0.01)
+        self.assertAlmostEqual(slope, 1.0, places=6)
+
+    def test_clipping_points(self):
+        inputs = [index * 1e-3 for index in range(3301)]
+        outputs = [min(max(value, 0.05), 3.2) for value in inputs]
+        low, high = linearity.clipping(inputs, outputs, 1.0, 0.0, 1e-3)
+        self.assertAlmostEqual(low, 0.049, delta=2e-3)
+        self.assertAlmostEqual(high, 3.201, delta=2e-3)
+
+
+class Tables(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_good_table(self):
+        path = write(self.folder, "good.txt", " 1.0 2.0 1.0 3.0\n 2.0 2.5 2.0 3.5\n")
+        scale, (first, second) = measure.read_table(path, 2)
+        self.assertEqual(scale, [1.0, 2.0])
+        self.assertEqual(second, [3.0, 3.5])
+
+    def test_missing_table(self):
+        with self.assertRaises(MeasureError):
+            measure.read_table(os.path.join(self.folder, "none.txt"), 1)
+
+    def test_garbled_table(self):
+        path = write(self.folder, "garbled.txt", " 1.0 2.0\n 2.0 nan-ish\n")
+        with self.assertRaises(MeasureError):
+            measure.read_table(path, 1)
+
+    def test_short_row(self):
+        path = write(self.folder, "short.txt", " 1.0 2.0 1.0 3.0\n 2.0 2.5\n")
+        with self.assertRaises(MeasureError):
+            measure.read_table(path, 2)
+
+    def test_empty_table(self):
+        with self.assertRaises(MeasureError):
+            measure.read_table(write(self.folder, "empty.txt", ""), 1)
+
+    def test_trace_without_edge(self):
+        path = write(self.folder, "trace.txt", "1.000 0.1 0.1\n2.000 0.1 0.2\n")
+        with self.assertRaises(MeasureError):
+            measure.read_trace(path)
+
+    def test_garbled_trace(self):
+        path = write(self.folder, "trace.txt", "1.000 0.1 0.1\n2.000 -nan -nan\nedge 1.0\n")
+        with self.assertRaises(MeasureError):
+            measure.read_trace(path)
+
+    def test_printed_figure(self):
+        log = "r_tg_90_ohm = 12922.1\nr_tap10_ohm = 9012\n"
+        self.assertEqual(bench.printed(log, "r_tg_90_ohm"), 12922.1)
+        with self.assertRaises(bench.BenchError):
+            bench.printed(log, "r_tg_10_ohm")
+        with self.assertRaises(bench.BenchError):
+            bench.printed("r_tg_10_ohm = garbled\n", "r_tg_10_ohm")
+
+
+class ParameterFile(unittest.TestCase):
+    """The model stops on a parameter file with an unknown or missing name."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.binary = os.path.join(cls.folder, "large_step.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.binary,
+                        os.path.join(ROOT, "model", "large_step.sv"),
+                        os.path.join(ROOT, "model", "goats_model.sv")], check=True)
+
+    def run_model(self, text):
+        path = write(self.folder, "parameters.txt", text)
+        result = subprocess.run(["vvp", "-n", self.binary, f"+parameters={path}", "+vdd=3.3",
+                                 f"+trace={os.path.join(self.folder, 'trace.txt')}"],
+                                capture_output=True, text=True)
+        return result.stdout + result.stderr
+
+    def complete(self):
+        return {name: 1.0 for name in bench.PARAMETER_ORDER}
+
+    def text(self, values):
+        return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+    def test_unknown_name(self):
+        values = self.complete()
+        values["tail_amplitude"] = 1.0
+        self.assertIn("unknown parameter tail_amplitude", self.run_model(self.text(values)))
+
+    def test_missing_name(self):
+        values = self.complete()
+        del values["c_bus_pf"]
+        self.assertIn("parameter c_bus_pf missing", self.run_model(self.text(values)))
+
+    def test_garbled_value(self):
+        self.assertIn("unreadable line", self.run_model("t_on_ns = fast\n"))
+
+    def test_complete_file_runs(self):
+        output = self.run_model(self.text(self.complete()))
+        self.assertNotIn("FATAL", output)
+
+
+if __name__ == "__main__":
+    unittest.main()
