@@ -85,38 +85,39 @@ module goats_model (
     endtask
 
     // Built-in defaults
-    // Typical-corner estimates from the amplifier and mux design notes
+    // Typical corner (tt, 3.3 V, 27 C) with the extracted core, from
+    // signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model
     task automatic load_defaults();
-        define("t_on_ns",            1.5);
-        define("t_off_ns",           4.5);
-        define("r_sense_ohm",        1000.0);
-        define("r_tap10_ohm",        9000.0);
-        define("r_tap50_ohm",        25000.0);
-        define("r_tap90_ohm",        9000.0);
-        define("r_tg_10_ohm",        1000.0);
-        define("r_tg_50_ohm",        1280.0);
-        define("r_tg_90_ohm",        19400.0);
-        define("c_bus_pf",           0.3);
-        define("offset_mv",          0.0);
-        define("gain",               0.99997);
-        define("swing_low_v",        0.0002);
-        define("headroom_high_v",    0.1);
-        define("ugf_10_mhz",         12.6);
-        define("ugf_50_mhz",         31.1);
-        define("ugf_90_mhz",         14.3);
-        define("pm_10_deg",          72.9);
-        define("pm_50_deg",          72.9);
-        define("pm_90_deg",          72.9);
-        define("sr_rise_vus",        30.0);
-        define("sr_rise_single_vus", 20.0);
-        define("split_rise_v",       2.0);
-        define("sr_fall_vus",        30.0);
-        define("sr_fall_single_vus", 17.0);
-        define("split_fall_v",       1.3);
-        define("tail_fraction",      0.0005);
-        define("tail_ns",            100.0);
-        define("r_load_ohm",         1000.0);
-        define("c_load_pf",          10.3);
+        define("t_on_ns",             0.826561);
+        define("t_off_ns",            4.08719);
+        define("r_sense_ohm",         1000.0);
+        define("r_tap10_ohm",         9012.25);
+        define("r_tap50_ohm",         24980.3);
+        define("r_tap90_ohm",         9017.03);
+        define("r_tg_10_ohm",         529.446);
+        define("r_tg_50_ohm",         1262.96);
+        define("r_tg_90_ohm",         12922.1);
+        define("c_bus_pf",            0.492174);
+        define("offset_mv",           -0.0034896);
+        define("gain",                1.00003);
+        define("swing_low_v",         0.000192982);
+        define("headroom_high_v",     0.0772039);
+        define("ugf_10_mhz",          12.4804);
+        define("ugf_50_mhz",          29.8581);
+        define("ugf_90_mhz",          13.602);
+        define("pm_10_deg",           73.974);
+        define("pm_50_deg",           70.1082);
+        define("pm_90_deg",           70.2262);
+        define("sr_rise_vus",         31.7302);
+        define("sr_rise_single_vus",  26.6191);
+        define("split_rise_v",        2.14858);
+        define("sr_fall_vus",         21.4158);
+        define("sr_fall_single_vus",  19.6547);
+        define("split_fall_v",        1.71177);
+        define("tail_fraction",       0.00677185);
+        define("tail_ns",             115.34);
+        define("r_load_ohm",          1000.0);
+        define("c_load_pf",           10.34);
     endtask
 
     // Parameter file
