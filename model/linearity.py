@@ -16,6 +16,7 @@ from measure import MeasureError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 READABLE_HEADROOM = 0.25     # readable range into 1 kOhm ends at VDD - 0.25 V
 CLIP_LIMIT = 1e-3            # departure from the best-fit line that marks clipping
+CLEAR_OF_RAIL = 10e-3        # second INL figure starts this far above 0 V
 
 
 def best_fit_error(inputs, outputs, low, high):
@@ -34,15 +35,15 @@ def best_fit_error(inputs, outputs, low, high):
 def clipping(inputs, outputs, slope, intercept, limit):
     """Inputs beyond which the output leaves the line by more than limit, low and high end.
 
-    Where the output never leaves the line at an end, that end's input is returned.
+    An end where the output never leaves the line gives None.
     """
     middle = 0.5 * (inputs[0] + inputs[-1])
-    low, high = inputs[0], inputs[-1]
+    low, high = None, None
     for x, y in zip(inputs, outputs):
         departed = abs(y - (slope * x + intercept)) > limit
         if departed and x < middle:
             low = x
-        if departed and x > middle and high == inputs[-1]:
+        if departed and x > middle and high is None:
             high = x
     return low, high
 
@@ -64,6 +65,10 @@ def read_sweep(path):
     if len(inputs) < 100:
         raise MeasureError(f"{path}: {len(inputs)} points")
     return inputs, outputs
+
+
+def shown(level):
+    return "none" if level is None else f"{level:.3f}"
 
 
 def supply_of(folder):
@@ -112,10 +117,11 @@ def main():
             raise MeasureError(f"sweep at {corner} ends at {inputs[-1]} V, not at VDD")
         readable = supply - READABLE_HEADROOM
         inl, slope, intercept = best_fit_error(inputs, outputs, 0.0, readable)
+        inl_clear, _, _ = best_fit_error(inputs, outputs, CLEAR_OF_RAIL, readable)
         gain, offset, lowest, highest = measure.transfer(inputs, outputs, supply)
         clip_low, clip_high = clipping(inputs, outputs, slope, intercept, CLIP_LIMIT)
-        rows.append((corner, supply, readable, 1e6 * inl, 100 * abs(1 - gain), 1e3 * offset,
-                     clip_low, lowest, clip_high, highest))
+        rows.append((corner, supply, readable, 1e6 * inl, 1e6 * inl_clear, 100 * abs(1 - gain),
+                     1e3 * offset, clip_low, lowest, clip_high, highest))
 
     with open(arguments.output, "w") as handle:
         handle.write("# Model DC linearity\n\n")
@@ -124,19 +130,25 @@ def main():
                      "steps into 10 pF parallel 1 kOhm, with the parameters that the model bench wrote at\n"
                      f"each corner in `{arguments.command}`.\n\n")
         handle.write("Integral nonlinearity is the largest departure from the least-squares line over the\n"
-                     "readable range, 0 V to VDD - 0.25 V. Gain error is abs(1 - slope) x 100 between 10% and\n"
-                     "90% of VDD, and offset is the pad less the input at 50%. A clipping point is the input\n"
-                     "beyond which the pad leaves the line by more than 1 mV, given with the pad's limit at\n"
-                     "that end. The following table gives the results.\n\n")
-        handle.write("| Corner | VDD (V) | Readable to (V) | INL (uV) | Gain error (%) | Offset (mV) "
-                     "| Low clip, input (V) | Lowest pad (V) | High clip, input (V) | Highest pad (V) |\n")
-        handle.write("|---|---|---|---|---|---|---|---|---|---|\n")
-        for corner, supply, readable, inl, gain_error, offset, clip_low, lowest, clip_high, highest in rows:
-            handle.write(f"| {corner} | {supply:.2f} | {readable:.2f} | {inl:+.2f} | {gain_error:.5f} "
-                         f"| {offset:+.4f} | {clip_low:.3f} | {lowest:.4f} | {clip_high:.3f} | {highest:.4f} |\n")
-    for row in rows:
-        print("{} inl_uv = {:+.3f} gain_error_pct = {:.5f} offset_mv = {:+.4f} "
-              "clip_low_v = {:.3f} clip_high_v = {:.3f}".format(row[0], row[3], row[4], row[5], row[6], row[8]))
+                     "readable range, 0 V to VDD - 0.25 V, and again from 10 mV up, clear of the low clip.\n"
+                     "Gain error is abs(1 - slope) x 100 between 10% and 90% of VDD, and offset is the pad\n"
+                     "less the input at 50%. A clipping point is the input beyond which the pad leaves the\n"
+                     "line by more than 1 mV, given with the pad's limit at that end. The following table\n"
+                     "gives the results.\n\n")
+        handle.write("| Corner | VDD (V) | Readable to (V) | INL (uV) | INL from 10 mV (uV) | Gain error (%) "
+                     "| Offset (mV) | Low clip, input (V) | Lowest pad (V) | High clip, input (V) "
+                     "| Highest pad (V) |\n")
+        handle.write("|---|---|---|---|---|---|---|---|---|---|---|\n")
+        for (corner, supply, readable, inl, inl_clear, gain_error, offset,
+             clip_low, lowest, clip_high, highest) in rows:
+            handle.write(f"| {corner} | {supply:.2f} | {readable:.2f} | {inl:+.1f} | {inl_clear:+.2f} "
+                         f"| {gain_error:.5f} | {offset:+.4f} | {shown(clip_low)} | {lowest:.4f} "
+                         f"| {shown(clip_high)} | {highest:.4f} |\n")
+    for (corner, supply, readable, inl, inl_clear, gain_error, offset,
+         clip_low, lowest, clip_high, highest) in rows:
+        print(f"{corner}: inl_uv = {inl:+.3f} inl_from_10mv_uv = {inl_clear:+.3f} "
+              f"gain_error_pct = {gain_error:.5f} offset_mv = {offset:+.4f} "
+              f"clip_low_v = {shown(clip_low)} clip_high_v = {shown(clip_high)}")
     return 0
 
 

@@ -189,6 +189,10 @@ class Linearity(unittest.TestCase):
         self.assertAlmostEqual(low, 0.049, delta=2e-3)
         self.assertAlmostEqual(high, 3.201, delta=2e-3)
 
+    def test_no_clipping(self):
+        inputs = [index * 1e-3 for index in range(1001)]
+        self.assertEqual(linearity.clipping(inputs, list(inputs), 1.0, 0.0, 1e-3), (None, None))
+
 
 class Tables(unittest.TestCase):
 

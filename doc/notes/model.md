@@ -191,16 +191,26 @@ model overshot by 3.7 mV and was inside the band at 315 ns.
 
 `make linearity` runs the model bench at the three corners as in section 4, then sweeps the
 model from 0 V to VDD in 1 mV steps with each corner's parameters (`model/linearity.sv`, each
-step held for 100 ns before the pad is read) and writes the generated table Model DC linearity
-(`doc/linearity.md`). The following table repeats its figures.
+step held for 100 ns before the pad is read) and writes the generated table Model DC
+linearity. The following table repeats its figures from `make linearity`, whose model runs were
+`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out build/model`. The sweep
+took 3 min 15 s in all.
 
-LINEARITY_TABLE
+| Corner | INL, 0 V to VDD - 0.25 V (uV) | INL from 10 mV (uV) | Gain error (%) | Offset (mV) | Low clip, input (V) | High clip, input (V) | Highest pad (V) |
+|---|---|---|---|---|---|---|---|
+| tt | +252.4 | -0.30 | 0.00308 | -0.0087 | none | 3.224 | 3.2228 |
+| slow | +180.9 | -0.21 | 0.00277 | -0.0079 | none | 2.895 | 2.8936 |
+| fast | +3044.8 | +0.12 | 0.00407 | -0.0032 | 0.002 | 3.553 | 3.5513 |
 
-Because the model's DC transfer is a straight line clipped at the swing limits, the integral
-nonlinearity over the readable range is the residue of the sweep's settling and not a property
-of the transistors. The transistor-level curvature near the rails is not in the model. The
-offset and gain error are those of the DC sweep of section 3 at nominal devices, not the
-specification's offset with mismatch.
+The INL over the whole readable range is set by the low clip. The pad cannot fall below
+swing_low_v (0.19 mV at tt, 2.98 mV at fast), so the first millivolts of input leave the
+best-fit line there, by 0.25 mV at tt and 3.0 mV at fast. From 10 mV up the INL is under 1 uV,
+because the model's DC transfer is a straight line between its clips and what remains is the
+residue of each step's settling. The transistors' curvature near the rails is not in the model.
+The sweep's offset lies about 5 uV below offset_mv, which is the lag that the slow pole carries
+on a staircase of 1 mV every 100 ns. Offset and gain error are those of nominal devices, not the
+specification's offset with mismatch. The high clip lies at VDD - headroom_high_v, 77 to 79 mV
+under VDD, and the low clip is above 1 mV only at the fast corner.
 
 ## 8 Planted fault
 
