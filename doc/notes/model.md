@@ -60,10 +60,10 @@ The first stage is an integrator x and the output stage the pole p2:
 
 **Slew.** During a rising slew the non-inverting input sits at the final level and the
 inverting input at the pad, so the PMOS pair conducts only while the pad is below a level some
-way under VDD (2.15 V at tt). SR_rise is therefore sr_rise_vus while the pad is below split_rise_v and
-sr_rise_single_vus above it, where the NMOS pair steers alone. In a falling slew the NMOS pair
-conducts only while the pad is above split_fall_v, so SR_fall is sr_fall_vus above that level
-and sr_fall_single_vus below it, where the PMOS pair steers alone.
+way under VDD (2.15 V at tt). SR_rise is therefore sr_rise_vus while the pad is below
+split_rise_v and sr_rise_single_vus above it, where the NMOS pair steers alone. In a falling
+slew the NMOS pair conducts only while the pad is above split_fall_v, so SR_fall is sr_fall_vus
+above that level and sr_fall_single_vus below it, where the PMOS pair steers alone.
 
 **Swing.** x is held between swing_low_v and VDD - headroom_high_v, the lowest and highest pad
 voltages of the DC sweep into 1 kOhm, so the pad clips there.
@@ -174,8 +174,9 @@ The tap step differs from the fitted large step in its source (9.8 kOhm of ladde
 
 ## 6 Attempts at agreement
 
-Each attempt below was run with `signoff sim signoff/goats.toml model --corner CORNER -j 3
---out build/model_CORNER`.
+Each attempt below was run with `signoff sim signoff/goats.toml model --corner CORNER -j N
+--out build/model_CORNER`, with N of 3 at tt and 1 at slow and fast. Attempt 1 was run at tt
+only.
 
 | # | Model | Result |
 |---|---|---|
@@ -193,7 +194,7 @@ model overshot by 3.7 mV and was inside the band at 315 ns.
 model from 0 V to VDD in 1 mV steps with each corner's parameters (`model/linearity.sv`, each
 step held for 100 ns before the pad is read) and writes the generated table Model DC
 linearity. The following table repeats its figures from `make linearity`, whose model runs were
-`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out build/model`. The sweep
+`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out build/model`. The target
 took 3 min 15 s in all.
 
 | Corner | INL, 0 V to VDD - 0.25 V (uV) | INL from 10 mV (uV) | Gain error (%) | Offset (mV) | Low clip, input (V) | High clip, input (V) | Highest pad (V) |
@@ -231,8 +232,9 @@ against the clean run of section 4.
 
 The model still follows the patched transistors on the tap step (268.4 ns against 278.0 ns),
 so model_settling holds and cannot catch the slip. The loop bench catches it: under
-`signoff run signoff/goats.toml --only faults` the phase_margin row reads 41.4 degrees at the
-slow corner (10 pF, 50% of VDD), with 3 of its 18 cases under 55 degrees.
+`signoff run signoff/goats.toml --only faults -j 3` the phase_margin row reads 41.4 degrees at
+the slow corner (10 pF, 50% of VDD), with 3 of its 18 cases under 55 degrees, and the check
+passed all three planted faults (1301 s).
 
 ## 9 Design failures
 
