@@ -3,6 +3,7 @@
 # bench.py: model parameters from the transistors, and agreement
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -17,16 +18,16 @@ DECKS = os.path.join(ROOT, "model", "decks")
 
 # Bench constants, as the decks are written
 SOURCE_OHM = 1000.0
-LOAD_OHM = 1000.0
-LOAD_PF = 10.34              # 10 pF, 0.3 pF of pad metal, 40 fF of route
+LOAD_OHM   = 1000.0
+LOAD_PF    = 10.34           # 10 pF, 0.3 pF of pad metal, 40 fF of route
 
 # Tap step timing in tap.spice
 WRITE_TIME = 400e-9
-READ_TIME = 1.2e-6
+READ_TIME  = 1.2e-6
 
 # Large step timing in step.spice
-RISE_TIME = 100e-9
-FALL_TIME = 1.6e-6
+RISE_TIME  = 100e-9
+FALL_TIME  = 1.6e-6
 
 
 class BenchError(Exception):
@@ -126,7 +127,7 @@ def bus_part(folder, log_text):
     # The bus pole is taken at the 90% level, where the tap step ends.
     frequencies, (gain_db,) = measure.read_table(os.path.join(folder, "bus_90.txt"), 1)
     corner = measure.corner_frequency(frequencies, gain_db)
-    result["c_bus_pf"] = 1e12 / (2 * 3.141592653589793 * corner * (SOURCE_OHM + result["r_tg_90_ohm"]))
+    result["c_bus_pf"] = 1e12 / (2 * math.pi * corner * (SOURCE_OHM + result["r_tg_90_ohm"]))
     result["r_sense_ohm"] = SOURCE_OHM
     return result
 
@@ -173,7 +174,10 @@ def tap_part(folder, supply, logic_supply):
     on_end = measure.crossing(times, on7, 0.5 * supply, on_start, True)
     settle = measure.settling(times, pads, edge, WRITE_TIME - 10e-9,
                               WRITE_TIME + READ_TIME - 10e-9, WRITE_TIME - 50e-9)
-    initial_error = measure.value_at(times, pads, WRITE_TIME - 10e-9) - measure.value_at(times, tap10, WRITE_TIME - 10e-9)
+    # A reference that the operating point left off shows here, as the pad
+    # then misses the tap it was reading.
+    initial_error = (measure.value_at(times, pads, WRITE_TIME - 10e-9)
+                     - measure.value_at(times, tap10, WRITE_TIME - 10e-9))
     if abs(initial_error) > 0.012:
         raise BenchError(f"pad is {1e3 * initial_error:.1f} mV from the 10% tap before the step")
     return {
