@@ -1,0 +1,90 @@
+// ============================================================================
+// goats_reset_tb.sv: controller outputs known after reset
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module goats_reset_tb;
+
+    localparam real PERIOD_NS = 100.0;
+    localparam int  OUTPUTS   = 14;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       pd    = 1'b1;
+    logic       tr_we = 1'b0;
+    logic [3:0] tr_d  = 4'b0;
+    logic [3:0] tr_q;
+    logic [7:0] sel;
+    logic       en;
+    logic       ready;
+
+    goats_ctrl controller (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .pd    (pd),
+        .tr_we (tr_we),
+        .tr_d  (tr_d),
+        .tr_q  (tr_q),
+        .sel   (sel),
+        .en    (en),
+        .ready (ready)
+    );
+
+    // Output bits, each flagged once it has been seen unknown
+    logic [OUTPUTS-1:0] outputs;
+    logic [OUTPUTS-1:0] unknown = '0;
+    int                 samples = 0;
+
+    assign outputs = {tr_q, sel, en, ready};
+
+    function automatic string bit_name(input int index);
+        if (index >= 10) return $sformatf("tr_q[%0d]", index - 10);
+        if (index >= 2)  return $sformatf("sel[%0d]", index - 2);
+        if (index == 1)  return "en";
+        return "ready";
+    endfunction
+
+    task automatic sample();
+        samples++;
+        for (int index = 0; index < OUTPUTS; index++)
+            if ($isunknown(outputs[index]) && !unknown[index]) begin
+                unknown[index] = 1'b1;
+                $display("unknown: %s at %0.3f ns", bit_name(index), $realtime);
+            end
+    endtask
+
+    initial begin
+        // Power-up: reset falls from unknown with no clock running
+        #(PERIOD_NS / 4.0);
+        rst_n = 1'b0;
+        #(PERIOD_NS / 4.0);
+        sample();
+
+        // Clock with reset held
+        fork
+            forever #(PERIOD_NS / 2.0) clk = !clk;
+        join_none
+        repeat (4) begin
+            @(posedge clk);
+            #(PERIOD_NS / 4.0);
+            sample();
+        end
+
+        // Release between edges, then the first edges after it
+        @(negedge clk);
+        rst_n = 1'b1;
+        #(PERIOD_NS / 4.0);
+        sample();
+        repeat (4) begin
+            @(posedge clk);
+            #(PERIOD_NS / 4.0);
+            sample();
+        end
+
+        $display("samples %0d, output bits %0d", samples, OUTPUTS);
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $finish;
+    end
+
+endmodule
