@@ -45,6 +45,25 @@ $(BUILD):
 sim: all
 	$(SIGNOFF) sim signoff/goats.toml system --corner tt -j 2 --out $(BUILD)/system
 
+# ---------------------------------------------------------------- controller
+# Testbench and reset test in Icarus, the stock OpenROAD flow, and the
+# routed block's picture for the design note.
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/goats_ctrl/base/6_final.gds
+
+.PHONY: logic flow flow-picture
+
+logic:
+	$(SIGNOFF) sim signoff/goats.toml logic --corner tt --out $(BUILD)/logic
+
+flow:
+	$(SIGNOFF) sim signoff/goats.toml flow --corner tt --out $(BUILD)/flow_run
+
+$(FLOW_GDS): $(CONTROLLER) $(wildcard flow/*)
+	sh flow/run.sh
+
+flow-picture: $(FLOW_GDS)
+	$(PYTHON) layout/render.py $< $(LAYERS) doc/goats_ctrl.png 700 700
+
 # sign-off of every configuration, then the open items
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target only after
 # every configuration has run, so one report shows all of them.
@@ -56,6 +75,7 @@ test:
 	@test -n "$(PYTHON)" || { echo "make: PYTHON_EXE is not set; it names the Python with the klayout module" >&2; exit 1; }
 	$(PYTHON) tests/rules_test.py
 	python3 -m unittest tests/test_crossings_report.py
+	python3 -m unittest tests/test_flow_figures.py tests/test_logic.py
 
 .PHONY: check
 check: all test

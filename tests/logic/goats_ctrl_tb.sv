@@ -257,11 +257,17 @@ module goats_ctrl_tb;
         edge_time = $realtime;
     endtask
 
+    real largest_read_mv = 0.0;
+
     task automatic read_pad(input int channel);
+        real error_mv;
         #(SETTLE_NS);
-        check(PAD_FOLLOWS, closed === (8'b1 << channel)
-                           && (pad - node[channel]) * 1e3 <= READ_MV
-                           && (node[channel] - pad) * 1e3 <= READ_MV);
+        error_mv = (pad - node[channel]) * 1e3;
+        if (error_mv < 0.0)
+            error_mv = -error_mv;
+        if (error_mv > largest_read_mv)
+            largest_read_mv = error_mv;
+        check(PAD_FOLLOWS, closed === (8'b1 << channel) && error_mv <= READ_MV);
     endtask
 
     // Edges from a write to the end of its break-before-make, then one more
@@ -425,6 +431,7 @@ module goats_ctrl_tb;
                 $display("failed: %s never ran at %0.3f ns", group_name[group], $realtime);
             end
         end
+        $display("largest |pad - node| at a read %0.3f mV", largest_read_mv);
         $display("failures = %0d", failures);
         $finish;
     end
