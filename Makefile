@@ -58,7 +58,7 @@ logic:
 flow:
 	$(SIGNOFF) sim signoff/goats.toml flow --corner tt --out $(BUILD)/flow_run
 
-$(FLOW_GDS): $(CONTROLLER) $(wildcard flow/*)
+$(FLOW_GDS): $(CONTROLLER) flow/config.mk flow/run.sh $(wildcard flow/*.sdc flow/*.tcl)
 	sh flow/run.sh
 
 flow-picture: $(FLOW_GDS)
