@@ -5,7 +5,7 @@
 
 set -u
 
-out=${SIGNOFF_DIR:-build/logic}
+out=${SIGNOFF_DIR:-build/logic_run}
 mkdir -p "$out" || exit 1
 
 fail() {

@@ -74,7 +74,7 @@ under `make test`.
 ## 3 Command bench
 
 `tests/logic/run.sh` compiles both testbenches from source with `iverilog -g2012` into
-`$SIGNOFF_DIR` (build/logic when run alone), runs them with `vvp`, and passes their output
+`$SIGNOFF_DIR` (build/logic_run when run alone), runs them with `vvp`, and passes their output
 through. It exits non-zero when a compile fails, when vvp ends with an error, or when a run
 prints its figure other than exactly once. The bench `logic` in `signoff/goats.toml` runs it
 without corners, because the testbenches are digital and the model uses its typical values. The
