@@ -101,7 +101,7 @@ The following table gives how often each group ran in that run.
 | bus_overlap | 63,750 | pd_in_break | 7 |
 | close_ready | 16 | write_in_wake | 5 |
 
-The largest difference between pad and node at the eleven reads is 0.040 mV on the model's
+The largest difference between pad and node at the eleven reads is 0.043 mV on the model's
 typical parameters. `tests/test_logic.py` runs the bench on a clean copy of the sources and
 expects both figures at 0, and on a copy without the model or without the reset test expects a
 non-zero exit with no figure.
