@@ -20,9 +20,9 @@ that never ran as one more failure, and prints `failures = N`.
 
 Three kinds of check run. The edge monitor samples the inputs and outputs at every rising edge
 before the registers update, and compares the outputs 1 ns later with a cycle reference built
-from the event table of "GOATS whole circuit and controller", section 2. The bus monitor watches the model's `closed`
-vector. The directed sequence measures event times (en, ready, each select, each channel closing)
-against the expected edge. The following table lists the groups.
+from the event table of "GOATS whole circuit and controller", section 2. The bus monitor watches
+the model's `closed` vector. The directed sequence measures event times (en, ready, each select,
+each channel closing) against the expected edge. The following table lists the groups.
 
 | Group | Kind | Check |
 |---|---|---|
@@ -189,7 +189,7 @@ The following table gives the size of the block from the same run.
 |---|---|
 | Die | 115.1 x 115.1 um (13,258 um2) |
 | Core | 6,024 um2, cells at 37% (2,199 um2) |
-| Cells without fill | 139 (22 flip-flops, 82 gates, 4 inverters, 5 clock buffers, 26 buffers from port buffering, repair and one hold buffer) |
+| Cells without fill | 139 (22 flip-flops, 82 gates, 4 inverters, 5 clock buffers, 26 buffers from port buffering, design repair and hold repair) |
 | Fill cells | 1,079 |
 
 The bench takes about a minute on three cores. `make flow` runs the bench, and
