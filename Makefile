@@ -61,6 +61,25 @@ linearity: model
 	    --command "$(MODEL_RUN)" \
 	    tt=$(MODEL_OUT)/spec/model/tt slow=$(MODEL_OUT)/spec/model/slow fast=$(MODEL_OUT)/spec/model/fast
 
+# ---------------------------------------------------------------- controller
+# Testbench and reset test in Icarus, the stock OpenROAD flow, and the
+# routed block's picture for the design note.
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/goats_ctrl/base/6_final.gds
+
+.PHONY: logic flow flow-picture
+
+logic:
+	$(SIGNOFF) sim signoff/goats.toml logic --corner tt --out $(BUILD)/logic
+
+flow:
+	$(SIGNOFF) sim signoff/goats.toml flow --corner tt --out $(BUILD)/flow_run
+
+$(FLOW_GDS): $(CONTROLLER) flow/config.mk flow/run.sh $(wildcard flow/*.sdc flow/*.tcl)
+	sh flow/run.sh
+
+flow-picture: $(FLOW_GDS)
+	$(PYTHON) layout/render.py $< $(LAYERS) doc/goats_ctrl.png 700 700
+
 # sign-off of every configuration, then the open items
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target only after
 # every configuration has run, so one report shows all of them.
@@ -75,6 +94,7 @@ test:
 	python3 -m unittest tests/test_characteristics.py
 	python3 -m unittest tests/test_plots.py
 	python3 -m unittest tests/model_bench_test.py
+	python3 -m unittest tests/test_flow_figures.py tests/test_logic.py
 
 .PHONY: check
 check: all test
