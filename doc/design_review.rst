@@ -10,8 +10,7 @@ requirements and the plan, and again later from the plan and the specification
 alone. Both reviews worked by hand calculation and reading. A third review ran
 the landed first circuit with decks outside the project, at the three corners
 and at crossings. Each case below held, and the design carries its fix. The
-last column names the bench, row or test that shows the fix, or the pending
-entry that stands until the part exists.
+last column names the bench, row, test or planted fault that shows the fix.
 
 The following table lists the cases of the first review.
 
@@ -51,9 +50,10 @@ The following table lists the cases of the first review.
      - moderate
      - One ready flag gates every select. Reset and pd clear it, and it sets
        32 cycles after en rises.
-     - controller in the system bench (reset exit, a write during wake,
-       reads); the controller's own self-checking bench with the cases of
-       pd during break-before-make is pending (logic_bench)
+     - controller testbench, row logic_bench, with the cases reset_exit,
+       pd_in_break and write_in_wake; planted fault break_one_cycle fails
+       logic_bench; reset test, row logic_reset; controller in the system
+       bench (reset exit, a write during wake, reads)
    * - R4
      - The level shifter's worst case was misnamed. At sf, -40 C, VDD 3.63 V
        and VDDL 1.08 V the PMOS pull-up is 1.75 times stronger than at the
@@ -91,7 +91,11 @@ The following table lists the cases of the first review.
      - moderate
      - The model adds the select-path delay, one slow pole, the loop at 90%,
        and separate slew rates for each half of the step.
-     - model_settling row, pending until the model exists
+     - model bench, row model_settling at every corner (-0.11, -11.65 and
+       +1.13% at tt, slow and fast in signoff run signoff/goats.toml
+       --release of 2026-12-25); the loop and slew are taken at the level
+       where the step ends, and the slow pole is fitted to the transistors'
+       large step
    * - R9
      - The kit's bondpad model is an empty placeholder, so 0.2 to 0.5 pF of
        pad is missing from the 1 pF case.
@@ -210,3 +214,10 @@ was run on the landed netlists with decks outside the project.
        Miller resistors to 3.2 kOhm.
      - own stretch row bandwidth_slow_hot on the extracted core; ss_hot in
        the crossing record
+
+The review of the first circuit also found that the tap step settles with a slow
+tail of about 1.3 mV at tt, which decays over some 300 ns inside the 0.1% band.
+The model carries it as one slow pole of about 115 ns, whose amplitude is
+fitted to the transistors' large step, and the model bench holds the result to
+model_settling. The model does not carry the bus disturbance that the buffer's
+input makes during the slew (Real-number model, section 10).

@@ -29,7 +29,9 @@ joins the core and the output stage, and `netlist/goats_analog.spice` is the who
 with estimated wire loads. The amplifier core goats_amp_core is drawn by the Magic script
 `layout/goats_amp_core.tcl` from the kit's device generators, with common-centroid input pairs,
 and every bench that holds the core simulates its extraction. The controller is
-`rtl/goats_ctrl.sv`, and the benches are plain ngspice decks in `benches/`.
+`rtl/goats_ctrl.sv`, with its testbench and reset test in `tests/logic/` and its OpenROAD
+flow in `flow/`. The benches are plain ngspice decks in `benches/`, and the real-number model of
+mux, buffer and pad is `model/goats_model.sv` with its bench in `model/`.
 
 ![goats_amp_core layout](doc/goats_amp_core.png)
 
@@ -38,8 +40,8 @@ The picture shows the drawn core (167 x 210 um), rendered by `make picture`.
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
-worst figure at each corner. The figures come from `signoff run signoff/goats.toml -j 5` and
-`signoff run signoff/goats_core.toml -j 4` of 2026-12-25 with signoff 1.6c, and CI's
+worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release -j 5` and
+`signoff run signoff/goats_core.toml --release -j 5` of 2026-12-25 with signoff 1.6c, and CI's
 `make check` repeats them. The amplifier core is simulated from its Magic extraction in every
 bench that holds it (gain, offset, bandwidth, loop, rails, system, quiescent, power-up and
 power-down), and every other block from its schematic. In a configuration of kind models
@@ -65,9 +67,12 @@ cases.
 | Quiescent current (mA) | at most 1.6, tt only | 0.956 | | | extracted core, rest schematic |
 | Reference start-up (us) | at most 5 | 1.011 | 1.016 | 1.004 | schematic |
 | Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 70.1 | 73.8 | 63.9 | extracted core |
-| Model against transistors, settling (%) | within 20 | | | | model not built (pending) |
-| Controller bench and reset test | no failure | | | | not built (pending) |
-| Controller flow, violations and slack | none, slack at least 0 | | | | not built (pending) |
+| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -0.11 | -11.65 | +1.13 | model against the whole macro, extracted core |
+| Controller testbench, failed checks | 0 | 0 | | | Icarus, model at its typical parameters |
+| Controller reset test, unknown output bits | 0 | 0 | | | Icarus |
+| Controller flow, routing and antenna violations | 0 | 0 | | | OpenROAD, routed block |
+| Controller flow, worst setup slack (ns) | at least 0 | 78.18 | | | OpenROAD, worst of slow and fast Liberty, 5% derate |
+| Controller flow, worst hold slack (ns) | at least 0 | 0.137 | | | OpenROAD, worst of slow and fast Liberty, 5% derate |
 
 The project's own rows follow. The bandwidth at ss, 125 C and 2.97 V is a stretch row, and the
 power-state rows hold the macro with VDDL absent and in power-down with the pad held by the line.
@@ -90,20 +95,49 @@ power-state rows hold the macro with VDDL absent and in power-down with the pad 
 The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS. It
 covers 34,993 um2 (goats_amp_core.area_um2) and carries 1,982 fF of extracted wiring. The
 whole circuit is every analog block in transistors with the controller's source running in
-ngspice through d_cosim. The planted faults (a start-up device on the wrong node, two sense
-channels crossed, and the inn half of the NMOS pair on its partner's drain in the layout script)
-are each caught by the sign-off run. The readable range into 1 kOhm is 0 V to VDD - 0.25 V.
+ngspice through d_cosim. The readable range into 1 kOhm is 0 V to VDD - 0.25 V.
+
+The real-number model `model/goats_model.sv` takes its parameters from block simulations that
+the model bench makes at each corner, and its 0.1% settling time of the tap step lies within
+12% of the transistors' at every corner. `make linearity` sweeps it over the full range in 1 mV
+steps and writes `doc/linearity.md`. The controller passes its self-checking testbench around
+the model and its reset test in Icarus, and routes through the stock OpenROAD flow at 10 MHz on
+a 115 x 115 um die with no violation.
+
+The sign-off run catches each of the five planted faults. The following table lists them.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_kick_wrong_node | the reference's start-up device on the wrong node | startup, 20 us at tt |
+| sense_channels_swapped | sense channels 2 and 3 crossed in the macro netlist | function_tt, 660 mV at tt |
+| bias_resistor_short | the reference resistor drawn at half its length, which moves the model's pm_50_deg from 70.1 to 42.0 degrees at tt | phase_margin, 41.4 degrees at slow, 10 pF, 50% of VDD |
+| break_one_cycle | one clock cycle of break-before-make in the controller | logic_bench, 36 failed checks |
+| core_pair_drain_crossed | the inn half of the NMOS pair on its partner's drain in the layout script | LVS of goats_core |
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
 outside CI, and `doc/crossings.md` records every figure with the command that made it. Every row
-holds there, the stretch rows included. Everything not yet built stands in `signoff/pending`,
-which `make check` prints.
+holds there, the stretch rows included.
+
+The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
+conditions, electrical characteristics, test register timing, power-up order and the tester's
+self-test procedure with the ladder taps.
+
+The release runs `signoff run signoff/goats.toml --release -j 5` and `signoff run
+signoff/goats_core.toml --release -j 5` of 2026-12-25 (signoff 1.6c) ended with the following
+last lines. No row of either configuration was pending in those runs, and `signoff/pending` now
+holds no row.
+
+```
+SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS goats_core: 6 passed; not applicable: lef, rebuilt, goals
+```
 
 ## 3 Use
 
 The project needs the machine's `signoff` command, ngspice 45 with the kit's OSDI models,
-Icarus Verilog 13, Magic, KLayout's Python module (the Python that `$PYTHON_EXE` names) and the
-IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. A run is signed off only
+Icarus Verilog 13, Magic, KLayout's Python module (the Python that `$PYTHON_EXE` names),
+OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit
+under `$PDK_ROOT`. `signoff` is the project's sign-off. A run is signed off only
 when its last line is SIGNOFF PASS; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -113,9 +147,16 @@ The following table lists the make targets.
 |---|---|
 | `make` | builds the controller for ngspice's d_cosim and the core's layout (`build/layout/`) from source |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`) |
+| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
 | `make check` | runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make model` | runs the model bench at tt, slow and fast (about 1.5 minutes on 3 cores) |
+| `make linearity` | runs `make model`, then the model's DC sweep in 1 mV steps at each corner, and writes `doc/linearity.md` (about 3.5 minutes) |
+| `make logic` | runs the controller testbench and reset test in Icarus through signoff |
+| `make flow` | runs the controller through the stock OpenROAD flow and prints violations and slack (about a minute on 3 cores) |
+| `make flow-picture` | renders the routed controller into `doc/goats_ctrl.png` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about 12 minutes on 2 cores) |
+| `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
+| `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |
 | `make picture` | renders the core's layout into `doc/goats_amp_core.png` |
 
 `make check` is the test command, and CI runs it through `.ci/run`.

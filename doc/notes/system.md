@@ -88,6 +88,10 @@ The following table gives the figures of the schematic at each corner, from
 | ratio_error_90_pct | -0.029 | -0.034 | -0.028 | within 0.4 |
 | iq_ma | 0.958 | | | 1.6 max, tt only |
 
+These are figures of the schematic core. With the drawn core's extraction, `signoff run
+signoff/goats.toml --release -j 5` of 2026-12-25 gives settle_ns of 438, 440 and 391 ns at tt,
+slow and fast (GOATS README, section 2).
+
 The read error is printed in millivolts and lies under 1% of its limit at tt and slow, which
 signoff takes for a missing unit prefix, so the system bench lists `read_error_mv` under
 `as_printed`. These runs use nominal devices. The system bench has not been run with mismatch
