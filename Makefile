@@ -150,17 +150,25 @@ datasheet:
 	    --pending signoff/pending --datasheet doc/datasheet.md
 
 # Plot decks run through a configuration outside signoff/, so CI never runs
-# them, and the picture script draws what they wrote.
+# them, and the picture script draws what they wrote. The model's plots read
+# the runs and sweeps of make linearity, which also writes doc/linearity.md
+# again from the same runs.
 PLOT_PYTHON := python3
 PLOT_CONFIG := plots/plots.toml
 PLOT_OUT    := $(BUILD)/plots
 
 .PHONY: plots
-plots: all
+plots: all linearity
 	$(PLOT_PYTHON) -m pip install --quiet matplotlib
 	rm -rf $(PLOT_OUT)
 	$(SIGNOFF) sim $(PLOT_CONFIG) loop_curve --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out $(PLOT_OUT)/loop
 	$(PLOT_PYTHON) plots/plots.py \
 	    --loop $(PLOT_OUT)/loop/spec/loop_curve/*/loop_curve.txt \
 	    --loop-caption "Buffer loop gain at tt into 10 pF parallel 1 kOhm, extracted core" \
-	    --loop-output doc/goats_loop.png
+	    --loop-output doc/goats_loop.png \
+	    --model $(MODEL_OUT) --corners tt slow fast \
+	    --model-command "$(MODEL_RUN)" \
+	    --linearity-caption "Model DC linearity error in 1 mV steps, from make linearity" \
+	    --linearity-output doc/goats_linearity.png \
+	    --tap-caption "10% to 90% tap step, transistors (extracted core, other blocks schematic) and model" \
+	    --tap-output doc/goats_tap_step.png
