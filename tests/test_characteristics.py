@@ -16,7 +16,8 @@ import characteristics  # noqa: E402
 
 class Characteristics(unittest.TestCase):
 
-    def run_case(self, run, datasheet="datasheet.md", pending="signoff/pending"):
+    def run_case(self, run, datasheet="datasheet.md", pending="signoff/pending",
+                 config="signoff/demo.toml"):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         root = pathlib.Path(folder.name)
@@ -26,7 +27,7 @@ class Characteristics(unittest.TestCase):
         before = (root / "datasheet.md").read_text()
         status = characteristics.main([
             "--root", str(root),
-            "--config", f"signoff/demo.toml=runs/{run}",
+            "--config", f"{config}=runs/{run}",
             "--pending", pending,
             "--datasheet", "datasheet.md",
         ])
@@ -68,6 +69,18 @@ class Characteristics(unittest.TestCase):
         _, _, text = self.run_case("good")
         self.assertIn("| 1.39 | schematic | leak |", text)
         self.assertIn("| 438 | 1040 | 391 | extracted core | system |", text)
+
+    def test_command_benches_measured(self):
+        status, _, text = self.run_case("commands", config="signoff/commands.toml")
+        self.assertEqual(status, 0)
+        self.assertIn("(`model_settling`) | within ±20 | % | -0.109 | -11.7 | 1.13 | model | model | met |", text)
+        self.assertIn("(`logic_bench`) | at most 0 | checks | 0 |  |  | Icarus | logic | met |", text)
+        self.assertIn("(`flow_hold`) | at least 0 | ns | 0.137 |  |  | OpenROAD | flow | met |", text)
+
+    def test_command_bench_without_a_view_fails(self):
+        config = {"bench": [{"name": "trim", "command": "python3 trim.py"}], "cell": [], "library": {}}
+        with self.assertRaises(characteristics.CharacteristicsError):
+            characteristics.bench_views(CASES, config)
 
     def assert_fails_untouched(self, run):
         status, before, after = self.run_case(run)
