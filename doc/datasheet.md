@@ -508,10 +508,10 @@ covers 332 us of simulated time in 3301 steps.
 ### 9.4 Agreement with the transistors
 
 The model bench runs the 10% to 90% tap step of the system bench on the transistors, with the
-selects timed as the controller drives them in the system bench, and on the model with the controller's own source, then
-compares the two 0.1% settling times from the select clock edge. settle_error_pct is
-100 x (model - transistors) / transistors, and the specification's limit is 20% either way. The
-table below gives the figures of the run of section 9.2.
+selects timed as the controller drives them in the system bench, and on the model with the
+controller's own source. It then compares the two 0.1% settling times from the select clock
+edge. settle_error_pct is 100 x (model - transistors) / transistors, and the specification's
+limit is 20% either way. The table below gives the figures of the run of section 9.2.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -524,8 +524,9 @@ from the transistor waveform (tap.txt) and the model's trace (model_trace.txt) i
 run folder. The upper row gives the pad, the lower row the pad less its final value with the
 0.1% band shaded, and the dotted lines mark both settling times. The transistor curves come from
 the whole macro with the extracted core and every other block as schematic, the dashed curves
-from the model. The model follows the slew within about 10 ns and settles 51 ns early at slow,
-inside the limit. The cause of that difference was not isolated (Real-number model, section 5).
+from the model. The model's pad passes 20%, 50% and 80% of the step within 3 ns of the
+transistors' at every corner. It settles 51 ns early at slow, inside the limit, and the cause of
+that difference was not isolated (Real-number model, section 5).
 At slow the transistor pad overshoots by 10 mV at 360 ns, then falls 2.8 mV below its final
 value and leaves the 2.4 mV band for the last time at 440 ns, while the model's pad rises into
 the band from below at 388 ns without overshoot.
@@ -557,10 +558,10 @@ cannot fall below swing_low_v (0.19 mV at tt, 2.98 mV at fast). From 10 mV to VD
 curve stays within 0.6 uV of the line at tt and slow. At fast the first 3 mV tilt the line, so
 the curve lies between -7.4 and +3.6 uV there, while a line fitted from 10 mV up leaves under
 1 uV (the INL from 10 mV). What remains is the residue of each step's settling on a straight
-transfer. Above the high clip the pad stays at VDD - headroom_high_v, 77 to 79 mV under VDD at
-the end of the sweep. These are figures of the model. The gain error
-agrees within 0.00001% with the gain_error row of section 4 (0.00309%, 0.00277% and 0.00407%),
-which the gain bench measures on the transistors.
+transfer. Above the high clip the pad holds at VDD - headroom_high_v, 77 to 79 mV under VDD.
+These are figures of the model. The gain error agrees within 0.00001% with the gain_error row
+of section 4 (0.00309%, 0.00277% and 0.00407%), which the gain bench measures on the
+transistors.
 
 ![Model DC linearity error from 0 V to VDD at tt, slow and fast](goats_linearity.png)
 
@@ -578,14 +579,15 @@ corners, so their rows of section 4 stand at tt.
 
 The testbench `tests/logic/goats_ctrl_tb.sv` drives the controller from a 10 MHz clock and feeds
 its selects and enable into the model with its built-in tt parameters. The eight nodes sit at
-distinct fractions of VDD, so a wrong channel reads at least 330 mV off. An edge monitor compares
-the outputs after every rising edge with a cycle reference of the event table of section 5, a
-bus monitor checks every 1 ns that at most one channel of the model conducts and that a channel
-closes only while ready, en and its select are high, and a directed sequence times every event of
-section 5 and the special cases (a write during break-before-make, pd at the edge after a write
-and at the edge where the new select would rise, a write during wake and at the edge that sets
-ready, reset in the middle of a read). The sequence covers 63.75 us. A group that never runs counts as a failure. The table
-below gives the figures of the run.
+distinct fractions of VDD, so a wrong channel reads at least 330 mV off. Three kinds of check
+run. An edge monitor compares the outputs after every rising edge with a cycle reference built
+from the event table of section 5. A bus monitor checks every 1 ns that at most one channel of
+the model conducts, and that a channel closes only while ready, en and its own select are high.
+A directed sequence times every event of section 5 and the special cases, which are a write
+during break-before-make, pd at the edge after a write and at the edge where the new select
+would rise, a write during wake and at the edge that sets ready, and reset in the middle of a
+read. The sequence covers 63.75 us, and a group of checks that never runs counts as a failure.
+The table below gives the figures of the run.
 
 | Figure | Value | Limit | Row of section 4 |
 |---|---|---|---|
@@ -619,10 +621,14 @@ applied, from `sh tests/logic/run.sh` in the copy, as `tests/test_logic.py` runs
 | failures | 36 |
 
 The bus gap stays one cycle long under this fault, so bus_overlap does not fire, and the
-select checks catch it. The reset test has its own planted case in `tests/test_logic.py`
-(`tests/faults/register_not_reset.patch`, the test register left out of the reset), on which it
-printed `unknown_outputs = 4` and named tr_q[0] to tr_q[3]. The testbench's reset_clear group
-failed twice on the same copy.
+select checks catch it. The design note Controller verification and implementation gives the
+same count in section 4 from `signoff run signoff/goats.toml --only faults`, which was not run
+again for this datasheet.
+
+The reset test has its own planted case, `tests/faults/register_not_reset.patch`, which takes
+the reset off the test register and which `tests/test_logic.py` applies under `make test`. On a
+copy made and run the same way, the reset test printed `unknown_outputs = 4` and named tr_q[0]
+to tr_q[3], and the testbench's reset_clear group failed twice.
 
 ### 10.4 Routed controller
 
