@@ -181,6 +181,7 @@ def read_report(path, name):
         items = {item["name"]: item for item in spec["items"]}
         notes = spec["notes"]
         version, verdict = report["version"], report["verdict"]
+        release = report["release"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise CharacteristicsError(f"{path}: unreadable report ({error})")
     if report.get("name") != name:
@@ -202,7 +203,9 @@ def read_report(path, name):
         match = STRETCH_NOTE.match(note)
         if match:
             verdicts[match.group(1)] = match.group(2) + " (stretch)"
-    return {"version": version, "verdict": verdict, "rows": verdicts, "checks": checks}
+    if not isinstance(release, bool):
+        raise CharacteristicsError(f"{path}: release is not true or false ({release!r})")
+    return {"version": version, "verdict": verdict, "release": release, "rows": verdicts, "checks": checks}
 
 
 def read_pending(path):
@@ -274,7 +277,8 @@ def table(root, config_name, run, pending):
     views = bench_views(root, config)
 
     lines = [
-        f"The following table gives the rows of `signoff run {config_name}` "
+        f"The following table gives the rows of `signoff run {config_name}"
+        f"{' --release' if report['release'] else ''}` "
         f"(signoff {report['version']}, verdict {report['verdict']}).",
         "",
         "| Row | Limit | Unit | " + " | ".join(corners) + " | View | Bench | Verdict |",

@@ -76,6 +76,11 @@ class Characteristics(unittest.TestCase):
         self.assertIn("(`model_settling`) | within ±20 | % | -0.109 | -11.7 | 1.13 | model | model | met |", text)
         self.assertIn("(`logic_bench`) | at most 0 | checks | 0 |  |  | Icarus | logic | met |", text)
         self.assertIn("(`flow_hold`) | at least 0 | ns | 0.137 |  |  | OpenROAD | flow | met |", text)
+        self.assertIn("rows of `signoff run signoff/commands.toml --release`", text)
+
+    def test_run_without_release_is_named_plainly(self):
+        _, _, text = self.run_case("good")
+        self.assertIn("rows of `signoff run signoff/demo.toml` (", text)
 
     def test_command_bench_without_a_view_fails(self):
         config = {"bench": [{"name": "trim", "command": "python3 trim.py"}], "cell": [], "library": {}}
