@@ -78,7 +78,7 @@ $(FLOW_GDS): $(CONTROLLER) flow/config.mk flow/run.sh $(wildcard flow/*.sdc flow
 	sh flow/run.sh
 
 flow-picture: $(FLOW_GDS)
-	$(PYTHON) layout/render.py $< $(LAYERS) doc/goats_ctrl.png 700 700
+	$(PYTHON) layout/render.py $< $(LAYERS) doc/goats_ctrl.png 560 560
 
 # sign-off of every configuration, then the open items
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target only after
