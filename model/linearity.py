@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 
@@ -71,14 +70,6 @@ def shown(level):
     return "none" if level is None else f"{level:.3f}"
 
 
-def supply_of(folder):
-    with open(os.path.join(folder, "header.spice")) as handle:
-        match = re.search(r"^\.param vdd=(\S+)", handle.read(), re.MULTILINE)
-    if not match:
-        raise MeasureError(f"{folder}/header.spice: no vdd")
-    return float(match.group(1))
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", required=True)
@@ -98,7 +89,7 @@ def main():
         parameters = os.path.join(folder, "parameters.txt")
         if not os.path.exists(parameters):
             raise MeasureError(f"{parameters} is missing")
-        supply = supply_of(folder)
+        supply = measure.header_parameter(folder, "vdd")
         sweep = os.path.join(arguments.build, f"linearity_{corner}.txt")
         if os.path.exists(sweep):
             os.remove(sweep)

@@ -2,6 +2,8 @@
 # measure.py: waveform measures of the model bench
 # ============================================================================
 import math
+import os
+import re
 
 
 class MeasureError(Exception):
@@ -71,6 +73,23 @@ def read_trace(path):
     if len(times) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     return times, bus, pad, edge
+
+
+def header_parameter(folder, name):
+    """A .param of signoff's header in a run folder, such as vdd or vddl."""
+    path = os.path.join(folder, "header.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"^\.param {name}=(\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{path}: no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{path}: {name}={match.group(1)} is not a number") from None
 
 
 # ---------------------------------------------------------------- time domain

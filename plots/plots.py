@@ -7,7 +7,6 @@
 
 import argparse
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -55,20 +54,10 @@ def read_curve(path, columns):
 
 def read_supplies(folder):
     """VDD and VDDL of a model bench run, from signoff's header."""
-    path = folder / "header.spice"
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    text = path.read_text()
-    supplies = []
-    for name in ("vdd", "vddl"):
-        match = re.search(rf"^\.param {name}=(\S+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise PlotError(f"{path}: no {name}")
-        try:
-            supplies.append(float(match.group(1)))
-        except ValueError:
-            raise PlotError(f"{path}: {name}={match.group(1)} is not a number")
-    return supplies
+    try:
+        return [measure.header_parameter(str(folder), name) for name in ("vdd", "vddl")]
+    except MeasureError as error:
+        raise PlotError(str(error))
 
 
 def read_linearity(corner, sweep, folder):

@@ -233,6 +233,20 @@ class Tables(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.read_trace(path)
 
+    def test_header_parameter(self):
+        write(self.folder, "header.spice", "* tt\n.param vdd=3.3\n.param vddl=1.2\n")
+        self.assertEqual(measure.header_parameter(self.folder, "vdd"), 3.3)
+        self.assertEqual(measure.header_parameter(self.folder, "vddl"), 1.2)
+        with self.assertRaises(MeasureError):
+            measure.header_parameter(self.folder, "temp")
+
+    def test_header_missing_or_garbled(self):
+        with self.assertRaises(MeasureError):
+            measure.header_parameter(self.folder, "vdd")
+        write(self.folder, "header.spice", ".param vdd=three\n")
+        with self.assertRaises(MeasureError):
+            measure.header_parameter(self.folder, "vdd")
+
     def test_printed_figure(self):
         log = "r_tg_90_ohm = 12922.1\nr_tap10_ohm = 9012\n"
         self.assertEqual(bench.printed(log, "r_tg_90_ohm"), 12922.1)
