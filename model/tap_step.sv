@@ -13,10 +13,11 @@ module tap_step;
     logic       rst_n = 1'b0;
     logic       pd    = 1'b1;
     logic       tr_we = 1'b0;
+    logic       tr_a  = 1'b0;
     logic [3:0] tr_d  = 4'b0;
-    logic [3:0] tr_q;
-    logic [7:0] sel, closed;
-    logic       en, ready;
+    logic [3:0] tr_q, trb_q;
+    logic [7:0] sel, selb, closed;
+    logic       sel_ret, en, ready;
 
     real   vdd, tap10, tap50, tap90, bus, pad;
     real   first_edge, select_edge;
@@ -25,7 +26,8 @@ module tap_step;
     int    trace;
 
     goats_ctrl controller (
-        .clk, .rst_n, .pd, .tr_we, .tr_d, .tr_q, .sel, .en, .ready
+        .clk, .rst_n, .pd, .tr_we, .tr_a, .tr_d, .tr_q, .trb_q, .sel, .selb, .sel_ret,
+        .en, .ready
     );
 
     goats_model dut (

@@ -34,13 +34,15 @@ module goats_ctrl_tb;
     localparam int PD_IN_BREAK     = 17;
     localparam int WRITE_IN_WAKE   = 18;
     localparam int RESTART_GAP     = 19;
-    localparam int GROUPS          = 20;
+    localparam int PATH_B_IDLE     = 20;
+    localparam int GROUPS          = 21;
 
     string group_name [GROUPS] = '{
         "one_hot", "select_ready", "select_sequence", "break_gap", "write_opens",
         "bus_overlap", "close_ready", "readback", "enable_sequence", "ready_wake",
         "powerdown", "reset_clear", "pad_follows", "hold_select", "connect_low",
-        "wake_order", "reset_exit", "pd_in_break", "write_in_wake", "restart_gap"
+        "wake_order", "reset_exit", "pd_in_break", "write_in_wake", "restart_gap",
+        "path_b_idle"
     };
 
     int runs   [GROUPS];
@@ -61,9 +63,13 @@ module goats_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       pd    = 1'b0;
     logic       tr_we = 1'b0;
+    logic       tr_a  = 1'b0;
     logic [3:0] tr_d  = 4'b0;
     logic [3:0] tr_q;
+    logic [3:0] trb_q;
     logic [7:0] sel;
+    logic [7:0] selb;
+    logic       sel_ret;
     logic       en;
     logic       ready;
 
@@ -85,15 +91,19 @@ module goats_ctrl_tb;
     end
 
     goats_ctrl #(.WAKE(WAKE)) controller (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .pd    (pd),
-        .tr_we (tr_we),
-        .tr_d  (tr_d),
-        .tr_q  (tr_q),
-        .sel   (sel),
-        .en    (en),
-        .ready (ready)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .pd      (pd),
+        .tr_we   (tr_we),
+        .tr_a    (tr_a),
+        .tr_d    (tr_d),
+        .tr_q    (tr_q),
+        .trb_q   (trb_q),
+        .sel     (sel),
+        .selb    (selb),
+        .sel_ret (sel_ret),
+        .en      (en),
+        .ready   (ready)
     );
 
     goats_model model (
@@ -190,6 +200,7 @@ module goats_ctrl_tb;
             #(SAMPLE_NS);
             if (rst_n === 1'b1) begin
                 check(ONE_HOT,         $onehot0(sel) && !$isunknown(sel));
+                check(PATH_B_IDLE,     selb === 8'b0 && sel_ret === 1'b0 && trb_q === 4'b0);
                 check(SELECT_SEQUENCE, sel === expected_sel);
                 check(READBACK,        tr_q === expected_q);
                 check(ENABLE_SEQUENCE, en === expected_en);

@@ -7,28 +7,36 @@
 module goats_reset_tb;
 
     localparam real PERIOD_NS = 100.0;
-    localparam int  OUTPUTS   = 14;
+    localparam int  OUTPUTS   = 27;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       pd    = 1'b1;
     logic       tr_we = 1'b0;
+    logic       tr_a  = 1'b0;
     logic [3:0] tr_d  = 4'b0;
     logic [3:0] tr_q;
+    logic [3:0] trb_q;
     logic [7:0] sel;
+    logic [7:0] selb;
+    logic       sel_ret;
     logic       en;
     logic       ready;
 
     goats_ctrl controller (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .pd    (pd),
-        .tr_we (tr_we),
-        .tr_d  (tr_d),
-        .tr_q  (tr_q),
-        .sel   (sel),
-        .en    (en),
-        .ready (ready)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .pd      (pd),
+        .tr_we   (tr_we),
+        .tr_a    (tr_a),
+        .tr_d    (tr_d),
+        .tr_q    (tr_q),
+        .trb_q   (trb_q),
+        .sel     (sel),
+        .selb    (selb),
+        .sel_ret (sel_ret),
+        .en      (en),
+        .ready   (ready)
     );
 
     // Output bits, each flagged once it has been seen unknown
@@ -36,11 +44,14 @@ module goats_reset_tb;
     logic [OUTPUTS-1:0] unknown = '0;
     int                 samples = 0;
 
-    assign outputs = {tr_q, sel, en, ready};
+    assign outputs = {trb_q, tr_q, selb, sel, sel_ret, en, ready};
 
     function automatic string bit_name(input int index);
-        if (index >= 10) return $sformatf("tr_q[%0d]", index - 10);
-        if (index >= 2)  return $sformatf("sel[%0d]", index - 2);
+        if (index >= 23) return $sformatf("trb_q[%0d]", index - 23);
+        if (index >= 19) return $sformatf("tr_q[%0d]", index - 19);
+        if (index >= 11) return $sformatf("selb[%0d]", index - 11);
+        if (index >= 3)  return $sformatf("sel[%0d]", index - 3);
+        if (index == 2)  return "sel_ret";
         if (index == 1)  return "en";
         return "ready";
     endfunction

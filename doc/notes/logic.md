@@ -46,6 +46,7 @@ each channel closing) against the expected edge. The following table lists the g
 | pd_in_break | directed | pd at the edge after a write, and at the edge where the new select would rise, keeps the channel open until the next ready |
 | write_in_wake | directed | a write during wake selects one edge after ready, and a write at the edge that sets ready still waits two cycles |
 | reset_clear | directed | reset low clears tr_q, sel, en and ready, within 1 ns when asserted between edges |
+| path_b_idle | edge | with tr_a low at every write, selb, sel_ret and trb_q stay low |
 
 The directed sequence runs in the following order. It holds reset for five cycles and leaves it
 with pd low and a write of channel 2 at the first edge, the first route of case R3 in "GOATS plan
@@ -61,13 +62,14 @@ read, and the run ends by leaving reset with pd high. The run covers 63.75 us of
 
 `tests/logic/goats_reset_tb.sv` instantiates the controller alone. rst_n falls from unknown with
 no clock running, the clock then starts with reset held for four cycles, and reset is released
-between edges with pd high and no write. The 14 output bits (tr_q, sel, en, ready) are sampled
+between edges with pd high and no write. The 27 output bits (trb_q, tr_q, selb, sel, sel_ret,
+en, ready) are sampled
 ten times: once before any clock edge, after each of the four edges in reset, once just after
 the release and after each of the four edges after it. Every bit found unknown (x or z) at any
 sample is printed once with its time, and `unknown_outputs = N` counts them.
 
 The test catches an output left out of the reset. `tests/faults/register_not_reset.patch`, a
-deliberate test bug, takes the reset off the test register. On a copy with that patch the test
+deliberate test bug, takes the reset off test register A. On a copy with that patch the test
 prints `unknown_outputs = 4` and names tr_q[0] to tr_q[3], which `tests/test_logic.py` checks
 under `make test`.
 
@@ -100,6 +102,7 @@ The following table gives how often each group ran in that run.
 | ready_wake | 629 | reset_exit | 3 |
 | bus_overlap | 63,750 | pd_in_break | 7 |
 | close_ready | 16 | write_in_wake | 5 |
+| path_b_idle | 629 | | |
 
 The largest difference between pad and node at the eleven reads is 0.043 mV on the model's
 typical parameters. `tests/test_logic.py` runs the bench on a clean copy of the sources and
@@ -108,8 +111,8 @@ non-zero exit with no figure.
 
 ## 4 Planted fault
 
-`tests/faults/break_one_cycle.patch` is a deliberate test bug that loads the break-before-make
-count with 1 instead of 2, so a new select rises one cycle after its write. The `[[fault]]` at
+`tests/faults/break_one_cycle.patch` is a deliberate test bug that loads bus A's
+break-before-make count with 1 instead of 2, so a new select rises one cycle after its write. The `[[fault]]` at
 the end of `signoff/goats.toml` names the row logic_bench. The bench compiles
 `rtl/goats_ctrl.sv` from source in every run, so the fault needs no build step. The system bench
 reads `build/goats_ctrl.vvp`, but the fault reruns logic_bench alone.
@@ -172,25 +175,26 @@ from this run, a negative slack, and the worst corner taken with either corner w
 written first.
 
 The following table gives the figures of the routed block from
-`signoff sim signoff/goats.toml flow --corner tt --out build/flow_run` (OpenROAD, RCX
-parasitics, 5% derate).
+`signoff sim signoff/goats.toml flow --corner tt --out build/flow_run` of 2026-12-25 (OpenROAD,
+RCX parasitics, 5% derate), on the controller with both test registers.
 
 | Figure | slow | fast | Worst | Limit |
 |---|---|---|---|---|
-| Setup slack (ns) | 78.182 | 79.178 | 78.182 | at least 0 |
-| Hold slack (ns) | 0.406 | 0.137 | 0.137 | at least 0 |
+| Setup slack (ns) | 77.268 | 78.797 | 77.268 | at least 0 |
+| Hold slack (ns) | 0.337 | 0.109 | 0.109 | at least 0 |
 | Routing DRC and antenna violations | | | 0 | 0 |
 
 The worst setup path is a clk path at the slow corner, and the worst hold path a clk path at the
-fast corner. Detailed routing went from 56 violations in its first iteration to 0 in the sixth.
-The following table gives the size of the block from the same run.
+fast corner. Detailed routing went from 114 violations at iteration 0 to one at iteration 3, and
+to none at iteration 27 (the router's own numbering). The following table gives the
+size of the block from the same run.
 
 | Figure | Value |
 |---|---|
-| Die | 115.1 x 115.1 um (13,258 um2) |
-| Core | 6,024 um2, cells at 37% (2,199 um2) |
-| Cells without fill | 139 (22 flip-flops, 82 gates, 4 inverters, 5 clock buffers, 26 buffers from port buffering, design repair and hold repair) |
-| Fill cells | 1,079 |
+| Die | 158.5 x 158.5 um (25,124 um2) |
+| Core | 14,864 um2, cells at 34% (4,991 um2) |
+| Cells without fill | 354 (37 flip-flops, 234 gates, 17 inverters, 9 clock buffers, 57 buffers from port buffering, design repair and hold repair) |
+| Fill cells | 2,780 |
 
 The bench takes about a minute on three cores. `make flow` runs the bench, and
 `make flow-picture` renders the flow's GDS into the picture below with KLayout's Python module and
