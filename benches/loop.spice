@@ -14,12 +14,17 @@ GOATS buffer loop gain, broken at the feedback point
 .include benches/channel.spice
 .param vin_frac = 0.5
 .param cload    = 10p
+.param rload    = 1k
 
 * supplies and bias
 vvdd  vdd 0 {vdd}
 ven   en  0 {vdd}
 venb  enb 0 0
-xbias vdd 0 en enb ibn ibp goats_bias
+xbias vdd 0 en enb ibn ibp ibn_b ibp_b goats_bias
+
+* second output pair, loaded as buffer B's reference diodes
+xdn_b ibn_b ibn_b 0   0   sg13_hv_nmos w=8u  l=4u
+xdp_b ibp_b ibp_b vdd vdd sg13_hv_pmos w=40u l=3u ng=2
 
 * source, channel and bus
 vsrc   src   0 {vin_frac*vdd}
@@ -32,7 +37,7 @@ cbreak drive inn 1
 vtest  drive 0 dc 0 ac 1
 
 * pad load
-rload pad 0 1k
+rload pad 0 {rload}
 cl    pad 0 {cload}
 cpad  pad 0 0.3p
 

@@ -107,10 +107,12 @@ xab_p     gn      class_p gp       vdd  sg13_hv_pmos w=10u   l=1u
 xab_n     gp      class_n gn       vss  sg13_hv_nmos w=4u    l=1u
 
 * Miller compensation, zero moved to the left half-plane
+* The gn side is the larger, because with 10 pF and no resistive load the
+* output pole sits at the idle current and needs the extra phase at fast.
 xcm_p     gp      miller_p  cap_cmim w=31.6u l=31.6u                          ; 1.5 pF
 xrm_p     miller_p out vss  rppd w=1u l=12u b=0                               ; 3.2 kOhm, zero near 34 MHz
-xcm_n     gn      miller_n  cap_cmim w=31.6u l=31.6u                          ; 1.5 pF
-xrm_n     miller_n out vss  rppd w=1u l=12u b=0                               ; 3.2 kOhm, zero near 34 MHz
+xcm_n     gn      miller_n  cap_cmim w=36.5u l=36.5u                          ; 2.0 pF
+xrm_n     miller_n out vss  rppd w=1u l=18u b=0                               ; 4.8 kOhm, zero near 17 MHz
 
 * power-down
 xoff_bn   ibn     enb     vss      vss  sg13_hv_nmos w=1u    l=0.6u

@@ -48,7 +48,7 @@ set device_table {
 #        branch  top   cap_w  cap_l  res_w  res_l
 set miller_table {
     p       gp    31.6   31.6   1      12
-    n       gn    31.6   31.6   1      12
+    n       gn    36.5   36.5   1      18
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -414,7 +414,14 @@ foreach key [array names track_left] {
 # Each capacitor sits right of the spines beside the rows of its output gate,
 # its resistor beside it, and the top plate comes down to Metal3 through a
 # tab clear of the bottom plate.
-set miller_x [expr {$spines_right + 20.0}]
+# The column and the resistors beside it are placed by the widest capacitor,
+# so every top-plate tab stays clear of the spines and both resistors end on
+# one output rail.
+set cap_widest 0.0
+foreach {branch top cap_w cap_l res_w res_l} $miller_table {
+    set cap_widest [expr {max($cap_widest, $cap_w)}]
+}
+set miller_x [expr {$spines_right + 4.2 + $cap_widest / 2.0}]
 # beside the cascode rows whose drains are gp and gn
 set miller_rows {p 4 n 1}
 foreach {branch top cap_w cap_l res_w res_l} $miller_table {
@@ -443,7 +450,7 @@ foreach {branch top cap_w cap_l res_w res_l} $miller_table {
     getcell $capacitor child 0 0 parent $miller_x $center_y
     identify xcm_$branch
     set plate_half [expr {$cap_w / 2.0 + 0.8}]
-    set resistor_x [expr {$miller_x + $plate_half + 6.0}]
+    set resistor_x [expr {$miller_x + $cap_widest / 2.0 + 6.8}]
     getcell $resistor child 0 0 parent $resistor_x $center_y
     identify xrm_$branch
 

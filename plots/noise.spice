@@ -13,7 +13,11 @@ GOATS buffer output noise estimate under the pad load
 vvdd  vdd 0 {vdd}
 ven   en  0 {vdd}
 venb  enb 0 0
-xbias vdd 0 en enb ibn ibp goats_bias
+xbias vdd 0 en enb ibn ibp ibn_b ibp_b goats_bias
+
+* second output pair, loaded as buffer B's reference diodes
+xdn_b ibn_b ibn_b 0   0   sg13_hv_nmos w=8u  l=4u
+xdp_b ibp_b ibp_b vdd vdd sg13_hv_pmos w=40u l=3u ng=2
 
 * source, channel and bus
 vsrc     src 0 dc {vin_frac*vdd} ac 1

@@ -16,7 +16,10 @@ drain stripes rise on Metal2 to horizontal Metal3 tracks in the channel above th
 gates fall on Metal2 to tracks in the channel below. Every net on more than one track, and
 every port, has a vertical Metal4 spine right of the rows, and the ports are labelled on the
 spines (out on its Metal2 rail). The two Miller capacitors and their rppd resistors sit right
-of the spines, each beside the cascode row whose drains are its output gate.
+of the spines, each beside the cascode row whose drains are its output gate. The gn network
+(2.0 pF, 4.8 kOhm) is larger than the gp network (1.5 pF, 3.2 kOhm), and the column and both
+resistors are placed by the wider capacitor, so the top-plate tabs clear the spines and both
+resistors end on one output rail.
 
 The rows are listed below, bottom to top, with the height of their tallest unit.
 
@@ -30,8 +33,8 @@ The rows are listed below, bottom to top, with the height of their tallest unit.
 | 6 | top sources xtop1, xtop2 | 35 | 38.8 |
 | 7 | tail xtail_p, reference xbp, sources xcn_src and xsn_src | 20 | 23.8 |
 
-The cell measures 167 um by 210 um, and `signoff run signoff/goats_core.toml -j 2` gives
-goats_amp_core.area_um2 = 34993.
+The cell measures 172 um by 210 um, and `signoff run signoff/goats_core.toml -j 3` of
+2026-12-25 gives goats_amp_core.area_um2 = 36020.
 
 ## 2 Matched groups
 
@@ -73,9 +76,9 @@ The following commands gave the figures of this note.
 
 ## 4 Sign-off of the drawn core
 
-`signoff run signoff/goats_core.toml -j 2` ends SIGNOFF PASS. The kit's KLayout deck finds no
-error (antenna and density rules are not run), LVS matches uniquely with 51 devices after
-parallel units are merged, and Magic's extraction holds 1982 fF of wiring capacitance
+`signoff run signoff/goats_core.toml -j 3` of 2026-12-25 ends SIGNOFF PASS. The kit's KLayout
+deck finds no error (antenna and density rules are not run), LVS matches, and Magic's extraction
+holds 1988 fF of wiring capacitance
 (goats_amp_core.wiring_fF). The planted fault `tests/faults/core_pair_drain_crossed.patch`,
 which puts the inn half of the NMOS pair on its partner's drain, is caught by LVS.
 
@@ -84,17 +87,19 @@ bias, mux and channel as schematics, gives the phase margins below in degrees.
 
 | Load, input | tt | slow | fast |
 |---|---|---|---|
-| 1 pF, 10% | 81.9 | 82.1 | 79.2 |
-| 1 pF, 50% | 81.0 | 84.3 | 76.4 |
-| 1 pF, 90% | 73.7 | 76.9 | 68.5 |
-| 10 pF, 10% | 74.0 | 75.1 | 69.3 |
-| 10 pF, 50% | 70.1 | 74.7 | 63.9 |
-| 10 pF, 90% | 70.2 | 73.8 | 64.3 |
+| 1 pF, 10% | 86.1 | 87.1 | 83.0 |
+| 1 pF, 50% | 89.0 | 92.0 | 84.7 |
+| 1 pF, 90% | 80.1 | 83.1 | 74.8 |
+| 10 pF, 10% | 78.9 | 80.8 | 73.5 |
+| 10 pF, 50% | 77.2 | 81.6 | 71.1 |
+| 10 pF, 90% | 77.0 | 80.4 | 71.2 |
 
 ## 5 Extracted figures against the schematic
 
 The following table gives the worst figure of each bench over its cases, on the extracted
-core and on the schematic with the same units. Offset is abs(mean) + 3 sigma over 30 seeded
+core and on the schematic with the same units. It was made on the one-path buffer, before the
+power cut and the larger gn network of the amplifier note, section 10, and was not repeated on
+the present core. The present core's figures on its extraction are in the README, section 2. Offset is abs(mean) + 3 sigma over 30 seeded
 samples, worst of 10%, 50% and 90% of VDD. The bandwidth at slow, 125 C is the stretch row
 bandwidth_slow_hot.
 
