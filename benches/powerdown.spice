@@ -30,38 +30,67 @@ rsrc2   level2 sense2 1k
 rsrc3   level3 sense3 1k
 rsrc4   level4 sense4 1k
 
+* ---------------------------------------------------------------- receiver bias currents
+* The receiver may keep running through the macro's power-down. Its mirrors
+* feed 5, 20, 50 and 100 uA into each macro from a supply of their own.
+vvdd_rx vdd_rx  0       pwl(0 0 1u 0 2u {vdd})
+irx     rx_gate 0       pwl(0 0 2u 0 2.5u 5u)
+xrx_d   rx_gate rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
+xrx_a0  t0_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
+xrx_a1  t1_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
+xrx_a2  t2_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
+xrx_a3  t3_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+xrx_b0  t0_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1
+xrx_b1  t1_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4
+xrx_b2  t2_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10
+xrx_b3  t3_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20
+
 * ---------------------------------------------------------------- logic inputs
-* Macro a is never enabled. Macro b reads channel 0 first, then enters
-* power-down as the controller leaves it, selects a cycle before en.
+* Macro a is never enabled. Macro b reads channel 0 on path A and the 50%
+* tap on path B first, then enters power-down as the controller leaves it,
+* selects a cycle before en.
 vlow    low_src  0 0
 ven     en_src   0 pwl(0 0 {t_en} 0 {t_en + t_edge} {vddl} {t_pd + 100n} {vddl} {t_pd + 100n + t_edge} 0)
 vsel    sel_src  0 pwl(0 0 {t_sel} 0 {t_sel + t_edge} {vddl} {t_pd} {vddl} {t_pd + t_edge} 0)
-rlow    low_src  low_in 1k
-ren     en_src   en_in  1k
-rsel    sel_src  sel_in 1k
-xblow   low      low_in vddl vss sg13g2_buf_1
-xben    en_b     en_in  vddl vss sg13g2_buf_1
-xbsel   sel_b    sel_in vddl vss sg13g2_buf_1
+rlow    low_src  low_in  1k
+ren     en_src   en_in   1k
+rsel    sel_src  sel_in  1k
+rselb   sel_src  selb_in 1k
+xblow   low      low_in  vddl vss sg13g2_buf_1
+xben    en_b     en_in   vddl vss sg13g2_buf_1
+xbsel   sel_b    sel_in  vddl vss sg13g2_buf_1
+xbselb  selb_b   selb_in vddl vss sg13g2_buf_1
 
 * ---------------------------------------------------------------- macros
-xdut_a sense0 sense1 sense2 sense3 sense4 low low low low low low low low low pad_a
+xdut_a sense0 sense1 sense2 sense3 sense4 t0_a t1_a t2_a t3_a
++ low low low low low low low low
++ low low low low low low low low low low pad_a padb_a
 + vddl vdd_a vss goats_analog
-xdut_b sense0 sense1 sense2 sense3 sense4 sel_b low low low low low low low en_b pad_b
+xdut_b sense0 sense1 sense2 sense3 sense4 t0_b t1_b t2_b t3_b
++ sel_b low low low low low low low
++ low low low low low low selb_b low low en_b pad_b padb_b
 + vddl vdd_b vss goats_analog
 
 * ---------------------------------------------------------------- pads
-* A tester or another macro on the line holds each pad through 1 kOhm.
-epad   pad_level 0 vdd_a 0 {pad_frac}
-rpad_a pad_level pad_a 1k
-rpad_b pad_level pad_b 1k
-cpad_a pad_a 0 0.3p
-cpad_b pad_b 0 0.3p
-cline_a pad_a 0 10p
-cline_b pad_b 0 10p
+* A tester or another macro on the line holds each pad through 1 kOhm,
+* pad B of each macro at the same level as its pad A.
+epad     pad_level 0 vdd_a 0 {pad_frac}
+rpad_a   pad_level pad_a  1k
+rpad_b   pad_level pad_b  1k
+rpadb_a  pad_level padb_a 1k
+rpadb_b  pad_level padb_b 1k
+cpad_a   pad_a     0      0.3p
+cpad_b   pad_b     0      0.3p
+cpadb_a  padb_a    0      0.3p
+cpadb_b  padb_b    0      0.3p
+cline_a  pad_a     0      10p
+cline_b  pad_b     0      10p
+clineb_a padb_a    0      10p
+clineb_b padb_b    0      10p
 
 * ---------------------------------------------------------------- run
 .control
-save i(vvdd_a) i(vvdd_b) v(pad_b) v(en_b)
+save i(vvdd_a) i(vvdd_b) v(pad_b) v(padb_b) v(en_b)
 tran 2n 10u 0 10n
 meas tran supply_a avg i(vvdd_a) from=8u to=10u
 meas tran supply_b avg i(vvdd_b) from=8u to=10u

@@ -1,4 +1,4 @@
-GOATS quiescent supply current, buffer enabled, no load
+GOATS quiescent supply current, both buffers enabled, no load
 * ---------------------------------------------------------------------------
 * quiescent.spice  analog macro idle current from a transient
 * ---------------------------------------------------------------------------
@@ -22,21 +22,38 @@ rsrc2 mid sense2 1k
 rsrc3 mid sense3 1k
 rsrc4 mid sense4 1k
 
-* ---------------------------------------------------------------- enable and one select
-ven   en_src  0 pwl(0 0 {t_en}  0 {t_en + t_edge}  {vddl})
-vsel  sel_src 0 pwl(0 0 {t_sel} 0 {t_sel + t_edge} {vddl})
-ren   en_src  en_in  1k
-rsel  sel_src sel_in 1k
-xben  en   en_in  vddl vss sg13g2_buf_1
-xbsel sel0 sel_in vddl vss sg13g2_buf_1
+* ---------------------------------------------------------------- receiver bias currents
+* The receiver's mirrors run from a supply of their own, so vvdd carries the
+* macro's current alone. They feed 5, 20, 50 and 100 uA as in a pair read.
+vvdd_rx vdd_rx  0       pwl(0 0 1u 0 2u {vdd})
+irx     rx_gate 0       pwl(0 0 2u 0 2.5u 5u)
+xrx_d   rx_gate rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
+xrx_0   t0      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
+xrx_1   t1      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
+xrx_2   t2      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
+xrx_3   t3      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+
+* ---------------------------------------------------------------- enable and one select a path
+* Path A reads sense0 and path B the 50% tap.
+ven    en_src  0 pwl(0 0 {t_en}  0 {t_en + t_edge}  {vddl})
+vsel   sel_src 0 pwl(0 0 {t_sel} 0 {t_sel + t_edge} {vddl})
+ren    en_src  en_in   1k
+rsel   sel_src sel_in  1k
+rselb  sel_src selb_in 1k
+xben   en    en_in   vddl vss sg13g2_buf_1
+xbsel  sel0  sel_in  vddl vss sg13g2_buf_1
+xbselb selb6 selb_in vddl vss sg13g2_buf_1
 
 * ---------------------------------------------------------------- macro
 * The other selects are tied low, as by a tie cell.
-xdut sense0 sense1 sense2 sense3 sense4 sel0 vss vss vss vss vss vss vss en pad
+xdut sense0 sense1 sense2 sense3 sense4 t0 t1 t2 t3
++ sel0 vss vss vss vss vss vss vss
++ vss vss vss vss vss vss selb6 vss vss en pad pad_b
 + vddl vdd vss goats_analog
 
 * pad metal only
-cpad  pad 0 0.3p
+cpad   pad   0 0.3p
+cpad_b pad_b 0 0.3p
 
 * ---------------------------------------------------------------- run
 .control

@@ -38,6 +38,16 @@ rsrc2 src2 sense2 1k
 rsrc3 src3 sense3 1k
 rsrc4 src4 sense4 1k
 
+* ---------------------------------------------------------------- receiver bias currents
+* The receiver's own PMOS mirror on VDD feeds 5, 20, 50 and 100 uA into
+* t0 to t3 while path A reads. Its reference starts once VDD is up.
+irx    rx_gate 0       pwl(0 0 2u 0 2.5u 5u)
+xrx_d  rx_gate rx_gate vdd vdd sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
+xrx_0  t0      rx_gate vdd vdd sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
+xrx_1  t1      rx_gate vdd vdd sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
+xrx_2  t2      rx_gate vdd vdd sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
+xrx_3  t3      rx_gate vdd vdd sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+
 * ---------------------------------------------------------------- controller inputs
 vclk   clk_src 0 pulse(0 {vddl} 0 {t_edge} {t_edge} {50n - t_edge} 100n)
 vrst   rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + t_edge} {vddl})
@@ -51,6 +61,9 @@ vwe    we_src  0 pwl(0 0
 + {t_w6 - t_setup} 0 {t_w6 - t_setup + t_edge} {vddl} {t_w6 + t_setup} {vddl} {t_w6 + t_setup + t_edge} 0
 + {t_w5 - t_setup} 0 {t_w5 - t_setup + t_edge} {vddl} {t_w5 + t_setup} {vddl} {t_w5 + t_setup + t_edge} 0
 + {t_w7 - t_setup} 0 {t_w7 - t_setup + t_edge} {vddl} {t_w7 + t_setup} {vddl} {t_w7 + t_setup + t_edge} 0)
+
+* register A throughout
+vsa    a_src   0 0
 
 * test register data, channels 0 1 2 3 4 6 5 7 with the connect bit
 vd3    d3_src  0 pwl(0 0 {t_first - t_setup} 0 {t_first - t_setup + t_edge} {vddl})
@@ -73,6 +86,7 @@ rclk   clk_src clk_in 1k
 rrst   rst_src rst_in 1k
 rpd    pd_src  pd_in  1k
 rwe    we_src  we_in  1k
+rsa    a_src   a_in   1k
 rd3    d3_src  d3_in  1k
 rd2    d2_src  d2_in  1k
 rd1    d1_src  d1_in  1k
@@ -81,6 +95,7 @@ xbclk  clk  clk_in vddl vss sg13g2_buf_1
 xbrst  rst  rst_in vddl vss sg13g2_buf_1
 xbpd   pd   pd_in  vddl vss sg13g2_buf_1
 xbwe   we   we_in  vddl vss sg13g2_buf_1
+xbsa   sa   a_in   vddl vss sg13g2_buf_1
 xbd3   d3   d3_in  vddl vss sg13g2_buf_1
 xbd2   d2   d2_in  vddl vss sg13g2_buf_1
 xbd1   d1   d1_in  vddl vss sg13g2_buf_1
@@ -94,33 +109,51 @@ xbd0   d0   d0_in  vddl vss sg13g2_buf_1
 .model toanalog  dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 .model goats_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/goats_ctrl.vvp"] delay=300p
 
-abin  [clk rst pd we d3 d2 d1 d0] [clk_l rst_l pd_l we_l d3_l d2_l d1_l d0_l] tologic
-actrl [clk_l rst_l pd_l we_l d3_l d2_l d1_l d0_l]
-+     [sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l en_l ready_l q3_l q2_l q1_l q0_l]
+abin  [clk rst pd we sa d3 d2 d1 d0] [clk_l rst_l pd_l we_l sa_l d3_l d2_l d1_l d0_l] tologic
+actrl [clk_l rst_l pd_l we_l sa_l d3_l d2_l d1_l d0_l]
++     [sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l
++      selb7_l selb6_l selb5_l selb4_l selb3_l selb2_l selb1_l selb0_l ret_l en_l ready_l
++      q3_l q2_l q1_l q0_l qb3_l qb2_l qb1_l qb0_l]
 +     goats_ctrl_model
-about [sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l en_l]
-+     [sel7_c sel6_c sel5_c sel4_c sel3_c sel2_c sel1_c sel0_c en_c] toanalog
+about [sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l
++      selb7_l selb6_l selb5_l selb4_l selb3_l selb2_l selb1_l selb0_l ret_l en_l]
++     [sel7_c sel6_c sel5_c sel4_c sel3_c sel2_c sel1_c sel0_c
++      selb7_c selb6_c selb5_c selb4_c selb3_c selb2_c selb1_c selb0_c ret_c en_c] toanalog
 aread [q3_l q2_l q1_l q0_l] [q3_c q2_c q1_c q0_c] toanalog
 
 * select and enable drivers
-xbsel0 sel0 sel0_c vddl vss sg13g2_buf_1
-xbsel1 sel1 sel1_c vddl vss sg13g2_buf_1
-xbsel2 sel2 sel2_c vddl vss sg13g2_buf_1
-xbsel3 sel3 sel3_c vddl vss sg13g2_buf_1
-xbsel4 sel4 sel4_c vddl vss sg13g2_buf_1
-xbsel5 sel5 sel5_c vddl vss sg13g2_buf_1
-xbsel6 sel6 sel6_c vddl vss sg13g2_buf_1
-xbsel7 sel7 sel7_c vddl vss sg13g2_buf_1
-xben   en   en_c   vddl vss sg13g2_buf_1
+xbsel0  sel0    sel0_c  vddl vss sg13g2_buf_1
+xbsel1  sel1    sel1_c  vddl vss sg13g2_buf_1
+xbsel2  sel2    sel2_c  vddl vss sg13g2_buf_1
+xbsel3  sel3    sel3_c  vddl vss sg13g2_buf_1
+xbsel4  sel4    sel4_c  vddl vss sg13g2_buf_1
+xbsel5  sel5    sel5_c  vddl vss sg13g2_buf_1
+xbsel6  sel6    sel6_c  vddl vss sg13g2_buf_1
+xbsel7  sel7    sel7_c  vddl vss sg13g2_buf_1
+xbselb0 selb0   selb0_c vddl vss sg13g2_buf_1
+xbselb1 selb1   selb1_c vddl vss sg13g2_buf_1
+xbselb2 selb2   selb2_c vddl vss sg13g2_buf_1
+xbselb3 selb3   selb3_c vddl vss sg13g2_buf_1
+xbselb4 selb4   selb4_c vddl vss sg13g2_buf_1
+xbselb5 selb5   selb5_c vddl vss sg13g2_buf_1
+xbselb6 selb6   selb6_c vddl vss sg13g2_buf_1
+xbselb7 selb7   selb7_c vddl vss sg13g2_buf_1
+xbret   sel_ret ret_c   vddl vss sg13g2_buf_1
+xben    en      en_c    vddl vss sg13g2_buf_1
 
-* ---------------------------------------------------------------- macro and pad
-xdut sense0 sense1 sense2 sense3 sense4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad
+* ---------------------------------------------------------------- macro and pads
+xdut sense0 sense1 sense2 sense3 sense4 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 sel_ret en pad pad_b
 + vddl vdd vss goats_analog
 
 * The kit's bondpad model is empty, so the pad metal is an estimate.
-cpad  pad 0 0.3p
-cload pad 0 10p
-rload pad 0 1k
+cpad    pad   0 0.3p
+cload   pad   0 10p
+rload   pad   0 1k
+cpad_b  pad_b 0 0.3p
+cload_b pad_b 0 10p
+rload_b pad_b 0 1k
 
 * ---------------------------------------------------------------- run
 .control

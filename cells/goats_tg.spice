@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * goats_tg  hv transmission gate, one mux channel
 * ---------------------------------------------------------------------------
-* Sized from a leakage sweep at ff, 125 C, 3.63 V. The worst case is a
-* selected node that collects the off current of the seven other channels
-* through its own gate, so one off gate may leak about 0.25 nA at most. The
+* Sized from a leakage sweep at ff, 125 C, 3.63 V. The worst case is a tap
+* or ret read on bus A with its own bus-B gate off, which collects the off
+* current of nine gates, so one off gate may leak about 0.22 nA at most. The
 * PMOS is long because at L = 0.5 um its channel current alone would use the
 * whole allowance. Above about 60% of VDD only the PMOS conducts, and the
 * slow-corner resistance there rises to 26 kOhm.

@@ -49,11 +49,32 @@ rsel3 sel3 0 1k
 rsel5 sel5 0 1k
 rsel6 sel6 0 1k
 rsel7 sel7 0 1k
-xdut sense0 sense1 sense2 sense3 sense4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad
+
+* path B idle, receiver off
+rt0    t0      0 1k
+rt1    t1      0 1k
+rt2    t2      0 1k
+rt3    t3      0 1k
+rselb0 selb0   0 1k
+rselb1 selb1   0 1k
+rselb2 selb2   0 1k
+rselb3 selb3   0 1k
+rselb4 selb4   0 1k
+rselb5 selb5   0 1k
+rselb6 selb6   0 1k
+rselb7 selb7   0 1k
+rret   sel_ret 0 1k
+
+xdut sense0 sense1 sense2 sense3 sense4 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 sel_ret en pad pad_b
 + vddl vdd vss goats_analog
-cpad  pad 0 0.3p
-cload pad 0 10p
-rload pad 0 1k
+cpad    pad   0 0.3p
+cload   pad   0 10p
+rload   pad   0 1k
+cpad_b  pad_b 0 0.3p
+cload_b pad_b 0 10p
+rload_b pad_b 0 1k
 
 .control
 op

@@ -50,12 +50,32 @@ xbsel6 sel6 low_c  vddl vss sg13g2_buf_1
 xbsel7 sel7 sel7_c vddl vss sg13g2_buf_1
 xben   en   en_c   vddl vss sg13g2_buf_1
 
-* macro and pad
-xdut sense0 sense1 sense2 sense3 sense4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 en pad
+* path B idle, receiver off
+rt0     t0      0 1k
+rt1     t1      0 1k
+rt2     t2      0 1k
+rt3     t3      0 1k
+xbselb0 selb0   low_c vddl vss sg13g2_buf_1
+xbselb1 selb1   low_c vddl vss sg13g2_buf_1
+xbselb2 selb2   low_c vddl vss sg13g2_buf_1
+xbselb3 selb3   low_c vddl vss sg13g2_buf_1
+xbselb4 selb4   low_c vddl vss sg13g2_buf_1
+xbselb5 selb5   low_c vddl vss sg13g2_buf_1
+xbselb6 selb6   low_c vddl vss sg13g2_buf_1
+xbselb7 selb7   low_c vddl vss sg13g2_buf_1
+xbret   sel_ret low_c vddl vss sg13g2_buf_1
+
+* macro and pads
+xdut sense0 sense1 sense2 sense3 sense4 t0 t1 t2 t3
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 sel_ret en pad pad_b
 + vddl vdd vss goats_analog
-cpad  pad 0 0.3p
-cload pad 0 10p
-rload pad 0 1k
+cpad    pad   0 0.3p
+cload   pad   0 10p
+rload   pad   0 1k
+cpad_b  pad_b 0 0.3p
+cload_b pad_b 0 10p
+rload_b pad_b 0 1k
 
 .control
 save v(pad) v(clk) v(sel5_c) v(sel7_c) v(xdut.on5) v(xdut.on7) v(xdut.bus)

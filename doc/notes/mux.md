@@ -5,22 +5,30 @@ Every figure in this note comes from the schematic.
 ## 1 Transmission gate
 
 Each channel is one goats_tg, an hv NMOS (4/0.6 um, two fingers) in parallel with an hv PMOS
-(1/1 um). The size is set by the leakage row. A selected node collects the off current of the
-seven other channels through its own gate, so one off gate may leak about a seventh of the
-2 nA limit. At ff, 125 C and 3.63 V the model gives about 39 pA/um of channel current for the
-NMOS at L = 0.6 um and about 106 pA/um for the PMOS at L = 0.5 um, plus about 27 pA/um of PMOS
-junction and gate-induced drain leakage on each side. The PMOS is therefore kept long, and the
-NMOS carries the lower half of the input range.
+(1/1 um). The size is set by the leakage row. With the second pad a tap or ret has a gate on
+each bus, so the worst node is one that bus A reads while its gate on bus B is off. It collects
+the off current of eight gates on bus A (seven channels and TG 8, or eight channels for ret) and
+of its own gate on bus B, so one off gate may leak about a ninth of the 2 nA limit. At ff, 125 C
+and 3.63 V the model gives about 39 pA/um of channel current for the NMOS at L = 0.6 um and
+about 106 pA/um for the PMOS at L = 0.5 um, plus about 27 pA/um of PMOS junction and gate-
+induced drain leakage on each side. The PMOS is therefore kept long, and the NMOS carries the
+lower half of the input range.
 
 The following figures come from the leakage bench, `signoff sim signoff/goats.toml leakage
---corner fast -j 2 --out build/mux`, with every gate driven by its own goats_ls and the bus
-loaded by copies of the core's input gates.
+--corner fast -j 2 --out build/mux`, with every gate driven by its own goats_ls and each bus
+loaded by copies of the core's input gates. Each case runs in both orders, node at one rail
+and the far sides at the other, and leak_na is the largest magnitude of all of them.
 
-| Figure | fast (nA) | Limit (nA) |
-|---|---|---|
-| leak_single_na | 0.197 | |
-| leak_selected_na | 1.391 | |
-| leak_na | 1.391 | 2 |
+| Figure | Case | fast (nA) | Limit (nA) |
+|---|---|---|---|
+| leak_single_na | one off gate | 0.197 | |
+| leak_selected_na | sense node read on bus A, eight off gates on bus A | 1.588 | |
+| leak_nine_na | tap or ret read on bus A, eight off gates on bus A and its own on bus B | 1.784 | |
+| leak_na | worst of the three | 1.784 | 2 |
+
+The nine-gate case is 9.1 times the single gate, so the gates add with little interaction. The
+plan review (Review of the second pad, finding P3) estimated 1.77 nA for it. It passes with 11%
+to spare, and the TG keeps its size.
 
 The on-resistance is taken from the shifter bench (see section 2 for how it was run), with the
 gate held on at the shifter's output levels and a 10 mV drop across it.
@@ -34,7 +42,7 @@ gate held on at the shifter's output levels and a 10 mV drop across it.
 The mid-supply figure meets the 2 kOhm that the bus pole asks for. Above about 60% of VDD only
 the PMOS conducts, and the resistance there reaches 25.5 kOhm on the slow corner. Doubling the
 PMOS width would halve that at a cost of about 0.25 nA of leakage. It was not done, because the
-leakage margin is only 30%.
+nine-gate case leaves only 11% of leakage margin.
 
 ## 2 Level shifter
 
@@ -44,7 +52,7 @@ gate sees only VDDL, so the latch is sized at sf, -40 C, VDD = 3.63 V, VDDL = 1.
 capacitor from setb to VDD and one from set to VSS tip the latch to out low whenever VDD rises
 before the input is valid. Two weak hv NMOS keepers (0.3/1 um), cross-coupled from set and setb
 to VSS, then hold that state while VDDL is off. Without them nothing pulls set down, and the
-leakage of its pull-up lifts it to mid-rail (section 4).
+leakage of its pull-up lifts it to mid-rail (section 5).
 
 The shifter bench (`benches/shifter.spice`) runs at the three sign-off corners through
 `signoff sim signoff/goats.toml shifter --corner tt,slow,fast -j 2 --out build/mux`, where the
@@ -98,7 +106,45 @@ Tap errors are given in % of VDD.
 | slow | 27.3 | 44 | 27 | +0.018 | -0.008 | -0.034 |
 | fast | 39.6 | 35 | 38 | +0.033 | +0.001 | -0.030 |
 
-## 4 Design failures met
+## 4 Receiver current sense
+
+goats_isense holds four rppd sense resistors of the ladder's unit (2/77 um, 10 kOhm at typical)
+from t0 to t3 to one return ret, and a diode-connected hv NMOS lift from ret to VSS. The lift
+keeps ret between about 0.3 and 1.0 V for a total receiver current of 20 to 400 uA at every
+corner, so both ends of a resistor stay clear of the low rail and the receiver's mirror keeps
+its headroom. The lift's length is 1 um, and its width was set from DC sweeps of the device
+alone at 20 and 400 uA. The following table gives ret at the ends of the current range for each
+size tried.
+
+| Lift W/L (um) | tt 20 uA | tt 400 uA | slow 20 uA | slow 400 uA | fast 20 uA | fast 400 uA |
+|---|---|---|---|---|---|---|
+| 60/0.6 | 0.653 | 0.897 | 0.750 | 0.968 | 0.517 | 0.812 |
+| 100/1 | 0.636 | 0.897 | 0.733 | 0.969 | 0.497 | 0.809 |
+| 200/1 | 0.604 | 0.810 | 0.704 | 0.889 | 0.455 | 0.706 |
+| 300/1 (taken) | 0.586 | 0.768 | 0.690 | 0.852 | 0.433 | 0.657 |
+| 200/2 | 0.610 | 0.884 | 0.711 | 0.961 | 0.463 | 0.789 |
+
+The lowest level comes at 20 uA on the fast corner and the highest at 400 uA on the slow corner.
+At 300/1 um the two ends keep 0.13 V and 0.15 V inside the window. At 100/1 um and below the top
+keeps only about 30 mV, and the longer 200/2 um device lies close to that. The taken size at
+four crossings outside the sign-off corners (ss and fs at 125 C, ff and sf at -40 C) stays
+between 0.456 and 0.827 V.
+
+A DC sweep of the whole cell, with the receiver's 5, 20, 50 and 100 uA scaled together from 20
+to 400 uA in total, gives the figures below. It runs in a scratch configuration equal to
+`signoff/goats.toml` with one more bench, and the deck is not part of the project. The top of t3
+is taken at the receiver's own currents, 175 uA in total.
+
+| Corner | ret at 20 uA (V) | ret at 175 uA (V) | ret at 400 uA (V) | t3 at 100 uA (V) |
+|---|---|---|---|---|
+| tt | 0.586 | 0.701 | 0.768 | 1.699 |
+| slow | 0.690 | 0.790 | 0.851 | 1.878 |
+| fast | 0.433 | 0.576 | 0.657 | 1.493 |
+
+The top of t3 reaches 1.88 V at the slow corner, which leaves the receiver's PMOS mirror 1.09 V
+at 2.97 V.
+
+## 5 Design failures met
 
 **First gate leaked over the limit.** A first TG of NMOS 10/0.6 um and PMOS 20/0.5 um leaked
 2.28 nA at ff, 125 C with one gate alone, before the seven-channel case was counted. The sweep

@@ -3,12 +3,17 @@
 ## 1 Design
 
 The whole circuit is the analog macro `goats_analog` driven by the controller `goats_ctrl`. The
-macro holds one reference, one ladder, nine level shifters (eight selects and the enable), eight
-transmission gates onto one bus and the unity-gain buffer, with estimated wire loads on the bus,
-the enable pair, the bias currents, the taps, the sense inputs and the shifter outputs. In the
-system bench the controller runs in ngspice through the XSPICE `d_cosim` model with Icarus
-Verilog, so the logic that acts during the run is the synthesisable source itself. Its outputs
-reach the level shifters through kit `sg13g2_buf_1` cells on the logic supply.
+macro holds two paths. Path A is eight transmission gates onto bus A and buffer A, which drives
+pad A, and path B is eight gates onto bus B and buffer B, which drives pad B. Mux A takes the
+five sense nodes and the three ladder taps. Mux B takes t0 to t3, the receiver's current inputs,
+their return ret and the same three taps. A ninth gate on bus A, TG 8, puts ret on bus A in pair
+mode. The macro also holds one reference with an output pair for each buffer, one ladder, the
+receiver current sense goats_isense and eighteen level shifters (seventeen selects and the
+enable), with estimated wire loads on both buses, ret, the enable pair, the bias currents, the
+taps, the sense and current inputs, both pads and the shifter outputs. One enable biases both
+paths. In the system bench the controller runs in ngspice through the XSPICE `d_cosim` model
+with Icarus Verilog, so the logic that acts during the run is the synthesisable source itself.
+Its outputs reach the level shifters through kit `sg13g2_buf_1` cells on the logic supply.
 
 ## 2 Controller
 
@@ -29,19 +34,26 @@ A write during break-before-make restarts the two-edge gap. A write during wake 
 register, and its select rises one edge after ready. Leaving reset with pd low raises en at the
 second edge, so no route closes a channel before the buffer has been enabled for 3.2 us.
 
+A write with tr_a high loads the second register, which drives selb[7:0] by the same rules, and
+tr_a low loads the first as above. While the second register connects a current (channel 0 to
+3), sel_ret takes the place of the first register's select on bus A. The system bench holds tr_a
+low throughout, so path B stays open and sel_ret low, and the pair bench exercises pair mode.
+
 The source synthesises with Yosys (`read_slang rtl/goats_ctrl.sv`, `synth -top goats_ctrl`) to
-22 flip-flops and 84 gates with no warning. This was run once and is not part of CI.
+37 flip-flops and 225 gates, and slang reports no warning. This was run once and is not part of
+CI.
 
 ## 3 Co-simulation
 
-`rtl/goats_ctrl_cosim.sv` wraps the controller in one input vector (clk, rst_n, pd, tr_we,
-tr_d[3:0]) and one output vector (sel[7:0], en, ready, tr_q[3:0]). `d_cosim` maps the first
-node of each XSPICE vector to the left-most bit, so both vectors are declared with ascending
-ranges and read in the order of the bench's node lists. `make` compiles the wrapper and the
-controller with `iverilog -g2012` into `build/goats_ctrl.vvp`, which the bench names as
-`$ROOT/build/goats_ctrl.vvp`. The model's output delay of 300 ps stands for the flip-flops'
-clock-to-output time. The bridges into the controller use one threshold at VDDL/2 with 10 ps
-delays, and the bridges out of it give 100 ps edges into the stdcell buffers.
+`rtl/goats_ctrl_cosim.sv` wraps the controller in one input vector (clk, rst_n, pd, tr_we, tr_a,
+tr_d[3:0]) and one output vector (sel[7:0], selb[7:0], sel_ret, en, ready, tr_q[3:0],
+trb_q[3:0]). `d_cosim` maps the first node of each XSPICE vector to the left-most bit, so both
+vectors are declared with ascending ranges and read in the order of the bench's node lists.
+`make` compiles the wrapper and the controller with `iverilog -g2012` into
+`build/goats_ctrl.vvp`, which the bench names as `$ROOT/build/goats_ctrl.vvp`. The model's
+output delay of 300 ps stands for the flip-flops' clock-to-output time. The bridges into the
+controller use one threshold at VDDL/2 with 10 ps delays, and the bridges out of it give 100 ps
+edges into the stdcell buffers.
 
 The kit's stdcells need no entry in `signoff/goats.toml`. A deck instantiates them by name
 (`xb sel0 sel0_c vddl vss sg13g2_buf_1`, ports X A VDD VSS), and signoff supplies their
@@ -51,13 +63,18 @@ subcircuits from the kit's `sg13g2_stdcell.spice` with the lv device models of t
 
 Every input enters through 1 kOhm and a stdcell buffer, and the clock is a 10 MHz pulse with
 1 ns edges. Each sense node is a fraction of VDD behind 1 kOhm, 0.1 VDD from its neighbours and
-from the taps, so a swapped channel reads hundreds of millivolts off. The pad sees 10 pF parallel
-1 kOhm and 0.3 pF of estimated pad metal. The following table gives the sequence.
+from the taps, so a swapped channel reads hundreds of millivolts off. The receiver's currents
+of 5, 20, 50 and 100 uA enter t0 to t3 from hv PMOS mirrors on VDD, as the receiver's own
+mirrors would. Each pad sees 10 pF parallel 1 kOhm and 0.3 pF of estimated pad metal. Path B
+is biased with path A and stays open, so the run also shows that the second buffer, its bias
+pair, the current inputs and the shifters of mux B and TG 8 leave path A's reads as they were.
+The following table gives the sequence.
 
 | Time | Step |
 |---|---|
 | 0 to 1 us | VDDL ramps |
 | 1 to 2 us | VDD ramps |
+| 2 to 2.5 us | receiver currents rise on t0 to t3 |
 | 2.25 us | rst_n released, pd still high |
 | 2.35 us | pd low, en rises at 2.5 us |
 | 2.6 us | write of channel 0 during wake |
@@ -74,37 +91,77 @@ includes break-before-make, the flip-flop, buffer, shifter and gate delays.
 
 ## 5 Results
 
-The following table gives the figures of the schematic at each corner, from
-`signoff sim signoff/goats.toml system --corner tt -j 2 --out build/system` and the same with
-`--corner slow,fast`, and the quiescent current from
-`signoff sim signoff/goats.toml quiescent --corner tt -j 2 --out build/system`.
+The following table gives the figures of the macro with both paths, from
+`signoff run signoff/goats.toml -j 5` of 2026-12-25. The amplifier cores are simulated from the
+drawn core's extraction and every other block from its schematic, with each buffer cut to about
+0.67 mA (Amplifier, section 10).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| settle_ns | 362 | 410 | 312 | 1000 max |
-| read_error_mv | 0.089 | 0.085 | 0.78 | 12 max |
-| ratio_error_10_pct | 0.021 | 0.016 | 0.012 | within 0.4 |
-| ratio_error_50_pct | -0.003 | -0.008 | 0.002 | within 0.4 |
-| ratio_error_90_pct | -0.029 | -0.034 | -0.028 | within 0.4 |
-| iq_ma | 0.958 | | | 1.6 max, tt only |
+| settle_ns | 380 | 386 | 438 | 1000 max |
+| read_error_mv | 0.097 | 0.089 | 0.166 | 12 max |
+| ratio_error_10_pct | 0.021 | 0.015 | 0.029 | within 0.4 |
+| ratio_error_50_pct | -0.003 | -0.008 | 0.001 | within 0.4 |
+| ratio_error_90_pct | -0.030 | -0.034 | -0.030 | within 0.4 |
+| readback_errors | 0 | 0 | 0 | 0 |
+| iq_ma | 1.405 | | | 1.6 max, tt only |
 
-These are figures of the schematic core. With the drawn core's extraction, `signoff run
-signoff/goats.toml --release -j 5` of 2026-12-25 gives settle_ns of 438, 440 and 391 ns at tt,
-slow and fast (GOATS README, section 2).
+Before the power cut, with the one-path output stage, path A's figures matched those of the
+one-path macro to within 1 ns and 0.01 mV (settle_ns 438.6, 439.9 and 390.9, read_error_mv
+0.080, 0.076 and 0.108 at tt, slow and fast, `signoff sim signoff/goats.toml system --corner
+tt,slow,fast`), so path B, the receiver's currents and TG 8 leave path A's reads as they were.
+The quiescent row is taken with both buffers biased, path A on sense0 and path B on the 50% tap,
+and the receiver's currents drawn from a supply of their own, so the figure is the macro's own
+current. With the one-path output stage the row was missed at 1.858 mA, and the cut of each
+buffer brings it to 1.405 mA.
 
 The read error is printed in millivolts and lies under 1% of its limit at tt and slow, which
 signoff takes for a missing unit prefix, so the system bench lists `read_error_mv` under
 `as_printed`. These runs use nominal devices. The system bench has not been run with mismatch
 samples. A copy of the fast-corner deck with the inputs of channels 1 and 2 swapped read
 363 mV, so the sequence shows a swapped channel. The same slip is kept as the planted fault
-`tests/faults/sense_channels_swapped.patch` (channels 2 and 3 crossed in the macro netlist),
-which the sign-off run catches through function_tt (660 mV at tt).
+`tests/faults/sense_channels_swapped.patch` (channels 2 and 3 crossed in mux A of the macro
+netlist), which the sign-off run catches through function_tt (660 mV at tt, one-path macro).
 
 The bench also reads the test register back (tr_q through dac bridges) at the end of each of
 the eight reads and prints readback_errors, the number of codes that differ from the channel
-written plus the connect bit. It is 0 at all three corners in the same run.
+written plus the connect bit. It is 0 at all three corners in the same runs.
 
-## 6 Design failures
+## 6 Power states with both paths
+
+The power-up bench raises VDD over 1 us with VDDL held at 0 V, so every select and en sit at
+VSS. The receiver may run whenever VDD is up, so its mirrors feed t0 to t3 from the start, from
+a supply of their own so that the VDD figure is the macro's alone. That spreads t0 to t3 and ret
+over about 1 V across every off gate of mux B and TG 8, while the sense nodes of mux A sit
+alternately at the rails. Besides sense_na and idd_ua the bench prints gate_drive_v, the largest
+turn-on drive of any of the seventeen gates from 6 to 8 us, taken as the NMOS gate above VSS or
+the PMOS gate below VDD. The following table gives the figures from
+`signoff run signoff/goats.toml -j 5` of 2026-12-25.
+
+| Corner | sense_na (nA) | idd_ua (uA) | gate_drive_v (V) |
+|---|---|---|---|
+| tt | 0.0002 | 0.0062 | 5e-9 |
+| slow | 0.000004 | 0.0032 | 2e-10 |
+| fast | 0.115 | 0.229 | 7e-7 |
+
+Every new shifter holds its gate off. The supply current is about twice that of the one-path
+macro at tt (0.003 uA) and 1.25 times at fast (0.183 uA), as the second buffer and its shifters
+add their leakage.
+
+The power-down bench holds both pads of each of its two macros through 1 kOhm at the same level,
+0, VDD/2 or VDD. One macro is never enabled, and the other reads sense0 on path A and the 50%
+tap on path B, then powers down with the selects a cycle before en. The receiver's mirrors feed
+both macros from their own supply. The following table gives the worst VDD current of the two
+macros, with pad_frac taken from the rows, in `signoff run signoff/goats.toml -j 5` of
+2026-12-25.
+
+| Corner | pad at 0 (uA) | pad at VDD/2 (uA) | pad at VDD (uA) | Limit (uA) |
+|---|---|---|---|---|
+| tt | 0.0075 | 0.0091 | 0.0076 | 1 |
+| slow | 0.0055 | 0.0055 | 0.0050 | 1 |
+| fast | 0.229 | 0.164 | 0.049 | 5 |
+
+## 7 Design failures
 
 **Double clocking through the input bridge.** The first run of the controller in ngspice
 raised en 100 ns early, set ready after 1.6 us instead of 3.2 us and left 100 ns of
