@@ -221,3 +221,77 @@ The model carries it as one slow pole of about 115 ns, whose amplitude is
 fitted to the transistors' large step, and the model bench holds the result to
 model_settling. The model does not carry the bus disturbance that the buffer's
 input makes during the slew (Real-number model, section 10).
+
+The second pad, for differential observation of the receiver's bias currents,
+was reviewed in the same way before it was built, by a reader who had the
+specification and the built design. The following table lists its cases and
+the light-load phase margin that the build added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The pair's error is absolute, so it weighs most on the smallest
+       current. At the fast corner 5 uA reads as about 46 mV, and a pair
+       offset of 5.4 mV at 3 sigma is 12% of that reading.
+     - serious
+     - Small currents are also read a second way, as two reads of pad B (t_k,
+       then ret on channel 4), which cancels most of pad B's offset.
+     - make pair-mismatch, both methods at 5 uA with 30 seeded samples at
+       each corner (pair 3.59 mV and two reads 0.23 mV at worst, abs(mean) + 3 sigma, make pair-mismatch of 2026-12-25); the pair note, section 4
+   * - P2
+     - Cutting each buffer to about 0.65 mA through the class-AB sources alone
+       lowers the loop gain at fast and 10% from 70.7 to 63.2 dB, because the
+       summing stage's PMOS cascode loses headroom as gp rises.
+     - moderate
+     - The cut is taken in the output devices' ratio to the core's replicas
+       (17 for the PMOS, 27 for the NMOS) and in the reference, 8.7 uA from
+       10 uA, which lowers every summing current at the fast corner. The class-
+       AB sources are unchanged.
+     - own row loop_gain_ends, at least 70 dB at 10% and 90% at every corner
+       (70.9 dB at worst, fast and 10%, signoff run signoff/goats.toml -j 5 of 2026-12-25); quiescent row with both paths biased (1.405 mA at tt);
+       phase_margin and core_phase_margin
+   * - P3
+     - A tap or ret read on bus A with its bus-B gate off collects the
+       leakage of nine off gates, about 1.77 nA against 2 nA, which the
+       seven-gate leakage bench did not model.
+     - moderate
+     - The leakage bench carries the nine-gate case in both polarities. It
+       passes, so the gate keeps its size.
+     - leakage row at the fast corner (1.784 nA with the nine-gate case, signoff run signoff/goats.toml -j 5 of 2026-12-25)
+   * - P4
+     - The pair offset is the difference of two buffer offsets. With the 15%
+       spread of a 30-sample sigma and 0.5 mV of mean, 12 mV holds only if
+       each buffer's sigma is 2.3 mV or less.
+     - moderate
+     - Each buffer's sigma is about 1.3 mV on the drawn core, so no change was
+       needed.
+     - pair_offset row, 30 samples at the three taps and every corner
+       (5.41 mV at worst, tt and the 10% tap, signoff run signoff/goats.toml -j 5 of 2026-12-25)
+   * - P5
+     - No row read pad B on channel 4, so channel 4 wired to t0 would pass,
+       and the two-read method does not cancel the offset across input
+       regions.
+     - moderate
+     - The pair bench also reads pad B alone on channels 4 to 7 (ret and the
+       taps), judged in the same figure as the pair reads.
+     - pair_function_tt and pair_function (0.166 mV at worst, signoff run signoff/goats.toml -j 5 of 2026-12-25); planted fault
+       pair_channel_wrong_node caught by pair_function_tt (50.1 mV at tt)
+   * - L1
+     - Into 10 pF with no resistive load, a tester whose input is
+       high-impedance, the extracted core's phase margin was 54.0 degrees at
+       the fast corner before the power cut and 52.4 after it, because the
+       output pole sits at the idle current.
+     - moderate
+     - The drawn core's gn Miller network grows from 1.5 pF and 3.2 kOhm to
+       2.0 pF and 4.8 kOhm, which puts its zero near 17 MHz. An earlier
+       attempt that added the branch in goats_out, outside the drawn core, met
+       the row and was not kept.
+     - own row phase_margin_light at every corner (58.0 degrees at worst, fast and 50%, signoff run signoff/goats.toml -j 5 of 2026-12-25); four attempts
+       in the amplifier note, section 10.4
