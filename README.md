@@ -6,126 +6,167 @@ through a transmission-gate mux to a rail-to-rail unity-gain buffer, which drive
 for the production tester into 10 pF parallel 1 kOhm. The buffer's complementary NMOS and PMOS
 input pairs fold into one shared cascode summing stage, so the input reaches both rails, and a
 Miller-compensated class-AB push-pull stage drives the pad through an rppd series resistor with
-feedback taken at the pad. A beta-multiplier reference biases the buffer, cross-coupled level
-shifters drive the mux, and a SystemVerilog controller on the 1.2 V logic holds the 4-bit test
-register and sequences the selects with break-before-make.
+feedback taken at the pad. A second path of the same buffer drives pad B, and reads each of the
+receiver's bias currents across an rppd sense resistor as pad B less pad A, which cancels ground
+drops without trim. A beta-multiplier reference biases both buffers, cross-coupled level
+shifters drive both muxes, and a SystemVerilog controller on the 1.2 V logic holds the two 4-bit
+test registers and sequences the selects with break-before-make.
 
 ## 1 Block diagram
 
 ```
   sense0..4 ──┐   ┌─────────────┐
-  ladder taps ┼──►│ 8 x TG      ├─ bus ─► inp ┌───────────────┐ gp,gn ┌─────────┐ out  Rs   pad
-  10/50/90 %  ┘   │ (goats_tg)  │             │ goats_amp_core├──────►│goats_out├──/\/\──┬──► tester
-                  └──▲──────────┘       ┌────►│ inn       Cm  │◄─out──│ clamps  │        │  10 pF || 1 k
-                     │ on/onb x8        │     └──▲────────────┘       └─────────┘        │
-               ┌─────┴──────┐           └──────────────────── feedback at the pad ───────┘
-  clk,rst_n ──►│ goats_ctrl ├─sel[7:0],en─► 9 x goats_ls (1.2 V to 3.3 V)
-  pd, tr_* ───►│ (1.2 V)    │                  │ en_h/en_hb ──► goats_bias (ibn, ibp) ──► core
-               └────────────┘                  └────────────► goats_ladder enable
+  ladder taps ┼──►│ mux A, 8 TG ├─ bus ──┬─► goats_buffer A ── Rs ──► pad   ──► tester, 10 pF || 1 k
+  10/50/90 %  ┘   └─────────────┘        │   (core, goats_out, feedback at the pad)
+                           ret ─► TG 8 ──┘ pair mode
+  receiver   ──► goats_isense: t0..t3 ─ 4 x Rs ─┬─ ret ── lift ── vss
+  currents                                       │
+  t0..t3, ret ┐   ┌─────────────┐                │
+  ladder taps ┴──►│ mux B, 8 TG ├─ busb ─► goats_buffer B ── Rs ──► pad_b ──► tester, 10 pF || 1 k
+                  └──▲──────────┘
+               ┌─────┴──────┐
+  clk,rst_n ──►│ goats_ctrl ├─ sel[7:0], selb[7:0], sel_ret, en ─► 18 x goats_ls (1.2 V to 3.3 V)
+  pd, tr_* ───►│ (1.2 V)    │        en_h, en_hb ──► goats_bias (two output pairs) ──► both cores
+               └────────────┘                    └─► goats_ladder enable
 ```
 
 The leaf blocks are hand-written SPICE subcircuits in `cells/`. `netlist/goats_buffer.spice`
-joins the core and the output stage, and `netlist/goats_analog.spice` is the whole analog macro
-with estimated wire loads. The amplifier core goats_amp_core is drawn by the Magic script
-`layout/goats_amp_core.tcl` from the kit's device generators, with common-centroid input pairs,
-and every bench that holds the core simulates its extraction. The controller is
-`rtl/goats_ctrl.sv`, with its testbench and reset test in `tests/logic/` and its OpenROAD
-flow in `flow/`. The benches are plain ngspice decks in `benches/`, and the real-number model of
-mux, buffer and pad is `model/goats_model.sv` with its bench in `model/`.
+joins the core and the output stage, and `netlist/goats_analog.spice` is the whole analog macro,
+both paths with their buffers, with estimated wire loads. The amplifier core goats_amp_core,
+Miller networks included, is drawn by the Magic script `layout/goats_amp_core.tcl` from the
+kit's device generators, with common-centroid input pairs, and every bench that holds the core
+simulates its extraction. Both buffers are instances of the same drawn core. The controller is
+`rtl/goats_ctrl.sv`, with its testbench and reset test in `tests/logic/` and its OpenROAD flow
+in `flow/`. The benches are plain ngspice decks in `benches/`, and the real-number model of mux,
+buffer and pad is `model/goats_model.sv` with its bench in `model/`. The model carries path A
+only.
+
+The following table gives the macro's ports. The controller's ports at the logic side are in
+the datasheet, [GOATS analog test-access macro](doc/datasheet.md), section 2.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| sense0 to sense4 | analog in | VDD | sense nodes, channels 0 to 4 of mux A |
+| t0 to t3 | analog in | VDD | receiver bias currents, 5 to 100 uA each, into the sense resistors, channels 0 to 3 of mux B |
+| sel0 to sel7 | in | VDDL | mux A selects from goats_ctrl |
+| selb0 to selb7 | in | VDDL | mux B selects from goats_ctrl |
+| sel_ret | in | VDDL | TG 8, ret onto bus A in pair mode |
+| en | in | VDDL | enable of the reference, both buffers and the ladder |
+| pad | analog out | VDD | pad A, buffer A's output |
+| pad_b | analog out | VDD | pad B, buffer B's output |
+| vddl, vdd, vss | supply | | 1.2 V logic, 3.3 V analog, ground |
+
+The following table gives the controller's ports that the second pad adds.
+
+| Port | Direction | Function |
+|---|---|---|
+| tr_a | in | a write with tr_a high loads register B, with tr_a low register A |
+| trb_q[3:0] | out | register B read back, channel in [2:0], connect bit in [3] |
+| selb[7:0] | out | one-hot selects of mux B |
+| sel_ret | out | TG 8, high while register B connects a current (channel 0 to 3) |
 
 ![goats_amp_core layout](doc/goats_amp_core.png)
 
-The picture shows the drawn core (167 x 210 um), rendered by `make picture`.
+The picture shows the drawn core (172 x 210 um), rendered by `make picture`.
 
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
-worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release -j 5` and
-`signoff run signoff/goats_core.toml --release -j 5` of 2026-12-25 with signoff 1.6c, and CI's
-`make check` repeats them. The amplifier core is simulated from its Magic extraction in every
-bench that holds it (gain, offset, bandwidth, loop, rails, system, quiescent, power-up and
-power-down), and every other block from its schematic. In a configuration of kind models
-signoff words each verdict "on the schematic" even so, and each run's cells.spice names the core
-"extracted by Magic". The specification takes the offset row on the schematic with mismatch,
-so the extracted figure carries the core's wiring as well. Offset is abs(mean) + 3 sigma over 30
-seeded samples, worst of 10%, 50% and 90% of VDD, and phase margin is the worst of its six
-cases.
+worst figure at each corner. The figures come from `signoff run signoff/goats.toml -j 5` and
+`signoff run signoff/goats_core.toml -j 2` of 2026-12-25 with signoff 1.6c, and CI's `make
+check` repeats them. The amplifier cores of both buffers are simulated from the drawn core's
+Magic extraction in every bench that holds them, and every other block from its schematic. In a
+configuration of kind models signoff words each verdict "on the schematic" even so, and each
+run's cells.spice names the core "extracted by Magic". The specification takes the offset row on
+the schematic with mismatch, so the extracted figure carries the core's wiring as well. Offset
+is abs(mean) + 3 sigma over 30 seeded samples, worst of 10%, 50% and 90% of VDD, and phase
+margin is the worst of its six cases.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 0.1 | 0.0031 | 0.0028 | 0.0041 | extracted core |
-| Offset (mV) | within 12 | 3.45 | 3.43 | 3.25 | extracted core, mismatch |
-| Offset, stretch (mV) | within 6 | 3.45 | 3.43 | 3.25 | extracted core, mismatch |
-| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 44.1 | 35.7 | 51.4 | extracted core |
-| Phase margin (deg) | at least 55 | 70.1 | 73.8 | 63.9 | extracted core |
-| Settling to 0.1% (ns) | at most 1000 | 438 | 440 | 391 | whole circuit, extracted core |
-| Read error, function_tt and function (mV) | at most 12 | 0.08 | 0.08 | 0.11 | whole circuit, extracted core |
-| 10% tap ratio error (% of VDD) | within 0.4 | +0.022 | +0.016 | +0.030 | whole circuit, extracted core |
-| 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.002 | whole circuit, extracted core |
+| Gain error (%) | at most 0.1 | 0.0035 | 0.0031 | 0.0055 | extracted core |
+| Offset (mV) | within 12 | 3.37 | 3.31 | 2.99 | extracted core, mismatch |
+| Offset, stretch (mV) | within 6 | 3.37 | 3.31 | 2.99 | extracted core, mismatch |
+| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 40.1 | 31.8 | 49.4 | extracted core |
+| Phase margin (deg) | at least 55 | 77.0 | 80.4 | 71.1 | extracted core |
+| Settling to 0.1% (ns) | at most 1000 | 380 | 386 | 438 | whole circuit, extracted core |
+| Read error, function_tt and function (mV) | at most 12 | 0.097 | 0.089 | 0.166 | whole circuit, extracted core |
+| 10% tap ratio error (% of VDD) | within 0.4 | +0.021 | +0.015 | +0.029 | whole circuit, extracted core |
+| 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.001 | whole circuit, extracted core |
 | 90% tap ratio error (% of VDD) | within 0.4 | -0.030 | -0.034 | -0.030 | whole circuit, extracted core |
-| Off-channel leakage (nA) | at most 2, fast only | | | 1.39 | schematic |
-| Quiescent current (mA) | at most 1.6, tt only | 0.956 | | | extracted core, rest schematic |
-| Reference start-up (us) | at most 5 | 1.011 | 1.016 | 1.004 | schematic |
-| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 70.1 | 73.8 | 63.9 | extracted core |
-| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -0.11 | -11.65 | +1.13 | model against the whole macro, extracted core |
+| Off-channel leakage (nA) | at most 2, fast only | | | 1.78 | schematic |
+| Quiescent current, both paths biased (mA) | at most 1.6, tt only | 1.405 | | | extracted core, rest schematic |
+| Reference start-up (us) | at most 5 | 1.020 | 1.027 | 1.010 | schematic |
+| Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.098 | 0.080 | 0.166 | whole circuit, extracted core |
+| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 373 | 407 | 381 | whole circuit, extracted core |
+| Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.41 | 5.32 | 4.84 | extracted core, mismatch |
+| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 77.0 | 80.4 | 71.1 | extracted core |
+| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -10.49 | +1.30 | +0.16 | model against the whole macro, extracted core |
 | Controller testbench, failed checks | 0 | 0 | | | Icarus, model at its typical parameters |
 | Controller reset test, unknown output bits | 0 | 0 | | | Icarus |
 | Controller flow, routing and antenna violations | 0 | 0 | | | OpenROAD, routed block |
-| Controller flow, worst setup slack (ns) | at least 0 | 78.18 | | | OpenROAD, worst of slow and fast Liberty, 5% derate |
-| Controller flow, worst hold slack (ns) | at least 0 | 0.137 | | | OpenROAD, worst of slow and fast Liberty, 5% derate |
+| Controller flow, worst setup slack (ns) | at least 0 | 77.27 | | | OpenROAD, worst of slow and fast Liberty, 5% derate |
+| Controller flow, worst hold slack (ns) | at least 0 | 0.109 | | | OpenROAD, worst of slow and fast Liberty, 5% derate |
 
 The project's own rows follow. The bandwidth at ss, 125 C and 2.97 V is a stretch row, and the
-power-state rows hold the macro with VDDL absent and in power-down with the pad held by the line.
+power-state rows hold the macro with VDDL absent and in power-down with both pads held by the
+line.
 
 | Own row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.19 | 0.13 | 2.98 | extracted core |
-| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.0004 | 0.0018 | 0.0072 | extracted core |
-| Read at VDD into 100 kOhm (mV) | at most 12 | 0.80 | 0.79 | 0.85 | extracted core |
-| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 28.5 | | extracted core |
+| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.17 | 0.12 | 2.09 | extracted core |
+| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.0070 | 0.0066 | 0.0111 | extracted core |
+| Read at VDD into 100 kOhm (mV) | at most 12 | 0.90 | 0.90 | 0.96 | extracted core |
+| Loop gain at 10% and 90% into 1 kOhm (dB), loop_gain_ends | at least 70 | 81.1 | 82.8 | 70.9 | extracted core |
+| Phase margin into 10 pF alone (deg), phase_margin_light | at least 55 | 61.5 | 63.8 | 58.0 | extracted core |
+| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 25.0 | | extracted core |
 | Shifter pull-down over pull-up | at least 2 | 5.5 | 3.9 | 6.9 | schematic |
 | Shifter keeper hand-over margin (V) | at least 0.5 | 1.24 | 1.14 | 1.32 | schematic |
-| Sense-node current, VDD up with VDDL off (nA) | at most 2 | 0.0002 | 0.000004 | 0.116 | extracted core, rest schematic |
-| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.003 | 0.002 | 0.183 | extracted core, rest schematic |
-| VDD current in power-down, pad at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.004 | 0.003 | 0.184 | extracted core, rest schematic |
-| Test register read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
+| Sense-node current, VDD up with VDDL off (nA) | at most 2 | 0.0002 | 0.000004 | 0.115 | extracted core, rest schematic |
+| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.006 | 0.003 | 0.229 | extracted core, rest schematic |
+| VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.009 | 0.006 | 0.229 | extracted core, rest schematic |
+| Test register A read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
+| Test register B read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
 | LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
 | Wide-metal spacing margin, own script (um) | at least 0 | 2.00 (cap) | | | drawn core |
 
 The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS. It
-covers 34,993 um2 (goats_amp_core.area_um2) and carries 1,982 fF of extracted wiring. The
+covers 36,020 um2 (goats_amp_core.area_um2) and carries 1,988 fF of extracted wiring. The
 whole circuit is every analog block in transistors with the controller's source running in
-ngspice through d_cosim. The readable range into 1 kOhm is 0 V to VDD - 0.25 V.
+ngspice through d_cosim. The readable range into 1 kOhm is 0 V to VDD - 0.25 V. The second pad,
+its benches and its two read methods are described in the note [Second pad](doc/notes/pair.md).
 
 The real-number model `model/goats_model.sv` takes its parameters from block simulations that
 the model bench makes at each corner, and its 0.1% settling time of the tap step lies within
-12% of the transistors' at every corner. `make linearity` sweeps it over the full range in 1 mV
-steps and writes `doc/linearity.md`. The controller passes its self-checking testbench around
-the model and its reset test in Icarus, and routes through the stock OpenROAD flow at 10 MHz on
-a 115 x 115 um die with no violation.
+11% of the transistors' at every corner. It carries path A only. `make linearity` sweeps it
+over the full range in 1 mV steps and writes `doc/linearity.md`. The controller passes its
+self-checking testbench around the model and its reset test in Icarus, and routes through the
+stock OpenROAD flow at 10 MHz on a 158.5 x 158.5 um die with no violation.
 
-The sign-off run catches each of the five planted faults. The following table lists them.
+The sign-off run catches each of the six planted faults. The following table lists them.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_wrong_node | the reference's start-up device on the wrong node | startup, 20 us at tt |
-| sense_channels_swapped | sense channels 2 and 3 crossed in the macro netlist | function_tt, 660 mV at tt |
-| bias_resistor_short | the reference resistor drawn at half its length, which moves the model's pm_50_deg from 70.1 to 42.0 degrees at tt | phase_margin, 41.4 degrees at slow, 10 pF, 50% of VDD |
-| break_one_cycle | one clock cycle of break-before-make in the controller | logic_bench, 36 failed checks |
+| sense_channels_swapped | sense channels 2 and 3 crossed in mux A of the macro netlist | function_tt, 660 mV at tt |
+| bias_resistor_short | the reference resistor drawn at half its length, which moves the model's pm_50_deg from 77.2 to 31.2 degrees at tt | phase_margin, 30.4 degrees at slow, 10 pF, 50% of VDD |
+| break_one_cycle | one clock cycle of break-before-make on bus A in the controller | logic_bench, 36 failed checks |
+| pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | pair_function_tt, 50.1 mV at tt |
 | core_pair_drain_crossed | the inn half of the NMOS pair on its partner's drain in the layout script | LVS of goats_core |
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
-outside CI, and `doc/crossings.md` records every figure with the command that made it. Every row
-holds there, the stretch rows included.
+outside CI, and `doc/crossings.md` records every figure with the command that made it.
+@CROSSINGS@
 
 The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
 conditions, electrical characteristics, test register timing, power-up order and the tester's
-self-test procedure with the ladder taps.
+self-test procedure with the ladder taps. Its section on the differential read is not written
+yet.
 
-The release runs `signoff run signoff/goats.toml --release -j 5` and `signoff run
-signoff/goats_core.toml --release -j 5` of 2026-12-25 (signoff 1.6c) ended with the following
-last lines. No row of either configuration was pending in those runs, and `signoff/pending` now
-holds no row.
+The two runs above ended with the following last lines. They are not a release, because
+`signoff/pending` holds the parts of the second pad that are not built yet (the pair in the
+model, the controller testbench's pair cases and the datasheet's differential-read section),
+each with its reason, and CI prints that list.
 
 ```
 SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -154,6 +195,7 @@ The following table lists the make targets.
 | `make logic` | runs the controller testbench and reset test in Icarus through signoff |
 | `make flow` | runs the controller through the stock OpenROAD flow and prints violations and slack (about a minute on 3 cores) |
 | `make flow-picture` | renders the routed controller into `doc/goats_ctrl.png` |
+| `make pair-mismatch` | runs both read methods of a receiver current at 5 uA with 30 mismatch samples at each corner, outside CI (about 1.5 minutes on 3 cores), recorded in the note Second pad, section 4 |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about 12 minutes on 2 cores) |
 | `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
 | `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |

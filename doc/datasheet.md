@@ -14,28 +14,38 @@ Miller-compensated common-source push-pull stage, which drives the pad through a
 resistor. Feedback is taken at the pad, so the drop across that resistor lies inside the loop.
 In power-down the output devices are off and off-state hv NMOS and PMOS clamps hold the pad.
 
-A beta-multiplier reference with an rppd resistor and a start-up branch biases the buffer. Nine
-cross-coupled level shifters take the eight selects and the enable from the 1.2 V logic to the
-3.3 V supply. The controller goats_ctrl on the 1.2 V logic holds a 4-bit test register, drives
-one-hot selects with two clock cycles of break-before-make and sequences power-down and wake.
-The block diagram below shows the signal path.
+A second path of the same buffer drives pad B. It reads the receiver's bias currents, each
+entering t0 to t3 and crossing a 10 kOhm rppd sense resistor to a shared return ret, as pad B on
+t_k less pad A on ret, so ground drops and the return's level cancel in the difference. A ninth
+gate on bus A, TG 8, puts ret on pad A while register B connects a current.
+
+A beta-multiplier reference with an rppd resistor and a start-up branch biases both buffers
+through two output pairs. Eighteen cross-coupled level shifters take the seventeen selects and
+the enable from the 1.2 V logic to the 3.3 V supply. The controller goats_ctrl on the 1.2 V
+logic holds two 4-bit test registers, drives one-hot selects with two clock cycles of
+break-before-make and sequences power-down and wake. The block diagram below shows the signal
+paths.
 
 ```
   sense0..4 ──┐   ┌─────────────┐
-  ladder taps ┼──►│ 8 x TG      ├─ bus ─► inp ┌───────────────┐ gp,gn ┌─────────┐ out  Rs   pad
-  10/50/90 %  ┘   │ (goats_tg)  │             │ goats_amp_core├──────►│goats_out├──/\/\──┬──► tester
-                  └──▲──────────┘       ┌────►│ inn       Cm  │◄─out──│ clamps  │        │  10 pF || 1 k
-                     │ on/onb x8        │     └──▲────────────┘       └─────────┘        │
-               ┌─────┴──────┐           └──────────────────── feedback at the pad ───────┘
-  clk,rst_n ──►│ goats_ctrl ├─sel[7:0],en─► 9 x goats_ls (1.2 V to 3.3 V)
-  pd, tr_* ───►│ (1.2 V)    │                  │ en_h/en_hb ──► goats_bias (ibn, ibp) ──► core
-               └────────────┘                  └────────────► goats_ladder enable
+  ladder taps ┼──►│ mux A, 8 TG ├─ bus ──┬─► goats_buffer A ── Rs ──► pad   ──► tester, 10 pF || 1 k
+  10/50/90 %  ┘   └─────────────┘        │   (core, goats_out, feedback at the pad)
+                           ret ─► TG 8 ──┘ pair mode
+  receiver   ──► goats_isense: t0..t3 ─ 4 x Rs ─┬─ ret ── lift ── vss
+  currents                                       │
+  t0..t3, ret ┐   ┌─────────────┐                │
+  ladder taps ┴──►│ mux B, 8 TG ├─ busb ─► goats_buffer B ── Rs ──► pad_b ──► tester, 10 pF || 1 k
+                  └──▲──────────┘
+               ┌─────┴──────┐
+  clk,rst_n ──►│ goats_ctrl ├─ sel[7:0], selb[7:0], sel_ret, en ─► 18 x goats_ls (1.2 V to 3.3 V)
+  pd, tr_* ───►│ (1.2 V)    │        en_h, en_hb ──► goats_bias (two output pairs) ──► both cores
+               └────────────┘                    └─► goats_ladder enable
 ```
 
 The amplifier core goats_amp_core, from the input pairs to the Miller capacitors, is drawn in
-Magic with common-centroid input pairs and simulated from its extraction. Every other analog
-block is a hand-written SPICE schematic. The picture below shows the drawn core (167 x 210 um),
-rendered by `make picture`.
+Magic with common-centroid input pairs and simulated from its extraction, and both buffers are
+instances of it. Every other analog block is a hand-written SPICE schematic. The picture below
+shows the drawn core (172 x 210 um), rendered by `make picture`.
 
 ![goats_amp_core layout](goats_amp_core.png)
 
@@ -45,17 +55,22 @@ The analog macro goats_analog has the pins below.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| sense0 to sense4 | analog input | VDD | sensed nodes of channels 0 to 4 |
-| sel0 to sel7 | input | VDDL | one-hot channel selects, high closes the channel |
-| en | input | VDDL | enables the reference, the buffer and the ladder together |
-| pad | analog output | VDD | buffered channel, to the tester's pad |
+| sense0 to sense4 | analog input | VDD | sensed nodes of channels 0 to 4 of mux A |
+| t0 to t3 | analog input | VDD | receiver bias currents, 5 to 100 uA each, into the sense resistors, channels 0 to 3 of mux B |
+| sel0 to sel7 | input | VDDL | one-hot channel selects of mux A, high closes the channel |
+| selb0 to selb7 | input | VDDL | one-hot channel selects of mux B |
+| sel_ret | input | VDDL | closes TG 8, ret onto bus A |
+| en | input | VDDL | enables the reference, both buffers and the ladder together |
+| pad | analog output | VDD | pad A, buffered channel of mux A |
+| pad_b | analog output | VDD | pad B, buffered channel of mux B |
 | vdd | supply | | 3.3 V analog supply |
 | vddl | supply | | 1.2 V logic supply of the level shifters' input inverters |
 | vss | ground | | common ground of both supplies |
 
-The ladder taps are internal nodes of the macro and reach the pad only through channels 5 to 7.
-The controller goats_ctrl has the pins below. Its sel[7:0] and en drive sel0 to sel7 and en of
-the macro.
+The ladder taps and ret are internal nodes of the macro. The taps reach pad A through
+channels 5 to 7 of mux A and pad B through channels 5 to 7 of mux B, and ret reaches pad B
+through channel 4 of mux B and pad A through TG 8. The controller goats_ctrl has the pins below.
+Its sel[7:0], selb[7:0], sel_ret and en drive the macro's pins of the same names.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -63,9 +78,13 @@ the macro.
 | rst_n | input | VDDL | asynchronous reset, active low |
 | pd | input | VDDL | power-down, active high, sampled at the rising edge |
 | tr_we | input | VDDL | test register write enable, sampled at the rising edge |
+| tr_a | input | VDDL | register select of a write, high for register B, low for register A |
 | tr_d[3:0] | input | VDDL | test register data |
-| tr_q[3:0] | output | VDDL | test register read-back |
-| sel[7:0] | output | VDDL | one-hot channel selects |
+| tr_q[3:0] | output | VDDL | register A read-back |
+| trb_q[3:0] | output | VDDL | register B read-back |
+| sel[7:0] | output | VDDL | one-hot channel selects of mux A |
+| selb[7:0] | output | VDDL | one-hot channel selects of mux B |
+| sel_ret | output | VDDL | TG 8, high while register B connects a current (channel 0 to 3) |
 | en | output | VDDL | macro enable |
 | ready | output | VDDL | high once en has been high for 32 cycles, gates every select |
 
@@ -118,57 +137,65 @@ model_settling row compares the real-number model with the transistors on the ta
 that is not measured yet carries its reason from the pending list.
 
 <!-- generated by doc/characteristics.py (make datasheet) from signoff's values.csv and report.json; edit the script, not this block -->
-The following table gives the rows of `signoff run signoff/goats.toml --release` (signoff 1.6c, verdict PASS).
+The following table gives the rows of `signoff run signoff/goats.toml` (signoff 1.6c, verdict PASS).
 
 | Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 0.00309 | 0.00277 | 0.00407 | extracted core | gain | met |
-| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | -3.45 | -3.43 | -3.25 | extracted core, mismatch, 30 samples | offset | met |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | -3.45 | -3.43 | -3.25 | extracted core, mismatch, 30 samples | offset | met (stretch) |
-| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 44.1 | 35.7 | 51.4 | extracted core | bandwidth | met |
-| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 44.1 | 35.7 | 51.4 | extracted core | bandwidth | met (stretch) |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 70.1 | 73.8 | 63.9 | extracted core | loop | met |
-| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 438 | 440 | 391 | extracted core | system | met |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.08 |  |  | extracted core | system | met |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.08 | 0.0764 | 0.108 | extracted core | system | met |
-| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0218 | 0.0158 | 0.0303 | extracted core | system | met |
-| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.00318 | -0.00815 | 0.00152 | extracted core | system | met |
-| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0302 | -0.034 | -0.0299 | extracted core | system | met |
-| Off-channel leakage into a sensed node, 125 C, fast corner (`leakage`) | at most 2 | nA |  |  | 1.39 | schematic | leakage | met |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (`quiescent`) | at most 1.6 | mA | 0.956 |  |  | extracted core | quiescent | met |
-| Reference start-up from a 1 us supply ramp, to within 2% of its final current (`startup`) | at most 5 | us | 1.01 | 1.02 | 1 | schematic | startup | met |
-| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | -0.109 | -11.7 | 1.13 | model | model | met |
+| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 0.00349 | 0.00313 | 0.00551 | extracted core | gain | met |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | 3.37 | 3.31 | 2.99 | extracted core, mismatch, 30 samples | offset | met |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | 3.37 | 3.31 | 2.99 | extracted core, mismatch, 30 samples | offset | met (stretch) |
+| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 40.1 | 31.8 | 49.4 | extracted core | bandwidth | met |
+| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 40.1 | 31.8 | 49.4 | extracted core | bandwidth | met (stretch) |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 77 | 80.4 | 71.1 | extracted core | loop | met |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 380 | 386 | 438 | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.0974 |  |  | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.0974 | 0.0893 | 0.166 | extracted core | system | met |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0212 | 0.0154 | 0.0287 | extracted core | system | met |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.0033 | -0.00825 | 0.00121 | extracted core | system | met |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0304 | -0.0342 | -0.0303 | extracted core | system | met |
+| Off-channel leakage into a sensed node, 125 C, fast corner (`leakage`) | at most 2 | nA |  |  | 1.78 | schematic | leakage | met |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (`quiescent`) | at most 1.6 | mA | 1.41 |  |  | extracted core | quiescent | met |
+| Reference start-up from a 1 us supply ramp, to within 2% of its final current (`startup`) | at most 5 | us | 1.02 | 1.03 | 1.01 | schematic | startup | met |
+| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes, typical (`pair_function_tt`) | at most 12 | mV | 0.0975 |  |  | extracted core | pair | met |
+| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes (`pair_function`) | at most 12 | mV | 0.0975 | 0.0803 | 0.166 | extracted core | pair | met |
+| Pair settling, both pads within 0.1% of their final values, from the write's clock edge, break-before-make included (`pair_settling`) | at most 1000 | ns | 373 | 407 | 381 | extracted core | pair | met |
+| Pair offset, \|mean\| + 3 sigma of pad_b - pad_a with both paths on one ladder tap (`pair_offset`) | within ±12 | mV | -5.41 | -5.32 | -4.84 | extracted core, mismatch, 30 samples | pair_offset | met |
+| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | -10.5 | 1.3 | 0.157 | model | model | met |
 | Self-checking controller bench around the model: failed checks (`logic_bench`) | at most 0 | checks | 0 |  |  | Icarus | logic | met |
 | Reset test: controller output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | Icarus | logic | met |
 | Controller through the stock OpenROAD flow: routing and antenna violations (`flow_violations`) | at most 0 | violations | 0 |  |  | OpenROAD | flow | met |
-| Controller worst setup slack at the slow and fast library corners, 5% derate, 10 MHz (`flow_setup`) | at least 0 | ns | 78.2 |  |  | OpenROAD | flow | met |
-| Controller worst hold slack at the slow and fast library corners, 5% derate (`flow_hold`) | at least 0 | ns | 0.137 |  |  | OpenROAD | flow | met |
-| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.193 | 0.132 | 2.98 | extracted core | rails | met |
-| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.000382 | 0.00181 | 0.00719 | extracted core | rails | met |
-| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.798 | 0.789 | 0.846 | extracted core | rails | met |
-| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 28.5 |  | extracted core | bandwidth | met (stretch) |
+| Controller worst setup slack at the slow and fast library corners, 5% derate, 10 MHz (`flow_setup`) | at least 0 | ns | 77.3 |  |  | OpenROAD | flow | met |
+| Controller worst hold slack at the slow and fast library corners, 5% derate (`flow_hold`) | at least 0 | ns | 0.109 |  |  | OpenROAD | flow | met |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.167 | 0.116 | 2.09 | extracted core | rails | met |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.00696 | 0.00662 | 0.0111 | extracted core | rails | met |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.904 | 0.899 | 0.956 | extracted core | rails | met |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (`loop_gain_ends`) | at least 70 | dB | 81.1 | 82.8 | 70.9 | extracted core | loop | met |
+| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (`phase_margin_light`) | at least 55 | deg | 61.5 | 63.8 | 58 | extracted core | loop | met |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 25 |  | extracted core | bandwidth | met (stretch) |
 | Level shifter latch pull-down current over pull-up current at mid-rail (`shifter_drive`) | at least 2 |  | 5.51 | 3.91 | 6.89 | schematic | shifter | met |
 | Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (`shifter_keeper`) | at least 0.5 | V | 1.24 | 1.14 | 1.32 | schematic | shifter | met |
-| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (`powerup_sense`) | at most 2 | nA | 0.000223 | 3.74e-06 | 0.116 | extracted core | powerup | met |
-| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.00323 | 0.00161 | 0.183 | extracted core | powerup | met |
-| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.00433 | 0.00276 |  | extracted core | powerdown | met |
-| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.184 | extracted core | powerdown | met |
+| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (`powerup_sense`) | at most 2 | nA | 0.000222 | 3.82e-06 | 0.115 | extracted core | powerup | met |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.00617 | 0.0032 | 0.229 | extracted core | powerup | met |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.00906 | 0.00552 |  | extracted core | powerdown | met |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.229 | extracted core | powerdown | met |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (`register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | system | met |
+| Whole circuit, test register B read back after each of its nine writes, wrong codes (`pair_register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | pair | met |
 
 The following table gives the planted faults of the same run.
 
 | Check | Item | Status | Result |
 |---|---|---|---|
 | faults | startup_kick_wrong_node | pass | caught by spec:startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
-| faults | bias_resistor_short | pass | caught by spec:phase_margin: 41.4386 deg (at least 55) at slow cload=10p vin_frac=0.5; 18 values from 41.439 to 100.3, 3 outside |
+| faults | bias_resistor_short | pass | caught by spec:phase_margin: 30.3505 deg (at least 55) at slow cload=10p vin_frac=0.5; 18 values from 30.351 to 106.74, 3 outside |
 | faults | break_one_cycle | pass | caught by spec:logic_bench: 36 checks (at most 0) at tt |
-| faults | sense_channels_swapped | pass | caught by spec:function_tt: 660.002 mV (at most 12) at tt |
+| faults | sense_channels_swapped | pass | caught by spec:function_tt: 660.007 mV (at most 12) at tt |
+| faults | pair_channel_wrong_node | pass | caught by spec:pair_function_tt: 50.1267 mV (at most 12) at tt |
 
-The following table gives the rows of `signoff run signoff/goats_core.toml --release` (signoff 1.6c, verdict PASS).
+The following table gives the rows of `signoff run signoff/goats_core.toml` (signoff 1.6c, verdict PASS).
 
 | Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 70.1 | 73.8 | 63.9 | extracted core | core_loop | met |
+| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 77 | 80.4 | 71.1 | extracted core | core_loop | met |
 | LU.b, 20 um less the farthest distance from N+ outside a well to a substrate tie (`tie_distance`) | at least 0 | um | 15.3 |  |  | drawn core, own script | rules | met |
 | Wide-metal spacing on Metal1 to Metal5 and TopMetal2, least space less the rule's, capped at 2 um (`wide_metal_space`) | at least 0 | um | 2 |  |  | drawn core, own script | rules | met |
 
@@ -178,7 +205,7 @@ The following table gives the layout checks and planted faults of the same run.
 |---|---|---|---|
 | drc | goats_amp_core | pass | no violation |
 | lvs | goats_amp_core | pass | 94 devices and 11 ports match |
-| pex | goats_amp_core | pass | 1982 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
+| pex | goats_amp_core | pass | 1988 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
 | faults | core_pair_drain_crossed | pass | caught by lvs:goats_amp_core: unmatched nets of the layout: net@(3.41,57.87) (2 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), net@(3.25,120.57) (2 sg13_hv_pmos source/drain); unmatched nets of the schematic: fold_p2 (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), fold_p1 (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), left_top (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain) |
 <!-- end of the block generated by doc/characteristics.py -->
 
@@ -195,22 +222,22 @@ that at 10% and 90%.
 The output noise below is an estimate from a small-signal `.noise` run, since ngspice gives no
 noise in a transient. It covers the path of the gain bench with the extracted core, from the
 1 kOhm source and the selected channel to the pad loaded by 10 pF parallel 1 kOhm, and comes from
-`signoff sim plots/plots.toml noise --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out build/noise`
-and the same with `--corner slow,fast --out build/noise_corners`. The deck is
+`signoff sim plots/plots.toml noise --corner tt,slow,fast --at vin_frac=0.1,0.5,0.9 -j 3 --out
+build/noise` of 2026-12-25, on the buffer with both paths' power cut. The deck is
 `plots/noise.spice`. The density is that at the pad, and the total is integrated from 1 Hz to
 1 GHz.
 
 | Corner | Input (% of VDD) | At 1 kHz (nV/rtHz) | At 100 kHz (nV/rtHz) | At 10 MHz (nV/rtHz) | Total (uV rms) |
 |---|---|---|---|---|---|
-| tt | 10 | 117 | 23.0 | 19.8 | 123 |
-| tt | 50 | 62.7 | 12.5 | 12.6 | 143 |
-| tt | 90 | 94.1 | 22.3 | 23.3 | 142 |
-| slow | 10 | 101 | 20.5 | 17.5 | 109 |
-| slow | 50 | 55.5 | 11.3 | 11.7 | 129 |
-| slow | 90 | 84.6 | 20.3 | 20.4 | 125 |
-| fast | 10 | 125 | 23.9 | 21.6 | 142 |
-| fast | 50 | 72.6 | 14.2 | 14.0 | 164 |
-| fast | 90 | 103 | 25.1 | 26.2 | 161 |
+| tt | 10 | 117 | 23.6 | 19.9 | 127 |
+| tt | 50 | 62.5 | 12.7 | 12.8 | 156 |
+| tt | 90 | 93.9 | 22.6 | 21.7 | 135 |
+| slow | 10 | 101 | 21.0 | 17.5 | 113 |
+| slow | 50 | 55.3 | 11.5 | 11.6 | 142 |
+| slow | 90 | 84.4 | 20.6 | 18.5 | 119 |
+| fast | 10 | 124 | 24.4 | 22.1 | 144 |
+| fast | 50 | 72.2 | 14.5 | 14.5 | 175 |
+| fast | 90 | 102 | 25.4 | 25.3 | 152 |
 
 Near the rails only one input pair conducts and one device of the transmission gate carries the
 signal, so the density there is about twice that at mid-supply. The totals differ less than the
@@ -357,26 +384,26 @@ that samples pd low, so the first read comes no earlier than 1 us after that, ab
 pd falls at 10 MHz. The step from the 10% tap to the 90% tap is the one that the settling row of
 section 4 times, from the write's clock edge with break-before-make included. Each read must lie
 within 0.4% of VDD of its tap's fraction, as the tap_ratio rows of section 4 require. A single
-sample of the pad carries up to about 0.16 mV rms of wideband noise (the noise estimate of
+sample of the pad carries up to about 0.18 mV rms of wideband noise (the noise estimate of
 section 4), so the tester averages each read or limits its bandwidth.
 
 The table below gives the expected pad voltage of each tap and its limits at the three supplies.
 The design value is the tap's fraction of VDD, and the limits are 0.4% of VDD either side of it.
 The simulated pad voltage comes from the whole circuit at tt (27 C) with the extracted core,
-from `signoff sim signoff/goats.toml system --corner tt --at vdd=2.97,3.3,3.63 -j 2 --out
-build/taps`, read at the end of each read window.
+from `signoff sim signoff/goats.toml system --corner tt --at vdd=2.97,3.3,3.63 -j 3 --out
+build/taps` of 2026-12-25, read at the end of each read window.
 
 | VDD (V) | Tap | Design value (V) | Lower limit (V) | Upper limit (V) | Simulated pad at tt (V) | Ratio error (% of VDD) |
 |---|---|---|---|---|---|---|
-| 2.97 | 10% | 0.2970 | 0.2851 | 0.3089 | 0.29768 | +0.023 |
+| 2.97 | 10% | 0.2970 | 0.2851 | 0.3089 | 0.29766 | +0.022 |
 | 2.97 | 50% | 1.4850 | 1.4731 | 1.4969 | 1.48489 | -0.004 |
 | 2.97 | 90% | 2.6730 | 2.6611 | 2.6849 | 2.67203 | -0.033 |
-| 3.30 | 10% | 0.3300 | 0.3168 | 0.3432 | 0.33072 | +0.022 |
-| 3.30 | 50% | 1.6500 | 1.6368 | 1.6632 | 1.64990 | -0.003 |
-| 3.30 | 90% | 2.9700 | 2.9568 | 2.9832 | 2.96901 | -0.030 |
-| 3.63 | 10% | 0.3630 | 0.3485 | 0.3775 | 0.36377 | +0.021 |
+| 3.30 | 10% | 0.3300 | 0.3168 | 0.3432 | 0.33070 | +0.021 |
+| 3.30 | 50% | 1.6500 | 1.6368 | 1.6632 | 1.64989 | -0.003 |
+| 3.30 | 90% | 2.9700 | 2.9568 | 2.9832 | 2.96900 | -0.030 |
+| 3.63 | 10% | 0.3630 | 0.3485 | 0.3775 | 0.36375 | +0.021 |
 | 3.63 | 50% | 1.8150 | 1.8005 | 1.8295 | 1.81490 | -0.003 |
-| 3.63 | 90% | 3.2670 | 3.2525 | 3.2815 | 3.26598 | -0.028 |
+| 3.63 | 90% | 3.2670 | 3.2525 | 3.2815 | 3.26597 | -0.028 |
 
 The three reads P10, P50 and P90 give the path's slope s and offset o, taken as a straight line
 through the 10% and 90% reads, and the residual r of the 50% read from that line.
@@ -389,8 +416,8 @@ An offset shifts all three reads by the same voltage, so it appears in o alone. 
 grows with the level, so it appears in s and moves the 90% read about nine times as far as the
 10% read. A fault at one channel or at the ladder's middle shows in r. The ladder's own end
 error compresses the taps towards mid-supply, so a sound path reads s slightly below 1 and o
-slightly above 0. In the runs above s - 1 is -0.069%, -0.065% and -0.062% at 2.97, 3.3 and
-3.63 V, o is 0.89, 0.93 and 0.99 mV, and r is 0.03 mV, computed from the printed pad voltages.
+slightly above 0. In the runs above s - 1 is -0.069%, -0.064% and -0.061% at 2.97, 3.3 and
+3.63 V, o is 0.87, 0.91 and 0.97 mV, and r is 0.04 mV, computed from the printed pad voltages.
 The taps therefore check the path to the tap_ratio limits and not to the gain_error row, which
 the gain bench holds with sources at exactly 10% and 90% of VDD. A VDD at the macro that differs
 from the value used in the ratios looks exactly like a gain error, which is why step 3 measures
@@ -471,7 +498,9 @@ run folder at each corner, from block simulations of that corner with the extrac
 every other block as schematic. The table below gives the parameters of
 `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out build/model` (`make
 model`), with the circuit each comes from. The design note Real-number model gives the decks and
-measures in section 3.
+measures in section 3. This table was made on the one-path buffer, before each buffer's current
+was cut for the second pad, and was not repeated since, and the model's built-in defaults are
+still its tt column. Section 9.4 gives the agreement on the present buffer.
 
 | Parameter | Unit | Source | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -513,25 +542,24 @@ The model bench runs the 10% to 90% tap step of the system bench on the transist
 selects timed as the controller drives them in the system bench, and on the model with the
 controller's own source. It then compares the two 0.1% settling times from the select clock
 edge. settle_error_pct is 100 x (model - transistors) / transistors, and the specification's
-limit is 20% either way. The table below gives the figures of the run of section 9.2.
+limit is 20% either way. The table below gives the figures of `signoff sim signoff/goats.toml
+model --corner tt,slow,fast -j 3 --out build/model`, which `make plots` ran on 2026-12-25 on the
+present buffer.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Tap step, transistors (ns) | 438.7 | 439.6 | 390.8 |
-| Tap step, model (ns) | 438.2 | 388.4 | 395.2 |
-| settle_error_pct | -0.11 | -11.65 | +1.13 |
+| Tap step, transistors (ns) | 379.3 | 386.1 | 437.3 |
+| Tap step, model (ns) | 339.5 | 391.1 | 438.0 |
+| settle_error_pct | -10.49 | +1.30 | +0.16 |
 
 The plot below shows both steps at the three corners, from the same run, drawn by `make plots`
 from the transistor waveform (tap.txt) and the model's trace (model_trace.txt) in each corner's
 run folder. The upper row gives the pad, the lower row the pad less its final value with the
 0.1% band shaded, and the dotted lines mark both settling times. The transistor curves come from
 the whole macro with the extracted core and every other block as schematic, the dashed curves
-from the model. The model's pad passes 20%, 50% and 80% of the step within 3 ns of the
-transistors' at every corner. It settles 51 ns early at slow, inside the limit, and the cause of
-that difference was not isolated (Real-number model, section 5).
-At slow the transistor pad overshoots by 10 mV at 360 ns, then falls 2.8 mV below its final
-value and leaves the 2.4 mV band for the last time at 440 ns, while the model's pad rises into
-the band from below at 388 ns without overshoot.
+from the model. The model settles 40 ns early at tt, inside the limit. On the one-path buffer it
+settled 51 ns early at slow instead, and the cause of either difference was not isolated
+(Real-number model, section 5).
 
 ![10% to 90% tap step, transistors and model, at tt, slow and fast](goats_tap_step.png)
 
@@ -540,7 +568,7 @@ the band from below at 388 ns without overshoot.
 `make linearity` runs the model bench at the three corners as in section 9.2, then sweeps the
 model from 0 V to VDD in 1 mV steps with each corner's parameters, holding each step for 100 ns
 before the pad is read, and writes the generated table Model DC linearity. The target took
-3 min 29 s on 3 cores, and its model runs were `signoff sim signoff/goats.toml model --corner
+3 min 29 s on 3 cores for the one-path buffer, and its model runs were `signoff sim signoff/goats.toml model --corner
 tt,slow,fast -j 3 --out build/model`. The table below repeats its figures. The integral
 nonlinearity (INL) is the largest departure from the least-squares line over the readable
 range, 0 V to VDD - 0.25 V, and again from 10 mV up. A clipping input is the one beyond which the
@@ -548,22 +576,22 @@ pad leaves that line by more than 1 mV.
 
 | Corner | INL, 0 V to VDD - 0.25 V (uV) | INL from 10 mV (uV) | Gain error (%) | Offset (mV) | Low clip, input (V) | High clip, input (V) | Highest pad (V) |
 |---|---|---|---|---|---|---|---|
-| tt | +252.4 | -0.30 | 0.00308 | -0.0087 | none | 3.224 | 3.2228 |
-| slow | +180.9 | -0.21 | 0.00277 | -0.0079 | none | 2.895 | 2.8936 |
-| fast | +3044.8 | +0.12 | 0.00407 | -0.0032 | 0.002 | 3.553 | 3.5513 |
+| tt | +232.9 | -0.07 | 0.00350 | -0.0081 | none | 3.215 | 3.2132 |
+| slow | +171.4 | -0.67 | 0.00314 | -0.0086 | none | 2.885 | 2.8834 |
+| fast | +2202.9 | -0.28 | 0.00550 | -0.0164 | 0.001 | 3.543 | 3.5411 |
 
 The plot below shows the pad less the least-squares line over the full sweep, from 0 V to VDD,
 at the three corners, drawn by `make plots` from the sweep data that `make linearity` leaves in
 build/model. The scale is logarithmic above 1 uV either side of zero, and the right panel
 enlarges the first 20 mV. The INL over the readable range is set by the low clip, since the pad
-cannot fall below swing_low_v (0.19 mV at tt, 2.98 mV at fast). From 10 mV to VDD - 0.25 V the
-curve stays within 0.6 uV of the line at tt and slow. At fast the first 3 mV tilt the line, so
-the curve lies between -7.4 and +3.6 uV there, while a line fitted from 10 mV up leaves under
+cannot fall below swing_low_v (0.17 mV at tt, 2.09 mV at fast). From 10 mV to VDD - 0.25 V the
+curve stays within 0.7 uV of the line at tt and slow. At fast the first 2 mV tilt the line, so
+the curve lies between -4.5 and +1.9 uV there, while a line fitted from 10 mV up leaves under
 1 uV (the INL from 10 mV). What remains is the residue of each step's settling on a straight
-transfer. Above the high clip the pad holds at VDD - headroom_high_v, 77 to 79 mV under VDD.
-These are figures of the model. The gain error agrees within 0.00001% with the gain_error row
-of section 4 (0.00309%, 0.00277% and 0.00407%), which the gain bench measures on the
-transistors.
+transfer. Above the high clip the pad holds at VDD - headroom_high_v, 87 to 89 mV under VDD.
+These are figures of the model, from the sweeps of `make plots` of 2026-12-25. The gain error
+agrees within 0.00001% with the gain_error row of section 4 (0.00349%, 0.00313% and 0.00551%),
+which the gain bench measures on the transistors.
 
 ![Model DC linearity error from 0 V to VDD at tt, slow and fast](goats_linearity.png)
 
@@ -641,18 +669,18 @@ parasitics extracted by OpenRCX. The table below gives the figures of the run.
 
 | Figure | slow | fast | Worst | Limit | Row of section 4 |
 |---|---|---|---|---|---|
-| Setup slack (ns) | 78.182 | 79.178 | 78.182 | at least 0 | flow_setup |
-| Hold slack (ns) | 0.406 | 0.137 | 0.137 | at least 0 | flow_hold |
+| Setup slack (ns) | 77.268 | 78.797 | 77.268 | at least 0 | flow_setup |
+| Hold slack (ns) | 0.337 | 0.109 | 0.109 | at least 0 | flow_hold |
 | Routing DRC and antenna violations | | | 0 | 0 | flow_violations |
 
 The routed block has the size below, from the flow's final report of the same run.
 
 | Figure | Value |
 |---|---|
-| Die | 115.1 x 115.1 um (13,258 um2) |
-| Core | 6,024 um2, cells at 37% (2,199 um2) |
-| Cells without fill | 139 (22 flip-flops, 82 gates, 4 inverters, 5 clock buffers, 26 buffers) |
-| Fill cells | 1,079 |
+| Die | 158.5 x 158.5 um (25,124 um2) |
+| Core | 14,864 um2, cells at 34% (4,991 um2) |
+| Cells without fill | 354 (37 flip-flops, 234 gates, 17 inverters, 9 clock buffers, 57 buffers) |
+| Fill cells | 2,780 |
 
 The picture below shows the routed block, rendered from the flow's GDS by `make flow-picture`.
 

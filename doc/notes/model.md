@@ -120,7 +120,11 @@ write of channel 7. Both figures come from the same measure on the two waveforms
 
 The following table gives the parameters that the model bench wrote, from
 `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model`, with the
-extracted core. `make model` runs the same with `-j 3`, and the separate runs of section 6 gave
+extracted core. This table and section 5 were made on the one-path buffer, before the power cut
+of the amplifier note, section 10, and the model's built-in defaults still hold that run's tt
+column. On the present buffer the model bench gives settle_error_pct of -10.49, +1.30 and
++0.16% at tt, slow and fast (`signoff run signoff/goats.toml -j 5` of 2026-12-25), inside the
+limit of 20%, and its parameters were not tabled again. `make model` runs the same with `-j 3`, and the separate runs of section 6 gave
 the same figures. The built-in defaults of the model are the tt column.
 
 | Parameter | tt | slow | fast |
@@ -199,13 +203,13 @@ took 3 min 15 s in all.
 
 | Corner | INL, 0 V to VDD - 0.25 V (uV) | INL from 10 mV (uV) | Gain error (%) | Offset (mV) | Low clip, input (V) | High clip, input (V) | Highest pad (V) |
 |---|---|---|---|---|---|---|---|
-| tt | +252.4 | -0.30 | 0.00308 | -0.0087 | none | 3.224 | 3.2228 |
-| slow | +180.9 | -0.21 | 0.00277 | -0.0079 | none | 2.895 | 2.8936 |
-| fast | +3044.8 | +0.12 | 0.00407 | -0.0032 | 0.002 | 3.553 | 3.5513 |
+| tt | +232.9 | -0.07 | 0.00350 | -0.0081 | none | 3.215 | 3.2132 |
+| slow | +171.4 | -0.67 | 0.00314 | -0.0086 | none | 2.885 | 2.8834 |
+| fast | +2202.9 | -0.28 | 0.00550 | -0.0164 | 0.001 | 3.543 | 3.5411 |
 
 The INL over the whole readable range is set by the low clip. The pad cannot fall below
-swing_low_v (0.19 mV at tt, 2.98 mV at fast), so the first millivolts of input leave the
-best-fit line there, by 0.25 mV at tt and 3.0 mV at fast. From 10 mV up the INL is under 1 uV,
+swing_low_v (0.17 mV at tt, 2.09 mV at fast), so the first millivolts of input leave the
+best-fit line there, by 0.23 mV at tt and 2.2 mV at fast. From 10 mV up the INL is under 1 uV,
 because the model's DC transfer is a straight line between its clips and what remains is the
 residue of each step's settling. The transistors' curvature near the rails is not in the model.
 The sweep's offset lies about 5 uV below offset_mv, which is the lag that the slow pole carries
