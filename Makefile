@@ -105,13 +105,23 @@ check: all test
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# ---------------------------------------------------------------- receiver current reads
+# Both read methods of a receiver current with mismatch, 30 samples at each
+# corner, outside CI. About a minute on 3 cores.
+PAIR_READ_RUN := $(SIGNOFF) sim mismatch/pair_read.toml pair_read --corner tt,slow,fast -j 3 --out $(BUILD)/pair_read
+
+.PHONY: pair-mismatch
+pair-mismatch: all
+	$(PAIR_READ_RUN)
+
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings outside CI, then doc/crossings.md
 # from signoff's tables. The system bench runs two crossings at a time on one
-# core each, so the whole set takes 11 to 13 minutes on 2 cores.
+# core each. With both paths the whole set took 67 minutes on 2 cores, beside
+# other runs.
 CROSSING_CONFIG  := crossings/crossings.toml
 CROSSINGS        := slow ss_hot ff_hot_low sf_cold fs_cold ss_passive_bcs ff_passive_wcs
-CROSSING_BENCHES := startup shifter leakage gain loop bandwidth rails quiescent powerup powerdown
+CROSSING_BENCHES := startup shifter leakage gain loop bandwidth rails quiescent powerup powerdown isense
 CROSSING_SAMPLES := 5
 CROSSING_OUT     := $(BUILD)/crossings
 

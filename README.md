@@ -155,8 +155,12 @@ The sign-off run catches each of the six planted faults. The following table lis
 | core_pair_drain_crossed | the inn half of the NMOS pair on its partner's drain in the layout script | LVS of goats_core |
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
-outside CI, and `doc/crossings.md` records every figure with the command that made it.
-@CROSSINGS@
+outside CI, and `doc/crossings.md` records every figure with the command that made it, from
+`make crossings` of 2026-12-25. Every row holds there, the stretch rows included, but two at
+ff, 125 C and 2.97 V. The loop gain at 10% reads 69.5 dB against the 70 dB of loop_gain_ends,
+where the gain error is still 0.0081%, and the quiescent current reads 1.93 mA, against a row
+that the specification takes at the typical corner alone. Both stand in `signoff/pending`.
+The stretch bandwidth at ss, 125 C meets its 25 MHz by 0.05 MHz.
 
 The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
 conditions, electrical characteristics, test register timing, power-up order and the tester's
@@ -165,8 +169,8 @@ yet.
 
 The two runs above ended with the following last lines. They are not a release, because
 `signoff/pending` holds the parts of the second pad that are not built yet (the pair in the
-model, the controller testbench's pair cases and the datasheet's differential-read section),
-each with its reason, and CI prints that list.
+model, the controller testbench's pair cases and the datasheet's differential-read section) and
+the two misses at ff, 125 C and 2.97 V, each with its reason, and CI prints that list.
 
 ```
 SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -196,7 +200,7 @@ The following table lists the make targets.
 | `make flow` | runs the controller through the stock OpenROAD flow and prints violations and slack (about a minute on 3 cores) |
 | `make flow-picture` | renders the routed controller into `doc/goats_ctrl.png` |
 | `make pair-mismatch` | runs both read methods of a receiver current at 5 uA with 30 mismatch samples at each corner, outside CI (about 1.5 minutes on 3 cores), recorded in the note Second pad, section 4 |
-| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about 12 minutes on 2 cores) |
+| `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about an hour on 2 cores) |
 | `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
 | `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |
 | `make picture` | renders the core's layout into `doc/goats_amp_core.png` |

@@ -21,7 +21,7 @@ and MIM capacitors take the kit's corner named in the third column.
 
 The figures come from the following commands, with CROSSING replaced by each name above.
 
-    signoff sim crossings/crossings.toml startup shifter leakage gain loop bandwidth rails quiescent powerup powerdown --corner CROSSING -j 2 --out build/crossings/CROSSING/benches
+    signoff sim crossings/crossings.toml startup shifter leakage gain loop bandwidth rails quiescent powerup powerdown isense --corner CROSSING -j 2 --out build/crossings/CROSSING/benches
     signoff sim crossings/crossings.toml offset --corner CROSSING --samples 5 -j 2 --out build/crossings/CROSSING/offset
     signoff sim crossings/crossings.toml system --corner CROSSING -j 1 --out build/crossings/CROSSING/system
 
@@ -37,33 +37,44 @@ abs(mean) + 3 sigma of 5 samples, which spreads more than the 30 samples of sign
 
 | Row | Limit | Unit | View named | slow | ss_hot | ff_hot_low | sf_cold | fs_cold | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain error, slope between inputs at 10% and 90% of VDD (extracted amplifier, nominal devices) | at most 0.1 | % | schematic | 0.0027722 | 0.0056867 | 0.0060945 | 0.0020306 | 0.0020595 | 0.0027947 | 0.0031305 |
-| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 35.72 | 28.525 | 46.375 | 54.797 | 54.572 | 56.583 | 33.154 |
-| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 35.72 | 28.525 | 46.375 | 54.797 | 54.572 | 56.583 | 33.154 |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 73.819 | 72.664 | 62.428 | 71.331 | 71.577 | 63.738 | 69.314 |
-| Off-channel leakage into a sensed node, 125 C, fast corner (schematic) | at most 2 | nA | schematic | 5.1965e-05 | 0.18852 | 1.1491 | 0.0026326 | 8.9791e-05 | 5.1965e-05 | 1.391 |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 0.69546 | 0.99244 | 1.3162 | 0.89139 | 0.87887 | 0.93019 | 1.059 |
-| Reference start-up from a 1 us supply ramp, to within 2% of its final current (schematic) | at most 5 | us | schematic | 1.0163 | 1.0097 | 1.0021 | 1.0131 | 1.0132 | 1.0085 | 1.0111 |
-| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.13196 | 0.68498 | 2.7549 | 0.11511 | 0.10952 | 0.10346 | 2.1148 |
-| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.0018051 | 0.031117 | 0.01113 | 0.0036998 | 0.0052616 | 0.0012353 | 0.0083939 |
-| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.78905 | 0.86058 | 0.72654 | 0.83301 | 0.86003 | 0.68364 | 0.95747 |
-| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 28.525 | 28.525 | 46.375 | 40.007 | 40.155 | 42.394 | 33.154 |
+| Gain error, slope between inputs at 10% and 90% of VDD (extracted amplifier, nominal devices) | at most 0.1 | % | schematic | 0.0031324 | 0.0078743 | 0.0081261 | 0.0022461 | 0.0022658 | 0.0030578 | 0.0042416 |
+| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 31.8 | 25.047 | 43.255 | 53.499 | 52.441 | 55.629 | 29.37 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 31.8 | 25.047 | 43.255 | 53.499 | 52.441 | 55.629 | 29.37 |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 80.385 | 78.155 | 69.745 | 77.932 | 78.229 | 70.657 | 75.782 |
+| Off-channel leakage into a sensed node, 125 C, fast corner (schematic) | at most 2 | nA | schematic | 6.5543e-05 | 0.23904 | 1.4736 | 0.0033848 | 0.00011545 | 6.5543e-05 | 1.784 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 1.0217 | 1.4541 | 1.9311 (missed) | 1.3128 | 1.296 | 1.3676 | 1.5574 |
+| Reference start-up from a 1 us supply ramp, to within 2% of its final current (schematic) | at most 5 | us | schematic | 1.0272 | 1.0194 | 1.009 | 1.0223 | 1.0228 | 1.0164 | 1.0207 |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.11623 | 0.52479 | 1.9327 | 0.10134 | 0.096469 | 0.093579 | 1.5109 |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.0066216 | 0.043319 | 0.0042474 | 0.0096637 | 0.011753 | 0.0070784 | 0.0010501 |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.89904 | 1.0137 | 0.83599 | 0.9173 | 0.96499 | 0.79441 | 1.0696 |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | at least 70 | dB | schematic | 82.835 | 73.723 | 69.469 (missed) | 84.75 | 84.473 | 83.418 | 72.96 |
+| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (extracted core) | at least 55 | deg | schematic | 63.829 | 68.275 | 58.318 | 58.254 | 58.492 | 55.324 | 66.996 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 25.047 | 25.047 | 43.255 | 36.125 | 36.209 | 38.551 | 29.37 |
 | Level shifter latch pull-down current over pull-up current at mid-rail (schematic) | at least 2 |  | schematic | 3.9075 | 3.9554 | 5.3872 | 2.6858 | 3.8408 | 3.9075 | 6.8911 |
 | Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (schematic) | at least 0.5 | V | schematic | 1.1376 | 1.127 | 1.1049 | 1.3362 | 1.2793 | 1.1376 | 1.3241 |
-| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (extracted core) | at most 2 | nA | schematic | 3.7435e-06 | 0.015812 | 0.09697 | 0.00037189 | 8.4671e-06 | 3.7435e-06 | 0.11575 |
-| VDD up with VDDL off, VDD current averaged from 6 to 8 us (extracted core) | at most 5 | uA | schematic | 0.0016131 | 0.032382 | 0.1534 | 0.0034144 | 0.00052463 | 0.0016124 | 0.1833 |
-| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 1 | uA | schematic | 0.0027645 | 0.034644 | 0.15337 | 0.0032485 | 0.0027548 | 0.0027727 | 0.1835 |
-| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 5 | uA | schematic | 0.0027645 | 0.034644 | 0.15337 | 0.0032485 | 0.0027548 | 0.0027727 | 0.1835 |
-| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (schematic, mismatch) | at least -12, at most 12 | mV | schematic | -5.6612 | -5.9532 | -5.8609 | -5.652 | -5.7634 | -5.6822 | -5.3505 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | at least -6, at most 6 | mV | schematic | -5.6612 | -5.9532 | -5.8609 | -5.652 | -5.7634 | -5.6822 | -5.3505 |
-| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (whole circuit, transistors) | at most 1000 | ns | schematic | 440.29 | 418.55 | 376.39 | 403.29 | 387.08 | 360.25 | 476 |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (transistors) | at most 12 | mV | schematic | 0.0764 | 0.1039 | 0.1326 | 0.0616 | 0.0639 | 0.0762 | 0.0812 |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (transistors) | at most 12 | mV | schematic | 0.0764 | 0.1039 | 0.1326 | 0.0616 | 0.0639 | 0.0762 | 0.0812 |
-| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | 0.015835 | 0.031195 | 0.033256 | 0.01743 | 0.014972 | 0.019849 | 0.025036 |
-| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.0081481 | -0.0041751 | 0.0010101 | -0.0018457 | -0.0063912 | -0.0098653 | 0.0011846 |
-| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.034007 | -0.042357 | -0.035286 | -0.022452 | -0.029118 | -0.041448 | -0.024518 |
+| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (extracted core) | at most 2 | nA | schematic | 3.8214e-06 | 0.015722 | 0.0962 | 0.00037179 | 8.3691e-06 | 3.8214e-06 | 0.11471 |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (extracted core) | at most 5 | uA | schematic | 0.0032024 | 0.042886 | 0.19107 | 0.0063285 | 0.0010455 | 0.0032031 | 0.22898 |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 1 | uA | schematic | 0.0055218 | 0.047669 | 0.19107 | 0.0060097 | 0.0055186 | 0.0055465 | 0.22948 |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 5 | uA | schematic | 0.0055218 | 0.047669 | 0.19107 | 0.0060097 | 0.0055186 | 0.0055465 | 0.22948 |
+| Sense return with 5 uA on each input, 20 uA in all (schematic) | at least 0.3 | V | schematic | 0.69007 | 0.52417 | 0.433 | 0.66717 | 0.62042 | 0.69007 | 0.433 |
+| Sense return with 100 uA on each input, 400 uA in all (schematic) | at most 1 | V | schematic | 0.85103 | 0.75474 | 0.65662 | 0.82665 | 0.77695 | 0.85103 | 0.65662 |
+| VDD less the top of a sense resistor at 100 uA, 400 uA in all, left to the receiver's mirror (schematic) | at least 0.7 | V | schematic | 1.0312 | 1.0951 | 1.3963 | 1.8141 | 1.8638 | 1.2283 | 1.8532 |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (schematic, mismatch) | at least -12, at most 12 | mV | schematic | 5.733 | 5.7605 | 5.5383 | 5.7253 | 5.8306 | 5.7093 | 5.1475 |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | at least -6, at most 6 | mV | schematic | 5.733 | 5.7605 | 5.5383 | 5.7253 | 5.8306 | 5.7093 | 5.1475 |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (whole circuit, transistors) | at most 1000 | ns | schematic | 386.19 | 410.17 | 428.84 | 354.62 | 377.66 | 344.11 | 424.12 |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (transistors) | at most 12 | mV | schematic | 0.0893 | 0.1422 | 0.1954 | 0.0732 | 0.0756 | 0.0889 | 0.1258 |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (transistors) | at most 12 | mV | schematic | 0.0893 | 0.1422 | 0.1954 | 0.0732 | 0.0756 | 0.0889 | 0.1258 |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | 0.015394 | 0.029913 | 0.031148 | 0.01711 | 0.01465 | 0.019448 | 0.023818 |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.0082492 | -0.0044108 | 0.0006734 | -0.0019559 | -0.0065014 | -0.01 | 0.00090909 |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.034175 | -0.041885 | -0.035791 | -0.022617 | -0.029284 | -0.04165 | -0.024931 |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (controller in d_cosim) | at most 0 | reads | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## 3 Misses
 
-No row was missed at any crossing.
+The following table lists every row missed at a crossing, with the case where
+signoff found its worst figure.
+
+| Row | Crossing | Where | Figure | Limit |
+|---|---|---|---|---|
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | ff_hot_low | ff_hot_low | 1.9311 | at most 1.6 |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | ff_hot_low | ff_hot_low vin_frac=0.1 | 69.469 | at least 70 |

@@ -144,6 +144,13 @@ is taken at the receiver's own currents, 175 uA in total.
 The top of t3 reaches 1.88 V at the slow corner, which leaves the receiver's PMOS mirror 1.09 V
 at 2.97 V.
 
+The block's shortest bench, `crossings/isense.spice`, sets 5 uA and then 100 uA on each input
+(20 and 400 uA in all) and prints ret at both and VDD less the top of t3 at 100 uA. `make
+crossings` of 2026-12-25 runs it at the seven crossings, where ret stays between 0.433 V (ff at
+125 C, 20 uA) and 0.851 V (ss at -40 C, 400 uA) and the mirror keeps at least 1.03 V (slow
+corner). The crossing record holds it to 0.3 V, 1.0 V and 0.7 V as its rows isense_ret_low,
+isense_ret_high and isense_headroom.
+
 ## 5 Design failures met
 
 **First gate leaked over the limit.** A first TG of NMOS 10/0.6 um and PMOS 20/0.5 um leaked
