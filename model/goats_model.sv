@@ -7,11 +7,19 @@
 module goats_model (
     input  real        vdd,          // analog supply (V)
     input  real        node0, node1, node2, node3, node4, node5, node6, node7,
-    input  logic [7:0] sel,          // selects from goats_ctrl (logic domain)
+    input  real        t0, t1, t2, t3,  // receiver sense resistor tops (V)
+    input  real        ret,          // receiver sense return (V)
+    input  logic [7:0] sel,          // bus A selects from goats_ctrl (logic domain)
+    input  logic [7:0] selb,         // bus B selects
+    input  logic       sel_ret,      // ret onto bus A
     input  logic       en,           // buffer enable from goats_ctrl
-    output real        bus,          // mux bus (V)
-    output real        pad,          // pad into 10 pF parallel 1 kOhm (V)
-    output logic [7:0] closed        // channel switches conducting, after the select-path delay
+    output real        bus,          // mux bus A (V)
+    output real        pad,          // pad A into 10 pF parallel 1 kOhm (V)
+    output real        bus_b,        // mux bus B (V)
+    output real        pad_b,        // pad B (V)
+    output logic [7:0] closed,       // bus A switches conducting, after the select-path delay
+    output logic [7:0] closed_b,     // bus B switches conducting
+    output logic       closed_ret    // ret switch on bus A conducting
 );
 
     localparam real STEP_NS  = 1.0;
@@ -250,9 +258,13 @@ module goats_model (
 
     // ------------------------------------------------------------ time steps
     initial begin
-        closed = 8'b0;
-        bus    = 0.0;
-        pad    = 0.0;
+        closed     = 8'b0;
+        closed_b   = 8'b0;
+        closed_ret = 1'b0;
+        bus        = 0.0;
+        pad        = 0.0;
+        bus_b      = 0.0;
+        pad_b      = 0.0;
         drive  = 0.0;
         slow   = 0.0;
         read_parameters();

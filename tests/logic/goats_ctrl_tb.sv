@@ -77,6 +77,12 @@ module goats_ctrl_tb;
     real        bus;
     real        pad;
     logic [7:0] closed;
+    real        t [0:3];
+    real        ret;
+    real        bus_b;
+    real        pad_b;
+    logic [7:0] closed_b;
+    logic       closed_ret;
 
     // Sense nodes 0.1 VDD from each other and from the taps
     initial begin
@@ -88,6 +94,11 @@ module goats_ctrl_tb;
         node[5] = 0.1 * VDD;
         node[6] = 0.5 * VDD;
         node[7] = 0.9 * VDD;
+        t[0]    = 0.25 * VDD;
+        t[1]    = 0.26 * VDD;
+        t[2]    = 0.27 * VDD;
+        t[3]    = 0.28 * VDD;
+        ret     = 0.2 * VDD;
     end
 
     goats_ctrl #(.WAKE(WAKE)) controller (
@@ -107,20 +118,31 @@ module goats_ctrl_tb;
     );
 
     goats_model model (
-        .vdd    (VDD),
-        .node0  (node[0]),
-        .node1  (node[1]),
-        .node2  (node[2]),
-        .node3  (node[3]),
-        .node4  (node[4]),
-        .node5  (node[5]),
-        .node6  (node[6]),
-        .node7  (node[7]),
-        .sel    (sel),
-        .en     (en),
-        .bus    (bus),
-        .pad    (pad),
-        .closed (closed)
+        .vdd        (VDD),
+        .node0      (node[0]),
+        .node1      (node[1]),
+        .node2      (node[2]),
+        .node3      (node[3]),
+        .node4      (node[4]),
+        .node5      (node[5]),
+        .node6      (node[6]),
+        .node7      (node[7]),
+        .t0         (t[0]),
+        .t1         (t[1]),
+        .t2         (t[2]),
+        .t3         (t[3]),
+        .ret        (ret),
+        .sel        (sel),
+        .selb       (selb),
+        .sel_ret    (sel_ret),
+        .en         (en),
+        .bus        (bus),
+        .pad        (pad),
+        .bus_b      (bus_b),
+        .pad_b      (pad_b),
+        .closed     (closed),
+        .closed_b   (closed_b),
+        .closed_ret (closed_ret)
     );
 
     always #(PERIOD_NS / 2.0) clk = !clk;
