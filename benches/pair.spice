@@ -170,6 +170,11 @@ save v(pad) v(pad_b) v(clk) v(vddl) v(sense0) v(t0) v(t1) v(t2) v(t3)
 + v(xdut.ret) v(xdut.tap10) v(xdut.tap50) v(xdut.tap90) v(qb3_c) v(qb2_c) v(qb1_c) v(qb0_c)
 tran 1n 17.8u 0 2n
 
+* curves for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata pair.txt v(pad) v(pad_b) v(xdut.ret) v(t0) v(t1) v(t2) v(t3) v(clk)
+
 * read ends, 10 ns before each next write (t_w1 and t_slot above)
 let t_w1   = 7.0u
 let t_slot = 1.2u
