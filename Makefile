@@ -92,7 +92,7 @@ test:
 	$(PYTHON) tests/rules_test.py
 	python3 -m unittest tests/test_crossings_report.py
 	python3 -m unittest tests/test_characteristics.py
-	python3 -m unittest tests/test_plots.py
+	python3 -m unittest tests/test_plots.py tests/test_pair_plots.py
 	python3 -m unittest tests/model_bench_test.py
 	python3 -m unittest tests/test_flow_figures.py tests/test_logic.py
 
@@ -106,13 +106,27 @@ check: all test
 	exit $$status
 
 # ---------------------------------------------------------------- receiver current reads
-# Both read methods of a receiver current with mismatch, 30 samples at each
-# corner, outside CI. About a minute on 3 cores.
-PAIR_READ_RUN := $(SIGNOFF) sim mismatch/pair_read.toml pair_read --corner tt,slow,fast -j 3 --out $(BUILD)/pair_read
+# Both read methods of a receiver current at 5, 20, 50 and 100 uA with
+# mismatch, 30 samples at each corner, outside CI. About 20 minutes on 2
+# cores. pair-plots adds the pair bench at tt for its curves and draws both
+# plots of the datasheet's receiver current read.
+PAIR_READ_RUN := $(SIGNOFF) sim mismatch/pair_read.toml pair_read --corner tt,slow,fast --at i_read=5u,20u,50u,100u -j 2 --out $(BUILD)/pair_read
+PAIR_WAVE_RUN := $(SIGNOFF) sim signoff/goats.toml pair --corner tt -j 1 --out $(BUILD)/pair_wave
 
-.PHONY: pair-mismatch
+.PHONY: pair-mismatch pair-plots
 pair-mismatch: all
 	$(PAIR_READ_RUN)
+
+pair-plots: pair-mismatch
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+	$(PAIR_WAVE_RUN)
+	$(PLOT_PYTHON) plots/pair_plots.py \
+	    --wave $(BUILD)/pair_wave/spec/pair/tt/pair.txt \
+	    --wave-caption "Pair reads of 5, 20, 50 and 100 uA at tt, whole circuit, extracted core" \
+	    --wave-output doc/goats_pair_read.png \
+	    --errors $(BUILD)/pair_read/spec/values.csv --corners tt slow fast \
+	    --errors-caption "Receiver current read error, 30 mismatch samples a point, extracted core" \
+	    --errors-output doc/goats_pair_error.png
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings outside CI, then doc/crossings.md

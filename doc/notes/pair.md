@@ -112,8 +112,24 @@ At 5 uA the pair's error is 6 to 8% of the reading. The two reads of pad B come 
 because t0 and ret lie about 50 mV apart, both below the NMOS pair's range, so the same PMOS
 pair reads both. The two-read method needs two settling windows, and ret must hold still
 between them, which at DC it does. At 100 uA t_k lies about 1 V above ret, where both pairs
-conduct, and the two reads no longer share one input region. The run at the other currents and
-the tester's procedure for both methods are not written yet (signoff/pending, datasheet_pair).
+conduct, and the two reads no longer share one input region.
+
+`make pair-mismatch` now runs 5, 20, 50 and 100 uA. The following table gives |mean| + 3 sigma
+in mV from `signoff sim mismatch/pair_read.toml pair_read --corner tt,slow,fast --at
+i_read=5u,20u,50u,100u -j 2` of 2026-12-26, whose 5 uA figures repeat those above.
+
+| Current (uA) | Pair, tt | Pair, slow | Pair, fast | Two reads, tt | Two reads, slow | Two reads, fast |
+|---|---|---|---|---|---|---|
+| 5 | 3.39 | 3.25 | 3.59 | 0.22 | 0.23 | 0.21 |
+| 20 | 3.34 | 3.23 | 3.52 | 0.52 | 0.43 | 0.58 |
+| 50 | 3.31 | 3.20 | 3.48 | 0.53 | 0.42 | 0.72 |
+| 100 | 3.27 | 3.17 | 3.42 | 0.48 | 0.38 | 0.66 |
+
+The pair's error stays with the two offsets at every current, while the two reads' error rises
+to about 0.5 mV once t_k and ret lie 200 mV or more apart. The two reads are the more accurate at
+every current, and the pair is the one-window read that a moving ret does not disturb. The
+datasheet (GOATS analog test-access macro, section 9) gives the tester's procedure for both, Rs
+over corners and temperature, and both plots.
 
 ## 5 Design failures
 
