@@ -163,9 +163,9 @@ that the specification takes at the typical corner alone. Both stand in `signoff
 The stretch bandwidth at ss, 125 C meets its 25 MHz by 0.05 MHz.
 
 The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
-conditions, electrical characteristics, test register timing, power-up order and the tester's
-self-test procedure with the ladder taps. Its section on the differential read is not written
-yet.
+conditions, electrical characteristics, test register timing, power-up order, the tester's
+procedures for a receiver current read (the pair and two reads of pad B, with their errors at 5,
+20, 50 and 100 uA over mismatch) and its self-test with the ladder taps on either pad.
 
 The two runs above ended with the following last lines. They are not a release, because
 `signoff/pending` holds the parts of the second pad that are not built yet (the pair in the
@@ -192,14 +192,15 @@ The following table lists the make targets.
 |---|---|
 | `make` | builds the controller for ngspice's d_cosim and the core's layout (`build/layout/`) from source |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
+| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
 | `make check` | runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | runs the model bench at tt, slow and fast (about 1.5 minutes on 3 cores) |
 | `make linearity` | runs `make model`, then the model's DC sweep in 1 mV steps at each corner, and writes `doc/linearity.md` (about 3.5 minutes) |
 | `make logic` | runs the controller testbench and reset test in Icarus through signoff |
 | `make flow` | runs the controller through the stock OpenROAD flow and prints violations and slack (about a minute on 3 cores) |
 | `make flow-picture` | renders the routed controller into `doc/goats_ctrl.png` |
-| `make pair-mismatch` | runs both read methods of a receiver current at 5 uA with 30 mismatch samples at each corner, outside CI (about 1.5 minutes on 3 cores), recorded in the note Second pad, section 4 |
+| `make pair-mismatch` | runs both read methods of a receiver current at 5, 20, 50 and 100 uA with 30 mismatch samples at each corner, outside CI (about 20 minutes on 2 cores), recorded in the datasheet, section 9 |
+| `make pair-plots` | runs `make pair-mismatch` and the pair bench at tt, then draws the datasheet's two plots of the receiver current read into `doc/` |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about an hour on 2 cores) |
 | `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
 | `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |
