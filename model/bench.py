@@ -29,6 +29,12 @@ READ_TIME  = 1.2e-6
 RISE_TIME  = 100e-9
 FALL_TIME  = 1.6e-6
 
+# Pair entry in pair.spice: the write as in tap.spice, TG 8 released one read later
+RELEASE_TIME = WRITE_TIME + READ_TIME
+
+# Parameter names of path A and path B
+PATHS = ("", "b_")
+
 
 class BenchError(Exception):
     pass
@@ -96,82 +102,106 @@ def printed(log_text, name):
 # ---------------------------------------------------------------- block measures
 
 def dc_part(folder, supply):
-    scale, (inputs, pads) = measure.read_table(os.path.join(folder, "dc.txt"), 2)
-    gain, offset, lowest, highest = measure.transfer(inputs, pads, supply)
+    scale, (inputs, *pads) = measure.read_table(os.path.join(folder, "dc.txt"), 1 + len(PATHS))
     if abs(inputs[-1] - supply) > 1e-6 * supply:
         raise BenchError(f"DC sweep ends at {inputs[-1]:.6g} V, short of VDD")
-    return {
-        "offset_mv": 1e3 * offset,
-        "gain": gain,
-        "swing_low_v": lowest,
-        "headroom_high_v": supply - highest,
-    }
+    result = {}
+    for path, outputs in zip(PATHS, pads):
+        gain, offset, lowest, highest = measure.transfer(inputs, outputs, supply)
+        result[path + "offset_mv"] = 1e3 * offset
+        result[path + "gain"] = gain
+        result[path + "swing_low_v"] = lowest
+        result[path + "headroom_high_v"] = supply - highest
+    return result
 
 
 def loop_part(folder):
     result = {}
     for level in (10, 50, 90):
-        frequencies, (gain_db, phase_deg) = measure.read_table(
-            os.path.join(folder, f"loop_{level}.txt"), 2)
-        frequency, margin = measure.unity_gain(frequencies, gain_db, phase_deg)
-        result[f"ugf_{level}_mhz"] = frequency / 1e6
-        result[f"pm_{level}_deg"] = margin
+        frequencies, vectors = measure.read_table(os.path.join(folder, f"loop_{level}.txt"),
+                                                  2 * len(PATHS))
+        for index, path in enumerate(PATHS):
+            gain_db, phase_deg = vectors[2 * index:2 * index + 2]
+            frequency, margin = measure.unity_gain(frequencies, gain_db, phase_deg)
+            result[f"{path}ugf_{level}_mhz"] = frequency / 1e6
+            result[f"{path}pm_{level}_deg"] = margin
     return result
 
 
-def bus_part(folder, log_text):
+def by_level(level, at_10, at_50, at_90):
+    """A figure taken at 10%, 50% and 90% of VDD at a level between, as the model joins them."""
+    fraction = min(max(level, 0.1), 0.9)
+    if fraction < 0.5:
+        return at_10 + (at_50 - at_10) * (fraction - 0.1) / 0.4
+    return at_50 + (at_90 - at_50) * (fraction - 0.5) / 0.4
+
+
+def bus_part(folder, log_text, supply):
     result = {}
     for name in ("r_tg_10_ohm", "r_tg_50_ohm", "r_tg_90_ohm",
-                 "r_tap10_ohm", "r_tap50_ohm", "r_tap90_ohm"):
+                 "r_tap10_ohm", "r_tap50_ohm", "r_tap90_ohm", "r_top_ohm", "r_return_ohm"):
         result[name] = printed(log_text, name)
-    # The bus pole is taken at the 90% level, where the tap step ends.
+    # Bus A's pole is taken at the 90% level, where the tap step ends.
     frequencies, (gain_db,) = measure.read_table(os.path.join(folder, "bus_90.txt"), 1)
     corner = measure.corner_frequency(frequencies, gain_db)
     result["c_bus_pf"] = 1e12 / (2 * math.pi * corner * (SOURCE_OHM + result["r_tg_90_ohm"]))
+    # Bus B's pole is taken from t0 itself at the pair's level, through the TG alone.
+    frequencies, (gain_db,) = measure.read_table(os.path.join(folder, "bus_b.txt"), 1)
+    corner = measure.corner_frequency(frequencies, gain_db)
+    channel_ohm = by_level(printed(log_text, "t0_v") / supply, result["r_tg_10_ohm"],
+                           result["r_tg_50_ohm"], result["r_tg_90_ohm"])
+    result["b_c_bus_pf"] = 1e12 / (2 * math.pi * corner * channel_ohm)
     result["r_sense_ohm"] = SOURCE_OHM
     return result
 
 
 def step_part(folder, supply):
-    times, (_, _, pads) = measure.read_table(os.path.join(folder, "step.txt"), 3)
-    result = {}
+    """Slew, split levels and slow tail of each path's large step, and its settling."""
+    times, (_, *signals) = measure.read_table(os.path.join(folder, "step.txt"), 1 + 2 * len(PATHS))
+    result, settles = {}, {}
+    for index, path in enumerate(PATHS):
+        pads = signals[2 * index + 1]
 
-    # rising: both pairs low down, the NMOS pair alone near the top
-    rise_both = measure.slew_rate(times, pads, RISE_TIME, 0.2 * supply, 0.45 * supply)
-    rise_single = measure.slew_rate(times, pads, RISE_TIME, 0.72 * supply, 0.79 * supply)
-    split_rise = measure.split_level(times, pads, RISE_TIME, 0.45 * supply, 0.75 * supply,
-                                     rise_both, rise_single, 5e-9)
+        # rising: both pairs low down, the NMOS pair alone near the top
+        rise_both = measure.slew_rate(times, pads, RISE_TIME, 0.2 * supply, 0.45 * supply)
+        rise_single = measure.slew_rate(times, pads, RISE_TIME, 0.72 * supply, 0.79 * supply)
+        split_rise = measure.split_level(times, pads, RISE_TIME, 0.45 * supply, 0.75 * supply,
+                                         rise_both, rise_single, 5e-9)
 
-    # falling: both pairs high up, the PMOS pair alone near the bottom
-    fall_both = measure.slew_rate(times, pads, FALL_TIME, 0.8 * supply, 0.55 * supply)
-    fall_single = measure.slew_rate(times, pads, FALL_TIME, 0.26 * supply, 0.18 * supply)
-    split_fall = measure.split_level(times, pads, FALL_TIME, 0.25 * supply, 0.55 * supply,
-                                     fall_both, fall_single, 5e-9)
+        # falling: both pairs high up, the PMOS pair alone near the bottom
+        fall_both = measure.slew_rate(times, pads, FALL_TIME, 0.8 * supply, 0.55 * supply)
+        fall_single = measure.slew_rate(times, pads, FALL_TIME, 0.26 * supply, 0.18 * supply)
+        split_fall = measure.split_level(times, pads, FALL_TIME, 0.25 * supply, 0.55 * supply,
+                                         fall_both, fall_single, 5e-9)
 
-    result["sr_rise_vus"] = rise_both / 1e6
-    result["sr_rise_single_vus"] = rise_single / 1e6
-    result["split_rise_v"] = split_rise
-    result["sr_fall_vus"] = -fall_both / 1e6
-    result["sr_fall_single_vus"] = -fall_single / 1e6
-    result["split_fall_v"] = split_fall
+        result[path + "sr_rise_vus"] = rise_both / 1e6
+        result[path + "sr_rise_single_vus"] = rise_single / 1e6
+        result[path + "split_rise_v"] = split_rise
+        result[path + "sr_fall_vus"] = -fall_both / 1e6
+        result[path + "sr_fall_single_vus"] = -fall_single / 1e6
+        result[path + "split_fall_v"] = split_fall
 
-    # slow tail of the rising step, and its settling
-    final_time = FALL_TIME - 10e-9
-    step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, RISE_TIME)
-    _, tau = measure.tail_fit(times, pads, RISE_TIME, final_time, 1e-3 * abs(step))
-    result["tail_ns"] = tau * 1e9
-    settle = measure.settling(times, pads, RISE_TIME, RISE_TIME, final_time, RISE_TIME)
-    return result, settle
+        # slow tail of the rising step, and its settling
+        final_time = FALL_TIME - 10e-9
+        step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, RISE_TIME)
+        _, tau = measure.tail_fit(times, pads, RISE_TIME, final_time, 1e-3 * abs(step))
+        result[path + "tail_ns"] = tau * 1e9
+        settles[path] = measure.settling(times, pads, RISE_TIME, RISE_TIME, final_time, RISE_TIME)
+    return result, settles
+
+
+def delay(times, select, switch, logic_supply, supply, start, rising):
+    """Select-path delay from a select's midpoint to its switch's gate at VDD/2."""
+    begin = measure.crossing(times, select, 0.5 * logic_supply, start, rising)
+    return begin, measure.crossing(times, switch, 0.5 * supply, begin, rising) - begin
 
 
 def tap_part(folder, supply, logic_supply):
     times, vectors = measure.read_table(os.path.join(folder, "tap.txt"), 9)
     clock, select5, select7, on5, on7, _, pads, tap10, tap90 = vectors
     edge = measure.crossing(times, clock, 0.5 * logic_supply, WRITE_TIME - 50e-9, True)
-    off_start = measure.crossing(times, select5, 0.5 * logic_supply, edge, False)
-    off_end = measure.crossing(times, on5, 0.5 * supply, off_start, False)
-    on_start = measure.crossing(times, select7, 0.5 * logic_supply, edge, True)
-    on_end = measure.crossing(times, on7, 0.5 * supply, on_start, True)
+    _, t_off = delay(times, select5, on5, logic_supply, supply, edge, False)
+    _, t_on = delay(times, select7, on7, logic_supply, supply, edge, True)
     settle = measure.settling(times, pads, edge, WRITE_TIME - 10e-9,
                               WRITE_TIME + READ_TIME - 10e-9, WRITE_TIME - 50e-9)
     # A reference that the operating point left off shows here, as the pad
@@ -181,8 +211,8 @@ def tap_part(folder, supply, logic_supply):
     if abs(initial_error) > 0.012:
         raise BenchError(f"pad is {1e3 * initial_error:.1f} mV from the 10% tap before the step")
     return {
-        "t_on_ns": 1e9 * (on_end - on_start),
-        "t_off_ns": 1e9 * (off_end - off_start),
+        "t_on_ns": 1e9 * t_on,
+        "t_off_ns": 1e9 * t_off,
     }, {
         "settle_ns": 1e9 * settle,
         "tap10_v": measure.value_at(times, tap10, WRITE_TIME - 10e-9),
@@ -190,12 +220,50 @@ def tap_part(folder, supply, logic_supply):
     }
 
 
+def pair_part(folder, supply, logic_supply):
+    """Pair entry on the transistors: path B's and TG 8's delays, settling and the model's inputs."""
+    times, vectors = measure.read_table(os.path.join(folder, "pair.txt"), 15)
+    (clock, select_b7, select_b0, select_ret, on_b7, on_b0, on_ret,
+     pads, pads_b, top0, top1, top2, top3, ret, tap90) = vectors
+    edge = measure.crossing(times, clock, 0.5 * logic_supply, WRITE_TIME - 50e-9, True)
+    fall, t_off_b = delay(times, select_b7, on_b7, logic_supply, supply, edge, False)
+    rise, t_on_b = delay(times, select_b0, on_b0, logic_supply, supply, edge, True)
+    _, t_on_ret = delay(times, select_ret, on_ret, logic_supply, supply, edge, True)
+    _, t_off_ret = delay(times, select_ret, on_ret, logic_supply, supply, RELEASE_TIME - 50e-9, False)
+
+    before, final_time = WRITE_TIME - 10e-9, RELEASE_TIME - 10e-9
+    inputs = {name: measure.value_at(times, vector, final_time)
+              for name, vector in (("t0", top0), ("t1", top1), ("t2", top2), ("t3", top3), ("ret", ret))}
+    inputs["tap90"] = measure.value_at(times, tap90, before)
+
+    # A channel left open or crossed shows here, as a pad then misses its node.
+    reads = (("pad A on sense0", pads, 0.9 * supply, before),
+             ("pad B on the 90% tap", pads_b, inputs["tap90"], before),
+             ("pad A on ret", pads, inputs["ret"], final_time),
+             ("pad B on t0", pads_b, inputs["t0"], final_time))
+    for name, vector, node, when in reads:
+        error = measure.value_at(times, vector, when) - node
+        if abs(error) > 0.012:
+            raise BenchError(f"{name} is {1e3 * error:.1f} mV from its node")
+
+    settle = measure.pair_settling(times, pads, pads_b, edge, final_time, WRITE_TIME - 40e-9)
+    return {
+        "b_t_on_ns": 1e9 * t_on_b,
+        "b_t_off_ns": 1e9 * t_off_b,
+        "t_on_ret_ns": 1e9 * t_on_ret,
+        "t_off_ret_ns": 1e9 * t_off_ret,
+    }, {
+        "settle_ns": 1e9 * settle,
+        "fall_ns": 1e9 * (fall - edge),
+        "rise_ns": 1e9 * (rise - edge),
+        **inputs,
+    }
+
+
 # ---------------------------------------------------------------- model
 
-PARAMETER_ORDER = [
-    "t_on_ns", "t_off_ns",
-    "r_sense_ohm", "r_tap10_ohm", "r_tap50_ohm", "r_tap90_ohm",
-    "r_tg_10_ohm", "r_tg_50_ohm", "r_tg_90_ohm", "c_bus_pf",
+PATH_PARAMETERS = [
+    "t_on_ns", "t_off_ns", "c_bus_pf",
     "offset_mv", "gain", "swing_low_v", "headroom_high_v",
     "ugf_10_mhz", "ugf_50_mhz", "ugf_90_mhz", "pm_10_deg", "pm_50_deg", "pm_90_deg",
     "sr_rise_vus", "sr_rise_single_vus", "split_rise_v",
@@ -203,6 +271,14 @@ PARAMETER_ORDER = [
     "tail_fraction", "tail_ns",
     "r_load_ohm", "c_load_pf",
 ]
+
+SHARED_PARAMETERS = [
+    "r_sense_ohm", "r_tap10_ohm", "r_tap50_ohm", "r_tap90_ohm",
+    "r_tg_10_ohm", "r_tg_50_ohm", "r_tg_90_ohm", "r_top_ohm", "r_return_ohm",
+    "t_on_ret_ns", "t_off_ret_ns",
+]
+
+PARAMETER_ORDER = SHARED_PARAMETERS + [path + name for path in PATHS for name in PATH_PARAMETERS]
 
 
 def write_parameters(path, parameters, corner):
@@ -224,9 +300,9 @@ def compile_model(folder, bench):
     return binary
 
 
-def run_model(folder, binary, parameter_path, arguments):
-    """Runs a model testbench and returns its 0.1% settling time (s) from its edge."""
-    trace = os.path.join(folder, "model_trace.txt")
+def run_model(folder, binary, parameter_path, arguments, signals, trace_name="model_trace.txt"):
+    """Runs a model testbench and returns its trace: times (s), `signals` vectors and its edge (s)."""
+    trace = os.path.join(folder, trace_name)
     if os.path.exists(trace):
         os.remove(trace)
     result = subprocess.run(["vvp", "-n", binary, f"+parameters={parameter_path}", f"+trace={trace}"]
@@ -237,36 +313,56 @@ def run_model(folder, binary, parameter_path, arguments):
         log.write(output + "\n")
     if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
         raise BenchError(f"vvp: {output}")
-    times, _, pads, edge = measure.read_trace(trace)
-    return measure.settling(times, pads, edge, edge - 10e-9, edge + READ_TIME - 10e-9, edge - 40e-9)
+    return measure.read_trace_columns(trace, signals)
 
 
-def fit_tail(folder, parameters, corner, supply, target):
-    """Slow-tail amplitude at which the model's large step settles with the transistors'.
+def fit_tail(folder, parameters, corner, supply, targets):
+    """Slow-tail amplitude of each path at which the model's large step settles with the transistors'.
 
     The model's settling time grows with the amplitude, so it is bisected
-    between 0 and 5% of the step. With no tail the model may already settle
-    later than the transistors, and the amplitude is then 0.
+    between 0 and 5% of the step, both paths in the same runs since they do
+    not interact. With no tail a path may already settle later than the
+    transistors, and its amplitude is then 0. Path B takes the step on t0,
+    whose source is the step deck's 1 kOhm in these runs.
     """
     binary = compile_model(folder, "large_step")
     path = os.path.join(folder, "parameters_fit.txt")
 
-    def settle(fraction):
-        write_parameters(path, dict(parameters, tail_fraction=fraction), corner)
-        return run_model(folder, binary, path, {"vdd": supply})
+    def settle(fractions):
+        values = dict(parameters, r_top_ohm=SOURCE_OHM)
+        values.update({name + "tail_fraction": fraction for name, fraction in fractions.items()})
+        write_parameters(path, values, corner)
+        times, (_, pads, _, pads_b), edge = run_model(folder, binary, path, {"vdd": supply}, 4,
+                                                      "fit_trace.txt")
+        return {name: measure.settling(times, vector, edge, edge - 10e-9, edge + READ_TIME - 10e-9,
+                                       edge - 40e-9)
+                for name, vector in zip(PATHS, (pads, pads_b))}
 
-    low, high = 0.0, 0.05
-    if settle(low) >= target:
-        return low
-    if settle(high) < target:
-        raise BenchError(f"model large step settles under {1e9 * target:.1f} ns with the largest tail")
-    while high - low > 1e-5:
-        middle = 0.5 * (low + high)
-        if settle(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    low = {name: 0.0 for name in PATHS}
+    high = {name: 0.05 for name in PATHS}
+    at_low, at_high = settle(low), settle(high)
+    for name in PATHS:
+        if at_low[name] >= targets[name]:
+            high[name] = 0.0
+        elif at_high[name] < targets[name]:
+            raise BenchError(f"model large step on path {'B' if name else 'A'} settles under "
+                             f"{1e9 * targets[name]:.1f} ns with the largest tail")
+    while max(high[name] - low[name] for name in PATHS) > 1e-5:
+        middle = {name: 0.5 * (low[name] + high[name]) for name in PATHS}
+        at_middle = settle(middle)
+        for name in PATHS:
+            if at_middle[name] < targets[name]:
+                low[name] = middle[name]
+            else:
+                high[name] = middle[name]
+    return {name + "tail_fraction": 0.5 * (low[name] + high[name]) for name in PATHS}
+
+
+def error_pct(model, transistors):
+    """Signed error of the model against the transistors, in percent of the transistors."""
+    if transistors <= 0.0:
+        raise BenchError(f"transistor settling time {transistors:.6g} ns is not positive")
+    return 100.0 * (model - transistors) / transistors
 
 
 # ---------------------------------------------------------------- main
@@ -286,7 +382,10 @@ def main():
     supply = float(environment("SIGNOFF_VDD"))
     logic_supply = float(environment("SIGNOFF_VDDL"))
 
-    parameters = {"r_load_ohm": LOAD_OHM, "c_load_pf": LOAD_PF}
+    parameters = {}
+    for path in PATHS:
+        parameters[path + "r_load_ohm"] = LOAD_OHM
+        parameters[path + "c_load_pf"] = LOAD_PF
 
     run_ngspice("dc", header, netlist, folder, ["dc.txt"])
     parameters.update(dc_part(folder, supply))
@@ -294,30 +393,49 @@ def main():
     run_ngspice("loop", header, netlist, folder, ["loop_10.txt", "loop_50.txt", "loop_90.txt"])
     parameters.update(loop_part(folder))
 
-    bus_log = run_ngspice("bus", header, netlist, folder, ["bus_90.txt"])
-    parameters.update(bus_part(folder, bus_log))
+    bus_log = run_ngspice("bus", header, netlist, folder, ["bus_90.txt", "bus_b.txt"])
+    parameters.update(bus_part(folder, bus_log, supply))
+
+    # t0 and ret over the full range of one current, for the pair linearity
+    run_ngspice("isense", header, netlist, folder, ["isense.txt"])
 
     run_ngspice("step", header, netlist, folder, ["step.txt"])
-    slew, step_settle = step_part(folder, supply)
+    slew, step_settles = step_part(folder, supply)
     parameters.update(slew)
 
     run_ngspice("tap", header, netlist, folder, ["tap.txt"])
     delays, transistors = tap_part(folder, supply, logic_supply)
     parameters.update(delays)
 
-    parameters["tail_fraction"] = fit_tail(folder, parameters, corner, supply, step_settle)
+    run_ngspice("pair", header, netlist, folder, ["pair.txt"])
+    delays, pair_transistors = pair_part(folder, supply, logic_supply)
+    parameters.update(delays)
+
+    parameters.update(fit_tail(folder, parameters, corner, supply, step_settles))
 
     parameter_path = os.path.join(folder, "parameters.txt")
     write_parameters(parameter_path, parameters, corner)
-    model_settle = 1e9 * run_model(folder, compile_model(folder, "tap_step"), parameter_path,
-                                   {"vdd": supply, "tap10": transistors["tap10_v"],
-                                    "tap90": transistors["tap90_v"]})
+    times, (_, pads), edge = run_model(folder, compile_model(folder, "tap_step"), parameter_path,
+                                       {"vdd": supply, "tap10": transistors["tap10_v"],
+                                        "tap90": transistors["tap90_v"]}, 2)
+    model_settle = 1e9 * measure.settling(times, pads, edge, edge - 10e-9, edge + READ_TIME - 10e-9,
+                                          edge - 40e-9)
+    times, (_, pads, _, pads_b), edge = run_model(
+        folder, compile_model(folder, "pair_step"), parameter_path,
+        dict(vdd=supply, **{name: pair_transistors[name] for name in
+                            ("tap90", "t0", "t1", "t2", "t3", "ret", "fall_ns", "rise_ns")}), 4,
+        "pair_trace.txt")
+    pair_settle = 1e9 * measure.pair_settling(times, pads, pads_b, edge, edge + READ_TIME - 10e-9,
+                                              edge - 40e-9)
 
-    error = 100.0 * (model_settle - transistors["settle_ns"]) / transistors["settle_ns"]
-    print(f"settle_error_pct = {error:.4g}")
+    print(f"settle_error_pct = {error_pct(model_settle, transistors['settle_ns']):.4g}")
     print(f"transistor_settle_ns = {transistors['settle_ns']:.6g}")
     print(f"model_settle_ns = {model_settle:.6g}")
-    print(f"step_settle_ns = {1e9 * step_settle:.6g}")
+    print(f"pair_settle_error_pct = {error_pct(pair_settle, pair_transistors['settle_ns']):.4g}")
+    print(f"pair_settle_transistor_ns = {pair_transistors['settle_ns']:.6g}")
+    print(f"pair_settle_model_ns = {pair_settle:.6g}")
+    for path in PATHS:
+        print(f"{path}step_settle_ns = {1e9 * step_settles[path]:.6g}")
     for name in PARAMETER_ORDER:
         print(f"{name} = {parameters[name]:.6g}")
     return 0

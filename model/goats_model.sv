@@ -1,5 +1,5 @@
 // ============================================================================
-// goats_model.sv: real-number model of GOATS mux, buffer and pad
+// goats_model.sv: real-number model of GOATS muxes, buffers and pads
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -26,62 +26,93 @@ module goats_model (
     localparam int  SUBSTEPS = 20;
     localparam real PI       = 3.14159265358979;
 
+    // Path A is channels 0 to 7 and TG 8, path B channels 0 to 7 of mux B.
+    localparam int  PATH_A   = 0;
+    localparam int  PATH_B   = 1;
+    localparam int  RETURN   = 8;   // TG 8, path A only
+
     // ------------------------------------------------------------ parameters
+    // Each path has its own select path, bus, buffer and pad, and path B's
+    // parameter names carry the prefix b_.
     // select path, level shifter output at mid-rail
-    real t_on_ns, t_off_ns;
-    // source, channel and bus
+    real t_on_ns [0:1], t_off_ns [0:1];
+    // bus
+    real c_bus_pf [0:1];
+    // DC transfer under 1 kOhm
+    real offset_mv [0:1], gain [0:1], swing_low_v [0:1], headroom_high_v [0:1];
+    // loop at 10%, 50% and 90% of VDD under 10 pF
+    real ugf_10_mhz [0:1], ugf_50_mhz [0:1], ugf_90_mhz [0:1];
+    real pm_10_deg [0:1], pm_50_deg [0:1], pm_90_deg [0:1];
+    // slew, both pairs and one pair alone
+    real sr_rise_vus [0:1], sr_rise_single_vus [0:1], split_rise_v [0:1];
+    real sr_fall_vus [0:1], sr_fall_single_vus [0:1], split_fall_v [0:1];
+    // summing-stage and class-AB tail
+    real tail_fraction [0:1], tail_ns [0:1];
+    // pad load, for the output while disabled
+    real r_load_ohm [0:1], c_load_pf [0:1];
+
+    // Shared by both paths: one TG cell, one ladder, one goats_isense.
     real r_sense_ohm, r_tap10_ohm, r_tap50_ohm, r_tap90_ohm;
     real r_tg_10_ohm, r_tg_50_ohm, r_tg_90_ohm;
-    real c_bus_pf;
-    // DC transfer under 1 kOhm
-    real offset_mv, gain, swing_low_v, headroom_high_v;
-    // loop at 10%, 50% and 90% of VDD under 10 pF
-    real ugf_10_mhz, ugf_50_mhz, ugf_90_mhz;
-    real pm_10_deg, pm_50_deg, pm_90_deg;
-    // slew, both pairs and one pair alone
-    real sr_rise_vus, sr_rise_single_vus, split_rise_v;
-    real sr_fall_vus, sr_fall_single_vus, split_fall_v;
-    // summing-stage and class-AB tail
-    real tail_fraction, tail_ns;
-    // pad load, for the output while disabled
-    real r_load_ohm, c_load_pf;
+    real r_top_ohm, r_return_ohm;    // t_k and ret, sense resistor and lift
+    real t_on_ret_ns, t_off_ret_ns;  // TG 8 select path
 
     string names [$];
     string given [$];
 
-    task automatic apply(input string name, input real number, output bit known);
+    task automatic apply_shared(input string name, input real number, output bit known);
         known = 1'b1;
-        if (name == "t_on_ns")                       t_on_ns            = number;
-        else if (name == "t_off_ns")                 t_off_ns           = number;
-        else if (name == "r_sense_ohm")              r_sense_ohm        = number;
-        else if (name == "r_tap10_ohm")              r_tap10_ohm        = number;
-        else if (name == "r_tap50_ohm")              r_tap50_ohm        = number;
-        else if (name == "r_tap90_ohm")              r_tap90_ohm        = number;
-        else if (name == "r_tg_10_ohm")              r_tg_10_ohm        = number;
-        else if (name == "r_tg_50_ohm")              r_tg_50_ohm        = number;
-        else if (name == "r_tg_90_ohm")              r_tg_90_ohm        = number;
-        else if (name == "c_bus_pf")                 c_bus_pf           = number;
-        else if (name == "offset_mv")                offset_mv          = number;
-        else if (name == "gain")                     gain               = number;
-        else if (name == "swing_low_v")              swing_low_v        = number;
-        else if (name == "headroom_high_v")          headroom_high_v    = number;
-        else if (name == "ugf_10_mhz")               ugf_10_mhz         = number;
-        else if (name == "ugf_50_mhz")               ugf_50_mhz         = number;
-        else if (name == "ugf_90_mhz")               ugf_90_mhz         = number;
-        else if (name == "pm_10_deg")                pm_10_deg          = number;
-        else if (name == "pm_50_deg")                pm_50_deg          = number;
-        else if (name == "pm_90_deg")                pm_90_deg          = number;
-        else if (name == "sr_rise_vus")              sr_rise_vus        = number;
-        else if (name == "sr_rise_single_vus")       sr_rise_single_vus = number;
-        else if (name == "split_rise_v")             split_rise_v       = number;
-        else if (name == "sr_fall_vus")              sr_fall_vus        = number;
-        else if (name == "sr_fall_single_vus")       sr_fall_single_vus = number;
-        else if (name == "split_fall_v")             split_fall_v       = number;
-        else if (name == "tail_fraction")            tail_fraction      = number;
-        else if (name == "tail_ns")                  tail_ns            = number;
-        else if (name == "r_load_ohm")               r_load_ohm         = number;
-        else if (name == "c_load_pf")                c_load_pf          = number;
-        else                                         known              = 1'b0;
+        if (name == "r_sense_ohm")                   r_sense_ohm  = number;
+        else if (name == "r_tap10_ohm")              r_tap10_ohm  = number;
+        else if (name == "r_tap50_ohm")              r_tap50_ohm  = number;
+        else if (name == "r_tap90_ohm")              r_tap90_ohm  = number;
+        else if (name == "r_tg_10_ohm")              r_tg_10_ohm  = number;
+        else if (name == "r_tg_50_ohm")              r_tg_50_ohm  = number;
+        else if (name == "r_tg_90_ohm")              r_tg_90_ohm  = number;
+        else if (name == "r_top_ohm")                r_top_ohm    = number;
+        else if (name == "r_return_ohm")             r_return_ohm = number;
+        else if (name == "t_on_ret_ns")              t_on_ret_ns  = number;
+        else if (name == "t_off_ret_ns")             t_off_ret_ns = number;
+        else                                         known        = 1'b0;
+    endtask
+
+    task automatic apply_path(input string name, input int path, input real number,
+                              output bit known);
+        known = 1'b1;
+        if (name == "t_on_ns")                       t_on_ns[path]            = number;
+        else if (name == "t_off_ns")                 t_off_ns[path]           = number;
+        else if (name == "c_bus_pf")                 c_bus_pf[path]           = number;
+        else if (name == "offset_mv")                offset_mv[path]          = number;
+        else if (name == "gain")                     gain[path]               = number;
+        else if (name == "swing_low_v")              swing_low_v[path]        = number;
+        else if (name == "headroom_high_v")          headroom_high_v[path]    = number;
+        else if (name == "ugf_10_mhz")               ugf_10_mhz[path]         = number;
+        else if (name == "ugf_50_mhz")               ugf_50_mhz[path]         = number;
+        else if (name == "ugf_90_mhz")               ugf_90_mhz[path]         = number;
+        else if (name == "pm_10_deg")                pm_10_deg[path]          = number;
+        else if (name == "pm_50_deg")                pm_50_deg[path]          = number;
+        else if (name == "pm_90_deg")                pm_90_deg[path]          = number;
+        else if (name == "sr_rise_vus")              sr_rise_vus[path]        = number;
+        else if (name == "sr_rise_single_vus")       sr_rise_single_vus[path] = number;
+        else if (name == "split_rise_v")             split_rise_v[path]       = number;
+        else if (name == "sr_fall_vus")              sr_fall_vus[path]        = number;
+        else if (name == "sr_fall_single_vus")       sr_fall_single_vus[path] = number;
+        else if (name == "split_fall_v")             split_fall_v[path]       = number;
+        else if (name == "tail_fraction")            tail_fraction[path]      = number;
+        else if (name == "tail_ns")                  tail_ns[path]            = number;
+        else if (name == "r_load_ohm")               r_load_ohm[path]         = number;
+        else if (name == "c_load_pf")                c_load_pf[path]          = number;
+        else                                         known                    = 1'b0;
+    endtask
+
+    task automatic apply(input string name, input real number, output bit known);
+        apply_shared(name, number, known);
+        if (known)
+            return;
+        if (name.len() > 2 && name.substr(0, 1) == "b_")
+            apply_path(name.substr(2, name.len() - 1), PATH_B, number, known);
+        else
+            apply_path(name, PATH_A, number, known);
     endtask
 
     task automatic define(input string name, input real number);
@@ -94,38 +125,67 @@ module goats_model (
 
     // Built-in defaults
     // Typical corner (tt, 3.3 V, 27 C) with the extracted core, from
-    // signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model
+    // signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model_helper/model3
     task automatic load_defaults();
-        define("t_on_ns",             0.826561);
-        define("t_off_ns",            4.08719);
-        define("r_sense_ohm",         1000.0);
-        define("r_tap10_ohm",         9012.25);
-        define("r_tap50_ohm",         24980.3);
-        define("r_tap90_ohm",         9017.03);
-        define("r_tg_10_ohm",         529.446);
-        define("r_tg_50_ohm",         1262.96);
-        define("r_tg_90_ohm",         12922.1);
-        define("c_bus_pf",            0.492174);
-        define("offset_mv",           -0.0034896);
-        define("gain",                1.00003);
-        define("swing_low_v",         0.000192982);
-        define("headroom_high_v",     0.0772039);
-        define("ugf_10_mhz",          12.4804);
-        define("ugf_50_mhz",          29.8581);
-        define("ugf_90_mhz",          13.602);
-        define("pm_10_deg",           73.974);
-        define("pm_50_deg",           70.1082);
-        define("pm_90_deg",           70.2262);
-        define("sr_rise_vus",         31.7302);
-        define("sr_rise_single_vus",  26.6191);
-        define("split_rise_v",        2.14858);
-        define("sr_fall_vus",         21.4158);
-        define("sr_fall_single_vus",  19.6547);
-        define("split_fall_v",        1.71177);
-        define("tail_fraction",       0.00677185);
-        define("tail_ns",             115.34);
-        define("r_load_ohm",          1000.0);
-        define("c_load_pf",           10.34);
+        define("r_sense_ohm",           1000.0);
+        define("r_tap10_ohm",           9012.25);
+        define("r_tap50_ohm",           24980.3);
+        define("r_tap90_ohm",           9017.03);
+        define("r_tg_10_ohm",           529.446);
+        define("r_tg_50_ohm",           1262.96);
+        define("r_tg_90_ohm",           12922.1);
+        define("r_top_ohm",             10388.9);
+        define("r_return_ohm",          403.528);
+        define("t_on_ret_ns",           0.810479);
+        define("t_off_ret_ns",          4.08384);
+
+        define("t_on_ns",               0.826985);
+        define("t_off_ns",              4.08717);
+        define("c_bus_pf",              0.508882);
+        define("offset_mv",             -0.0080718);
+        define("gain",                  1.00003);
+        define("swing_low_v",           0.000167445);
+        define("headroom_high_v",       0.086813);
+        define("ugf_10_mhz",            10.8604);
+        define("ugf_50_mhz",            30.3961);
+        define("ugf_90_mhz",            12.0598);
+        define("pm_10_deg",             78.8746);
+        define("pm_50_deg",             77.1571);
+        define("pm_90_deg",             77.0503);
+        define("sr_rise_vus",           26.6176);
+        define("sr_rise_single_vus",    20.9107);
+        define("split_rise_v",          1.96368);
+        define("sr_fall_vus",           17.5419);
+        define("sr_fall_single_vus",    15.6637);
+        define("split_fall_v",          1.77343);
+        define("tail_fraction",         0.0);
+        define("tail_ns",               120.875);
+        define("r_load_ohm",            1000.0);
+        define("c_load_pf",             10.34);
+
+        define("b_t_on_ns",             0.806268);
+        define("b_t_off_ns",            3.96749);
+        define("b_c_bus_pf",            0.551095);
+        define("b_offset_mv",           -0.0080718);
+        define("b_gain",                1.00003);
+        define("b_swing_low_v",         0.000167446);
+        define("b_headroom_high_v",     0.086813);
+        define("b_ugf_10_mhz",          10.8604);
+        define("b_ugf_50_mhz",          30.3961);
+        define("b_ugf_90_mhz",          12.0598);
+        define("b_pm_10_deg",           78.8746);
+        define("b_pm_50_deg",           77.1571);
+        define("b_pm_90_deg",           77.0503);
+        define("b_sr_rise_vus",         26.6176);
+        define("b_sr_rise_single_vus",  20.9107);
+        define("b_split_rise_v",        1.96368);
+        define("b_sr_fall_vus",         17.5419);
+        define("b_sr_fall_single_vus",  15.6637);
+        define("b_split_fall_v",        1.77343);
+        define("b_tail_fraction",       0.0);
+        define("b_tail_ns",             120.875);
+        define("b_r_load_ohm",          1000.0);
+        define("b_c_load_pf",           10.34);
     endtask
 
     // Parameter file
@@ -173,121 +233,179 @@ module goats_model (
         end
     endtask
 
+    // ------------------------------------------------------------ channels
+    // Selects and switches in one vector: bus A's eight, bus B's eight, TG 8.
+    wire  [16:0] selects = {sel_ret, selb, sel};
+    logic [16:0] switched;
+
+    assign closed     = switched[7:0];
+    assign closed_b   = switched[15:8];
+    assign closed_ret = switched[16];
+
+    // Mux B reads t0 to t3 and ret where mux A reads sense0 to sense4, and
+    // both read the same taps.
+    function automatic real source_volts(input int path, input int channel);
+        if (channel == RETURN || (path == PATH_B && channel == 4))
+            return ret;
+        if (path == PATH_B)
+            case (channel)
+                0: return t0;
+                1: return t1;
+                2: return t2;
+                3: return t3;
+                default: ;
+            endcase
+        case (channel)
+            0:       return node0;
+            1:       return node1;
+            2:       return node2;
+            3:       return node3;
+            4:       return node4;
+            5:       return node5;
+            6:       return node6;
+            default: return node7;
+        endcase
+    endfunction
+
+    function automatic real source_ohm(input int path, input int channel);
+        if (channel == RETURN || (path == PATH_B && channel == 4))
+            return r_return_ohm;
+        case (channel)
+            5:       return r_tap10_ohm;
+            6:       return r_tap50_ohm;
+            7:       return r_tap90_ohm;
+            default: return path == PATH_B ? r_top_ohm : r_sense_ohm;
+        endcase
+    endfunction
+
     // ------------------------------------------------------------ equations
     function automatic real clamp(input real value, input real low, input real high);
         return value < low ? low : (value > high ? high : value);
     endfunction
 
     // Loop and TG figures are taken at 10%, 50% and 90% of VDD and joined by
-    // straight lines, held flat beyond the ends.
-    function automatic real by_level(input real level, input real at_10, input real at_50,
-                                     input real at_90);
+    // straight lines, held flat beyond the ends. The weights of the three
+    // figures at a level are found once a substep and shared by all four.
+    task automatic level_weights(input real level, output real at_10, output real at_50,
+                                 output real at_90);
         real fraction;
         fraction = clamp(level, 0.1, 0.9);
-        if (fraction < 0.5)
-            return at_10 + (at_50 - at_10) * (fraction - 0.1) / 0.4;
-        return at_50 + (at_90 - at_50) * (fraction - 0.5) / 0.4;
-    endfunction
+        at_10 = fraction < 0.5 ? (0.5 - fraction) / 0.4 : 0.0;
+        at_90 = fraction < 0.5 ? 0.0 : (fraction - 0.5) / 0.4;
+        at_50 = 1.0 - at_10 - at_90;
+    endtask
 
-    function automatic real source_ohm(input int channel);
-        case (channel)
-            5:       return r_tap10_ohm;
-            6:       return r_tap50_ohm;
-            7:       return r_tap90_ohm;
-            default: return r_sense_ohm;
-        endcase
-    endfunction
+    bit  loaded = 1'b0;      // parameters in place
+    real bus_now   [0:1];    // bus of each path
+    real pad_now   [0:1];    // pad of each path
+    real drive     [0:1];    // amplifier state ahead of the non-dominant pole
+    real slow      [0:1];    // input seen through the slow tail pole
 
-    real node [0:7];
-    bit  loaded = 1'b0;  // parameters in place
-    real drive;          // amplifier state ahead of the non-dominant pole
-    real slow;           // input seen through the slow tail pole
-
-    task automatic advance(input real h_ns);
-        real conductance, current, channel_ohm, target, level;
-        real omega_u, omega_t, pole_2, rate, swing_high, h;
+    task automatic advance(input int path, input real h_ns);
+        real conductance, current, channel_ohm, branch_ohm, target;
+        real omega_u, omega_t, pole_2, rate, swing_high, h, w10, w50, w90;
         int  channel;
+        logic [RETURN:0] on;
 
-        h = h_ns * 1e-9;
-        node[0] = node0; node[1] = node1; node[2] = node2; node[3] = node3;
-        node[4] = node4; node[5] = node5; node[6] = node6; node[7] = node7;
-        level = vdd > 0.0 ? bus / vdd : 0.0;
+        h  = h_ns * 1e-9;
+        on = path == PATH_A ? {switched[16], switched[7:0]} : {1'b0, switched[15:8]};
+        level_weights(vdd > 0.0 ? bus_now[path] / vdd : 0.0, w10, w50, w90);
 
         // Bus: closed channels charge the bus through source and TG
         conductance = 0.0;
         current     = 0.0;
-        channel_ohm = by_level(level, r_tg_10_ohm, r_tg_50_ohm, r_tg_90_ohm);
-        for (channel = 0; channel < 8; channel++)
-            if (closed[channel] === 1'b1) begin
-                conductance += 1.0 / (source_ohm(channel) + channel_ohm);
-                current     += node[channel] / (source_ohm(channel) + channel_ohm);
+        channel_ohm = w10 * r_tg_10_ohm + w50 * r_tg_50_ohm + w90 * r_tg_90_ohm;
+        for (channel = 0; channel <= RETURN; channel++)
+            if (on[channel] === 1'b1) begin
+                branch_ohm   = source_ohm(path, channel) + channel_ohm;
+                conductance += 1.0 / branch_ohm;
+                current     += source_volts(path, channel) / branch_ohm;
             end
         if (conductance > 0.0)
-            bus += (current / conductance - bus) * (1.0 - $exp(-h * conductance / (c_bus_pf * 1e-12)));
+            bus_now[path] += (current / conductance - bus_now[path])
+                           * (1.0 - $exp(-h * conductance / (c_bus_pf[path] * 1e-12)));
 
         // Disabled: clamps off, the load discharges the pad
         if (en !== 1'b1) begin
-            pad   *= $exp(-h / (r_load_ohm * c_load_pf * 1e-12));
-            drive  = pad;
-            slow   = bus;
+            pad_now[path] *= $exp(-h / (r_load_ohm[path] * c_load_pf[path] * 1e-12));
+            drive[path]    = pad_now[path];
+            slow[path]     = bus_now[path];
             return;
         end
 
         // DC transfer with the slow tail on the input
-        slow  += (bus - slow) * (1.0 - $exp(-h_ns / tail_ns));
-        target = 0.5 * vdd + offset_mv * 1e-3 + gain * (bus - 0.5 * vdd)
-               - tail_fraction * (bus - slow);
+        slow[path] += (bus_now[path] - slow[path]) * (1.0 - $exp(-h_ns / tail_ns[path]));
+        target = 0.5 * vdd + offset_mv[path] * 1e-3 + gain[path] * (bus_now[path] - 0.5 * vdd)
+               - tail_fraction[path] * (bus_now[path] - slow[path]);
 
         // Two-pole loop from unity-gain frequency and phase margin
-        omega_u = 2.0 * PI * 1e6 * by_level(level, ugf_10_mhz, ugf_50_mhz, ugf_90_mhz);
-        pole_2  = omega_u * $tan(by_level(level, pm_10_deg, pm_50_deg, pm_90_deg) * PI / 180.0);
+        omega_u = 2.0 * PI * 1e6
+                * (w10 * ugf_10_mhz[path] + w50 * ugf_50_mhz[path] + w90 * ugf_90_mhz[path]);
+        pole_2  = omega_u * $tan(PI / 180.0
+                * (w10 * pm_10_deg[path] + w50 * pm_50_deg[path] + w90 * pm_90_deg[path]));
         omega_t = omega_u * $sqrt(1.0 + (omega_u / pole_2) ** 2);
 
         // Slew: one input pair alone beyond each split level
-        rate = omega_t * (target - pad);
+        rate = omega_t * (target - pad_now[path]);
         if (rate > 0.0)
-            rate = clamp(rate, 0.0, 1e6 * (pad < split_rise_v ? sr_rise_vus : sr_rise_single_vus));
+            rate = clamp(rate, 0.0, 1e6 * (pad_now[path] < split_rise_v[path]
+                                           ? sr_rise_vus[path] : sr_rise_single_vus[path]));
         else
-            rate = clamp(rate, -1e6 * (pad > split_fall_v ? sr_fall_vus : sr_fall_single_vus), 0.0);
+            rate = clamp(rate, -1e6 * (pad_now[path] > split_fall_v[path]
+                                       ? sr_fall_vus[path] : sr_fall_single_vus[path]), 0.0);
 
         // Output swing under the load
-        swing_high = vdd - headroom_high_v;
-        drive = clamp(drive + rate * h, swing_low_v, swing_high);
-        pad  += (drive - pad) * (1.0 - $exp(-h * pole_2));
+        swing_high    = vdd - headroom_high_v[path];
+        drive[path]   = clamp(drive[path] + rate * h, swing_low_v[path], swing_high);
+        pad_now[path] += (drive[path] - pad_now[path]) * (1.0 - $exp(-h * pole_2));
     endtask
 
     // ------------------------------------------------------------ time steps
     initial begin
-        closed     = 8'b0;
-        closed_b   = 8'b0;
-        closed_ret = 1'b0;
-        bus        = 0.0;
-        pad        = 0.0;
-        bus_b      = 0.0;
-        pad_b      = 0.0;
-        drive  = 0.0;
-        slow   = 0.0;
+        switched = 17'b0;
+        for (int path = PATH_A; path <= PATH_B; path++) begin
+            bus_now[path] = 0.0;
+            pad_now[path] = 0.0;
+            drive[path]   = 0.0;
+            slow[path]    = 0.0;
+        end
+        bus   = 0.0;
+        pad   = 0.0;
+        bus_b = 0.0;
+        pad_b = 0.0;
         read_parameters();
         loaded = 1'b1;
         forever begin
             #(STEP_NS);
-            repeat (SUBSTEPS)
-                advance(STEP_NS / SUBSTEPS);
+            repeat (SUBSTEPS) begin
+                advance(PATH_A, STEP_NS / SUBSTEPS);
+                advance(PATH_B, STEP_NS / SUBSTEPS);
+            end
+            bus   = bus_now[PATH_A];
+            pad   = pad_now[PATH_A];
+            bus_b = bus_now[PATH_B];
+            pad_b = pad_now[PATH_B];
         end
     end
 
     // Select path
     // Turn-on and turn-off delays differ, so the gap at the bus is the
     // controller's two cycles plus t_on_ns less t_off_ns.
-    for (genvar channel = 0; channel < 8; channel++) begin : select_path
+    function automatic real delay_ns(input int index, input bit rising);
+        if (index == 16)
+            return rising ? t_on_ret_ns : t_off_ret_ns;
+        return rising ? t_on_ns[index / 8] : t_off_ns[index / 8];
+    endfunction
+
+    for (genvar index = 0; index < 17; index++) begin : select_path
         initial begin
             wait (loaded);
             forever begin
-                if (sel[channel] === 1'b1)
-                    closed[channel] <= #(t_on_ns) 1'b1;
+                if (selects[index] === 1'b1)
+                    switched[index] <= #(delay_ns(index, 1'b1)) 1'b1;
                 else
-                    closed[channel] <= #(t_off_ns) 1'b0;
-                @(sel[channel]);
+                    switched[index] <= #(delay_ns(index, 1'b0)) 1'b0;
+                @(selects[index]);
             end
         end
     end

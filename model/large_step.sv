@@ -1,5 +1,5 @@
 // ============================================================================
-// large_step.sv: model step through one closed channel
+// large_step.sv: model step through one closed channel of each path
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -9,11 +9,13 @@ module large_step;
     localparam real SETTLE_NS = 2000.0;
     localparam real HOLD_NS   = 1500.0;
 
-    logic [7:0] sel = 8'b0000_0001;
-    logic       en  = 1'b1;
-    logic [7:0] closed;
+    logic [7:0] sel  = 8'b0000_0001;
+    logic [7:0] selb = 8'b0000_0001;
+    logic       en   = 1'b1;
+    logic [7:0] closed, closed_b;
+    logic       closed_ret;
 
-    real   vdd, source, bus, pad;
+    real   vdd, source, bus, pad, bus_b, pad_b;
     bit    tracing = 1'b0;
     string trace_path;
     int    trace;
@@ -22,13 +24,15 @@ module large_step;
         .vdd   (vdd),
         .node0 (source),   .node1 (0.5 * vdd), .node2 (0.5 * vdd), .node3 (0.5 * vdd),
         .node4 (0.5 * vdd), .node5 (0.5 * vdd), .node6 (0.5 * vdd), .node7 (0.5 * vdd),
-        .sel, .en, .bus, .pad, .closed
+        .t0 (source), .t1 (0.5 * vdd), .t2 (0.5 * vdd), .t3 (0.5 * vdd), .ret (0.5 * vdd),
+        .sel, .selb, .sel_ret (1'b0), .en,
+        .bus, .pad, .bus_b, .pad_b, .closed, .closed_b, .closed_ret
     );
 
     // Pad trace, one line a step
     always #1
         if (tracing)
-            $fdisplay(trace, "%.3f %.9f %.9f", $realtime, bus, pad);
+            $fdisplay(trace, "%.3f %.9f %.9f %.9f %.9f", $realtime, bus, pad, bus_b, pad_b);
 
     initial begin
         if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("trace=%s", trace_path))

@@ -44,12 +44,21 @@ def read_table(path, signals):
 
 def read_trace(path):
     """Reads the model's trace: rows of time (ns), bus and pad, and the edge a step is timed from."""
+    times, (bus, pad), edge = read_trace_columns(path, 2)
+    return times, bus, pad, edge
+
+
+def read_trace_columns(path, signals):
+    """Reads a model trace: rows of time (ns) and `signals` voltages, and the edge a step is timed from.
+
+    Returns (times in s, [vector, ...], edge in s).
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    times, bus, pad, edge = [], [], [], None
+    times, vectors, edge = [], [[] for _ in range(signals)], None
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
@@ -58,21 +67,21 @@ def read_trace(path):
             if fields[0] == "edge" and len(fields) == 2:
                 edge = float(fields[1]) * 1e-9
                 continue
-            if len(fields) != 3:
+            if len(fields) != signals + 1:
                 raise ValueError
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable line") from None
-        if any(math.isnan(value) for value in values):
+        if any(math.isnan(value) or math.isinf(value) for value in values):
             raise MeasureError(f"{path}:{number}: value is not a number")
         times.append(values[0] * 1e-9)
-        bus.append(values[1])
-        pad.append(values[2])
+        for index in range(signals):
+            vectors[index].append(values[index + 1])
     if edge is None:
         raise MeasureError(f"{path}: no edge")
     if len(times) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    return times, bus, pad, edge
+    return times, vectors, edge
 
 
 def header_parameter(folder, name):
@@ -122,6 +131,23 @@ def crossing(times, values, level, start, rising):
     raise MeasureError(f"no {direction} crossing of {level:.4g} after {start:.4g} s")
 
 
+def settled_time(times, values, final, band, final_time, search):
+    """Time at which values enter the band around final for the last time,
+    searched from time search to final_time."""
+    last = None
+    for index, when in enumerate(times):
+        if search <= when <= final_time and abs(values[index] - final) > band:
+            last = index
+    if last is None:
+        raise MeasureError("pad never outside the band after the search start")
+    if last + 1 >= len(times):
+        raise MeasureError("pad still outside the band at the end of the table")
+    outside = abs(values[last] - final) / band
+    inside = abs(values[last + 1] - final) / band
+    share = (outside - 1.0) / (outside - inside)
+    return times[last] + share * (times[last + 1] - times[last])
+
+
 def settling(times, values, edge, initial_time, final_time, search):
     """0.1% settling time from edge, as the system bench takes it.
 
@@ -134,19 +160,22 @@ def settling(times, values, edge, initial_time, final_time, search):
     band = 1e-3 * abs(final - initial)
     if band == 0.0:
         raise MeasureError("step of zero size")
-    last = None
-    for index, when in enumerate(times):
-        if search <= when <= final_time and abs(values[index] - final) > band:
-            last = index
-    if last is None:
-        raise MeasureError("pad never outside the band after the search start")
-    if last + 1 >= len(times):
-        raise MeasureError("pad still outside the band at the end of the table")
-    outside = abs(values[last] - final) / band
-    inside = abs(values[last + 1] - final) / band
-    share = (outside - 1.0) / (outside - inside)
-    settled = times[last] + share * (times[last + 1] - times[last])
-    return settled - edge
+    return settled_time(times, values, final, band, final_time, search) - edge
+
+
+def pair_settling(times, first, second, edge, final_time, search):
+    """0.1% settling time of a pair read from edge, as the pair bench takes it.
+
+    Each pad is held within 0.1% of its own value at final_time, a far
+    narrower band than 0.1% of its step, and the later pad gives the time.
+    """
+    settled = []
+    for values in (first, second):
+        final = value_at(times, values, final_time)
+        if final == 0.0:
+            raise MeasureError("pad ends at 0 V, where 0.1% of its value is no band")
+        settled.append(settled_time(times, values, final, 1e-3 * abs(final), final_time, search))
+    return max(settled) - edge
 
 
 def slew_rate(times, values, start, first, second):

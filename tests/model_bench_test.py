@@ -64,6 +64,101 @@ class Settling(unittest.TestCase):
             measure.settling(times, [1.0] * 1000, 0.0, 10e-9, 900e-9, 0.0)
 
 
+class PairSettling(unittest.TestCase):
+    """Each pad within 0.1% of its own final value, the later pad counting."""
+
+    def pads(self, tau_a, tau_b):
+        # pad A falls from 2.97 V to ret at 0.7 V, pad B from 2.97 V to t0 at
+        # 0.75 V, both starting 200 ns after the edge at 0
+        times, pad_a = first_order_step(0.0, tau_a, 200e-9, 1.5e-6, initial=2.97, final=0.7)
+        _, pad_b = first_order_step(0.0, tau_b, 200e-9, 1.5e-6, initial=2.97, final=0.75)
+        return times, pad_a, pad_b
+
+    def expected_ns(self, tau_ns, final):
+        # the error 2.27 V exp(-t / tau) enters the band 0.001 x final
+        return 200 + tau_ns * math.log((2.97 - final) / (1e-3 * final))
+
+    def test_pad_a_later(self):
+        times, pad_a, pad_b = self.pads(20e-9, 10e-9)
+        settle = measure.pair_settling(times, pad_a, pad_b, 0.0, 1.4e-6, 100e-9)
+        self.assertAlmostEqual(settle * 1e9, self.expected_ns(20, 0.7), delta=0.3)
+
+    def test_pad_b_later(self):
+        times, pad_a, pad_b = self.pads(10e-9, 20e-9)
+        settle = measure.pair_settling(times, pad_a, pad_b, 0.0, 1.4e-6, 100e-9)
+        self.assertAlmostEqual(settle * 1e9, self.expected_ns(20, 0.75), delta=0.3)
+        swapped = measure.pair_settling(times, pad_b, pad_a, 0.0, 1.4e-6, 100e-9)
+        self.assertAlmostEqual(swapped, settle, places=12)
+
+    def test_band_is_of_the_final_value(self):
+        # 0.1% of the step would be 2.27 mV and give 200 + 20 ln(1000) = 338 ns,
+        # the pair's band of 0.7 mV gives 200 + 20 ln(3243) = 362 ns.
+        times, pad_a, pad_b = self.pads(20e-9, 1e-9)
+        settle = measure.pair_settling(times, pad_a, pad_b, 50e-9, 1.4e-6, 100e-9)
+        self.assertAlmostEqual(settle * 1e9, self.expected_ns(20, 0.7) - 50, delta=0.3)
+        self.assertGreater(settle * 1e9, 300.0)
+
+    def test_pad_at_zero_fails(self):
+        times, pad_a, _ = self.pads(20e-9, 10e-9)
+        with self.assertRaises(MeasureError):
+            measure.pair_settling(times, pad_a, [0.0] * len(times), 0.0, 1.4e-6, 100e-9)
+
+    def test_pad_never_settles_fails(self):
+        times, pad_a, pad_b = self.pads(20e-9, 400e-9)
+        with self.assertRaises(MeasureError):
+            measure.pair_settling(times, pad_a, pad_b, 0.0, 1.5e-6 - 1e-12, 100e-9)
+
+    def test_flat_pad_fails(self):
+        times, pad_a, _ = self.pads(20e-9, 10e-9)
+        with self.assertRaises(MeasureError):
+            measure.pair_settling(times, pad_a, [0.75] * len(times), 0.0, 1.4e-6, 100e-9)
+
+
+class SelectDelay(unittest.TestCase):
+
+    def ramps(self, select_mid, switch_mid, rising):
+        times = [index * 10e-12 for index in range(2000)]
+
+        def ramp(middle, top, width):
+            values = []
+            for when in times:
+                share = min(max((when - middle) / width + 0.5, 0.0), 1.0)
+                values.append(top * (share if rising else 1.0 - share))
+            return values
+        return times, ramp(select_mid, 1.2, 100e-12), ramp(switch_mid, 3.3, 400e-12)
+
+    def test_rising(self):
+        times, select, switch = self.ramps(2e-9, 2.8e-9, True)
+        begin, delay = bench.delay(times, select, switch, 1.2, 3.3, 1e-9, True)
+        self.assertAlmostEqual(begin * 1e9, 2.0, delta=1e-3)
+        self.assertAlmostEqual(delay * 1e9, 0.8, delta=1e-3)
+
+    def test_falling(self):
+        times, select, switch = self.ramps(2e-9, 6.1e-9, False)
+        _, delay = bench.delay(times, select, switch, 1.2, 3.3, 1e-9, False)
+        self.assertAlmostEqual(delay * 1e9, 4.1, delta=1e-3)
+
+    def test_wrong_direction_fails(self):
+        times, select, switch = self.ramps(2e-9, 2.8e-9, True)
+        with self.assertRaises(MeasureError):
+            bench.delay(times, select, switch, 1.2, 3.3, 1e-9, False)
+
+
+class Levels(unittest.TestCase):
+
+    def test_by_level(self):
+        self.assertAlmostEqual(bench.by_level(0.3, 500.0, 1300.0, 13000.0), 900.0, places=9)
+        self.assertAlmostEqual(bench.by_level(0.7, 500.0, 1300.0, 13000.0), 7150.0, places=9)
+        self.assertEqual(bench.by_level(0.02, 500.0, 1300.0, 13000.0), 500.0)
+        self.assertEqual(bench.by_level(0.97, 500.0, 1300.0, 13000.0), 13000.0)
+
+    def test_error_pct(self):
+        self.assertAlmostEqual(bench.error_pct(330.0, 300.0), 10.0, places=9)
+        self.assertAlmostEqual(bench.error_pct(270.0, 300.0), -10.0, places=9)
+        with self.assertRaises(bench.BenchError):
+            bench.error_pct(270.0, 0.0)
+
+
 class Slew(unittest.TestCase):
 
     def ramp(self, rate):
@@ -194,6 +289,76 @@ class Linearity(unittest.TestCase):
         self.assertEqual(linearity.clipping(inputs, list(inputs), 1.0, 0.0, 1e-3), (None, None))
 
 
+class PairLinearity(unittest.TestCase):
+
+    def isense(self):
+        # ret rises as 0.1 V per decade above 1 uA, t0 sits 10 kOhm above it
+        currents = [index * 1e-6 for index in range(401)]
+        returns = [0.0 if current == 0.0 else max(0.0, 0.6 + 0.1 * math.log10(current / 1e-4))
+                   for current in currents]
+        tops = [ret + 1e4 * current for ret, current in zip(returns, currents)]
+        return currents, tops, returns
+
+    def test_inputs_end_at_the_readable_range(self):
+        # t0 reaches 3.3 - 0.25 V between 241 and 242 uA, where ret is 0.64 V
+        currents, tops, returns = self.isense()
+        rows = linearity.pair_inputs(currents, tops, returns, 3.3, 1e-6)
+        self.assertEqual(rows[0], (0.0, 0.0, 0.0))
+        self.assertAlmostEqual(rows[-1][0] * 1e6, 241.0, delta=1e-6)
+        self.assertLessEqual(rows[-1][1], 3.05)
+        self.assertAlmostEqual(rows[5][1], 0.6 + 0.1 * math.log10(0.05) + 0.05, places=9)
+
+    def test_inputs_never_leave_the_range_fails(self):
+        currents, tops, returns = self.isense()
+        with self.assertRaises(MeasureError):
+            linearity.pair_inputs(currents[:100], tops[:100], returns[:100], 3.3, 1e-6)
+
+    def test_inputs_not_from_zero_fail(self):
+        currents, tops, returns = self.isense()
+        with self.assertRaises(MeasureError):
+            linearity.pair_inputs(currents[1:], tops[1:], returns[1:], 3.3, 1e-6)
+
+    def rows(self, offset_a, offset_b, gain_b=1.0):
+        rows = []
+        for index in range(81):
+            current = index * 1e-6
+            ret = 0.4 + 1e3 * current
+            top = ret + 1e4 * current
+            rows.append((current, top, ret, ret + offset_a, gain_b * top + offset_b))
+        return rows
+
+    def test_pair_error_of_offsets(self):
+        # pad B 2 mV high and pad A 0.5 mV high read 1.5 mV high throughout
+        worst, inl, at_currents = linearity.pair_error(self.rows(0.5e-3, 2e-3))
+        self.assertAlmostEqual(worst * 1e3, 1.5, places=9)
+        self.assertAlmostEqual(inl * 1e6, 0.0, delta=1e-3)
+        self.assertAlmostEqual(at_currents[0] * 1e3, 1.5, places=9)
+        self.assertIsNone(at_currents[3])
+
+    def test_pair_error_sign(self):
+        worst, _, _ = linearity.pair_error(self.rows(2e-3, 0.5e-3))
+        self.assertAlmostEqual(worst * 1e3, -1.5, places=9)
+
+    def test_pair_error_of_gain(self):
+        # a gain of 1.001 on pad B adds 0.1% of t0, worst at the top of the sweep
+        worst, inl, at_currents = linearity.pair_error(self.rows(0.0, 0.0, 1.001))
+        top = 0.4 + 1.1e4 * 80e-6
+        self.assertAlmostEqual(worst * 1e3, top, delta=1e-6)
+        self.assertAlmostEqual(at_currents[1] * 1e3, 0.4 + 1.1e4 * 20e-6, delta=1e-6)
+
+    def test_pair_sweep_file(self):
+        folder = tempfile.mkdtemp()
+        good = write(folder, "good.txt", "".join(f"{index}e-6 0.5 0.4 0.41 0.51\n" for index in range(12)))
+        self.assertEqual(len(linearity.read_pair_sweep(good)), 12)
+        short = write(folder, "short.txt", "1e-6 0.5 0.4 0.41\n" * 12)
+        with self.assertRaises(MeasureError):
+            linearity.read_pair_sweep(short)
+        with self.assertRaises(MeasureError):
+            linearity.read_pair_sweep(os.path.join(folder, "none.txt"))
+        with self.assertRaises(MeasureError):
+            linearity.read_pair_sweep(write(folder, "few.txt", "1e-6 0.5 0.4 0.41 0.51\n"))
+
+
 class Tables(unittest.TestCase):
 
     def setUp(self):
@@ -223,6 +388,19 @@ class Tables(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure.read_table(write(self.folder, "empty.txt", ""), 1)
 
+    def test_trace_of_both_paths(self):
+        path = write(self.folder, "trace.txt", "1.000 0.1 0.2 0.3 0.4\n2.000 0.5 0.6 0.7 0.8\nedge 1.5\n")
+        times, (bus, pad, bus_b, pad_b), edge = measure.read_trace_columns(path, 4)
+        self.assertEqual(times, [1e-9, 2e-9])
+        self.assertEqual(pad, [0.2, 0.6])
+        self.assertEqual(pad_b, [0.4, 0.8])
+        self.assertAlmostEqual(edge, 1.5e-9, places=18)
+
+    def test_trace_with_wrong_columns(self):
+        path = write(self.folder, "trace.txt", "1.000 0.1 0.2\n2.000 0.5 0.6\nedge 1.5\n")
+        with self.assertRaises(MeasureError):
+            measure.read_trace_columns(path, 4)
+
     def test_trace_without_edge(self):
         path = write(self.folder, "trace.txt", "1.000 0.1 0.1\n2.000 0.1 0.2\n")
         with self.assertRaises(MeasureError):
@@ -232,6 +410,10 @@ class Tables(unittest.TestCase):
         path = write(self.folder, "trace.txt", "1.000 0.1 0.1\n2.000 -nan -nan\nedge 1.0\n")
         with self.assertRaises(MeasureError):
             measure.read_trace(path)
+
+    def test_missing_trace(self):
+        with self.assertRaises(MeasureError):
+            measure.read_trace(os.path.join(self.folder, "none.txt"))
 
     def test_header_parameter(self):
         write(self.folder, "header.spice", "* tt\n.param vdd=3.3\n.param vddl=1.2\n")

@@ -1,6 +1,6 @@
 GOATS model bench: channel resistance, tap resistance and bus pole
 * ---------------------------------------------------------------------------
-* bus.spice  one TG at 10%, 50% and 90% of VDD, ladder taps, bus pole
+* bus.spice  one TG at 10%, 50% and 90% of VDD, ladder taps, bus poles, t0 and ret
 * ---------------------------------------------------------------------------
 .include netlist/goats_analog.spice
 .param level = 0.5
@@ -50,12 +50,14 @@ rsel5 sel5 0 1k
 rsel6 sel6 0 1k
 rsel7 sel7 0 1k
 
-* path B idle, receiver off
-rt0    t0      0 1k
-rt1    t1      0 1k
-rt2    t2      0 1k
-rt3    t3      0 1k
-rselb0 selb0   0 1k
+* path B on t0, receiver currents as in the pair bench
+* t0's current carries 1 uA of AC, which moves ret by well under a millivolt,
+* so what TG 8 couples from ret into bus A stays out of bus A's pole.
+it0    vdd     t0 dc 5u ac 1u
+it1    vdd     t1 20u
+it2    vdd     t2 50u
+it3    vdd     t3 100u
+rselb0 high    selb0 1k
 rselb1 selb1   0 1k
 rselb2 selb2   0 1k
 rselb3 selb3   0 1k
@@ -78,6 +80,8 @@ rload_b pad_b 0 1k
 
 .control
 op
+let t0_v = v(t0)
+echo "t0_v = $&t0_v"
 let r_tg_10 = 10m / abs(i(vb10))
 let r_tg_50 = 10m / abs(i(vb50))
 let r_tg_90 = 10m / abs(i(vb90))
@@ -92,6 +96,10 @@ let r_tap90 = mag(v(t90))
 echo "r_tap10_ohm = $&r_tap10"
 echo "r_tap50_ohm = $&r_tap50"
 echo "r_tap90_ohm = $&r_tap90"
+let r_top    = mag(v(t0)) / 1u
+let r_return = mag(v(xdut.ret)) / 1u
+echo "r_top_ohm = $&r_top"
+echo "r_return_ohm = $&r_return"
 
 alterparam level = 0.1
 reset
@@ -108,5 +116,7 @@ reset
 ac dec 50 100k 10g
 let bus_db = db(v(xdut.bus) / v(src4))
 wrdata bus_90.txt bus_db
+let bus_b_db = db(v(xdut.busb) / v(t0))
+wrdata bus_b.txt bus_b_db
 .endc
 .end
