@@ -35,6 +35,14 @@ let gain_db = db(v(pad) / v(src))
 meas ac f3db when gain_db=-3 fall=1
 let f3db_mhz = f3db / 1e6
 
+* buffer alone and channel alone
+let buffer_db  = db(v(pad) / v(bus))
+let channel_db = db(v(bus) / v(src))
+meas ac buffer_f3db  when buffer_db=-3  fall=1
+meas ac channel_f3db when channel_db=-3 fall=1
+let buffer_f3db_mhz  = buffer_f3db / 1e6
+let channel_f3db_mhz = channel_f3db / 1e6
+
 * curve and its labels, one row a frequency
 let level   = 0 * gain_db + input_fraction
 let f3db_hz = 0 * gain_db + f3db
@@ -43,5 +51,7 @@ set wr_vecnames
 wrdata bandwidth_curve.txt gain_db level f3db_hz
 
 echo "f3db_mhz = $&f3db_mhz"
+echo "buffer_f3db_mhz = $&buffer_f3db_mhz"
+echo "channel_f3db_mhz = $&channel_f3db_mhz"
 .endc
 .end

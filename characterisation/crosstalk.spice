@@ -79,7 +79,7 @@ op
 let wrong = (v(xdut.on0) lt half) + (v(xdut.on1) gt half) + (v(xdut.on_b6) lt half) + (v(xdut.on_ret) gt half)
 ac dec 10 100k 10meg
 let cross_db = -db(v(pad_b) / v(src0))
-meas ac read_a_to_b_db find cross_db at=1meg
+meas ac a_to_b find cross_db at=1meg
 
 * pair: pad B on t0, pad A on ret through TG 8, signal on the off sense0
 alter vsel0 dc = 0
@@ -90,7 +90,7 @@ op
 let wrong = (v(xdut.on_b0) lt half) + (v(xdut.on_ret) lt half) + (v(xdut.on0) gt half) + (v(xdut.on_b6) gt half)
 ac dec 10 100k 10meg
 let sense_b_db = -db(v(pad_b) / v(src0))
-meas ac pair_sense_to_b_db find sense_b_db at=1meg
+meas ac sense_to_b find sense_b_db at=1meg
 
 * pair: signal on the t0 current
 alter vsrc0 acmag = 0
@@ -99,19 +99,22 @@ ac dec 10 100k 10meg
 let tk_a_db     = db(v(pad) / v(pad_b))
 let ret_a_db    = db(v(xdut.ret) / v(pad_b))
 let tk_error_db = db((v(pad) - v(xdut.ret)) / v(pad_b))
-meas ac pair_tk_at_a_db    find tk_a_db     at=1meg
-meas ac pair_ret_at_a_db   find ret_a_db    at=1meg
-meas ac pair_tk_error_a_db find tk_error_db at=1meg
+meas ac tk_at_a    find tk_a_db     at=1meg
+meas ac ret_at_a   find ret_a_db    at=1meg
+meas ac tk_error_a find tk_error_db at=1meg
 
 * The measures stay in the plots where they were taken.
-let select_errors         = op1.wrong + op2.wrong
-let read_a_to_b           = ac1.read_a_to_b_db
-let pair_sense_to_b       = ac2.pair_sense_to_b_db
+let select_errors   = op1.wrong + op2.wrong
+let read_a_to_b     = ac1.a_to_b
+let pair_sense_to_b = ac2.sense_to_b
+let pair_tk_at_a    = tk_at_a
+let pair_ret_at_a   = ret_at_a
+let pair_tk_error_a = tk_error_a
 echo "select_errors = $&select_errors"
 echo "read_a_to_b_db = $&read_a_to_b"
 echo "pair_sense_to_b_db = $&pair_sense_to_b"
-echo "pair_tk_at_a_db = $&pair_tk_at_a_db"
-echo "pair_ret_at_a_db = $&pair_ret_at_a_db"
-echo "pair_tk_error_a_db = $&pair_tk_error_a_db"
+echo "pair_tk_at_a_db = $&pair_tk_at_a"
+echo "pair_ret_at_a_db = $&pair_ret_at_a"
+echo "pair_tk_error_a_db = $&pair_tk_error_a"
 .endc
 .end

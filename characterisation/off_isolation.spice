@@ -81,7 +81,8 @@ cpad  pad 0 0.3p
 .control
 ac dec 10 100k 10meg
 let off_db = -db(v(pad) / v(src0))
-meas ac off_isolation_db find off_db at=1meg
+meas ac at_1m find off_db at=1meg
+let off_isolation_db = at_1m
 echo "off_isolation_db = $&off_isolation_db"
 .endc
 .end

@@ -29,9 +29,12 @@ cpad  pad 0 0.3p
 .control
 ac dec 20 1k 100meg
 let rejection_db = -db(v(pad) / v(vdd))
-meas ac rejection_100k_db find rejection_db at=100k
-meas ac rejection_1m_db   find rejection_db at=1meg
-meas ac rejection_10k_db  find rejection_db at=10k
+meas ac at_10k  find rejection_db at=10k
+meas ac at_100k find rejection_db at=100k
+meas ac at_1m   find rejection_db at=1meg
+let rejection_10k_db  = at_10k
+let rejection_100k_db = at_100k
+let rejection_1m_db   = at_1m
 echo "rejection_10k_db = $&rejection_10k_db"
 echo "rejection_100k_db = $&rejection_100k_db"
 echo "rejection_1m_db = $&rejection_1m_db"

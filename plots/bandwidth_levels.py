@@ -78,7 +78,7 @@ def table(corners):
 
 def draw(corners, output, caption, floor_hz, stretch_hz):
     plt = plots.pyplot()
-    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
+    figure, axis = plt.subplots(figsize=(7.2, 4), dpi=100)
     for corner in corners:
         levels = [100 * point["level"] for point in corner["points"]]
         bandwidths = [point["f3db_hz"] / 1e6 for point in corner["points"]]
@@ -94,7 +94,7 @@ def draw(corners, output, caption, floor_hz, stretch_hz):
     axis.set_ylabel("-3 dB bandwidth (MHz)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(caption, fontsize=8)
+    axis.set_title(caption, fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
