@@ -390,7 +390,9 @@ module goats_model (
 
     // Select path
     // Turn-on and turn-off delays differ, so the gap at the bus is the
-    // controller's two cycles plus t_on_ns less t_off_ns.
+    // controller's two cycles plus t_on_ns less t_off_ns. A select that
+    // changes back before its switch has followed cancels the pending change,
+    // as a level shifter does with a pulse shorter than its delay.
     function automatic real delay_ns(input int index, input bit rising);
         if (index == 16)
             return rising ? t_on_ret_ns : t_off_ret_ns;
@@ -399,13 +401,21 @@ module goats_model (
 
     for (genvar index = 0; index < 17; index++) begin : select_path
         initial begin
+            bit  wanted;
+            real wait_ns;
             wait (loaded);
             forever begin
-                if (selects[index] === 1'b1)
-                    switched[index] <= #(delay_ns(index, 1'b1)) 1'b1;
-                else
-                    switched[index] <= #(delay_ns(index, 1'b0)) 1'b0;
-                @(selects[index]);
+                wanted = selects[index] === 1'b1;
+                if (switched[index] === wanted)
+                    @(selects[index]);
+                else begin
+                    wait_ns = delay_ns(index, wanted);
+                    fork
+                        #(wait_ns) switched[index] = wanted;
+                        @(selects[index]);
+                    join_any
+                    disable fork;
+                end
             end
         end
     end
