@@ -93,6 +93,7 @@ test:
 	python3 -m unittest tests/test_crossings_report.py
 	python3 -m unittest tests/test_characteristics.py
 	python3 -m unittest tests/test_plots.py tests/test_pair_plots.py
+	python3 -m unittest tests/test_characterisation.py
 	python3 -m unittest tests/model_bench_test.py
 	python3 -m unittest tests/test_flow_figures.py tests/test_logic.py
 
@@ -127,6 +128,30 @@ pair-plots: pair-mismatch
 	    --errors $(BUILD)/pair_read/spec/values.csv --corners tt slow fast \
 	    --errors-caption "Receiver current read error, 30 mismatch samples a point, extracted core" \
 	    --errors-output doc/goats_pair_error.png
+
+# ---------------------------------------------------------------- characterisation
+# Datasheet figures that no locked row holds, at the three corners, outside
+# CI. The bandwidth curve takes nine input levels and the plot is drawn from
+# the curves that the deck wrote. About 15 minutes on 2 cores.
+CHAR_CONFIG := characterisation/characterisation.toml
+CHAR_OUT    := $(BUILD)/characterisation
+CHAR_SIM    := $(SIGNOFF) sim $(CHAR_CONFIG)
+CHAR_LEVELS := 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9
+
+.PHONY: characterisation
+characterisation: all
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+	rm -rf $(CHAR_OUT)
+	$(CHAR_SIM) supply_rejection bandwidth_level pad_short crosstalk --corner tt,slow,fast -j 2 --out $(CHAR_OUT)/figures
+	$(CHAR_SIM) bandwidth_level --corner tt,slow,fast --at level=$(CHAR_LEVELS) -j 2 --out $(CHAR_OUT)/curve
+	$(CHAR_SIM) injection --corner tt,slow,fast --at rsource=1k,100k -j 2 --out $(CHAR_OUT)/injection
+	$(CHAR_SIM) off_isolation --corner tt,slow,fast --at c_cross=0,0.5f -j 2 --out $(CHAR_OUT)/off_isolation
+	$(PLOT_PYTHON) plots/bandwidth_levels.py \
+	    --runs tt   $(CHAR_OUT)/curve/spec/bandwidth_level/tt_*/bandwidth_curve.txt \
+	    --runs slow $(CHAR_OUT)/curve/spec/bandwidth_level/slow_*/bandwidth_curve.txt \
+	    --runs fast $(CHAR_OUT)/curve/spec/bandwidth_level/fast_*/bandwidth_curve.txt \
+	    --caption "Path A -3 dB bandwidth, 1 kOhm source, 10 pF parallel 1 kOhm, extracted core" \
+	    --output doc/goats_bandwidth_levels.png
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings outside CI, then doc/crossings.md

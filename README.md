@@ -192,7 +192,7 @@ The following table lists the make targets.
 |---|---|
 | `make` | builds the controller for ngspice's d_cosim and the core's layout (`build/layout/`) from source |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
+| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `plots/bandwidth_levels.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
 | `make check` | runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | runs the model bench at tt, slow and fast (about 1.5 minutes on 3 cores) |
 | `make linearity` | runs `make model`, then the model's DC sweep in 1 mV steps at each corner, and writes `doc/linearity.md` (about 3.5 minutes) |
@@ -201,6 +201,7 @@ The following table lists the make targets.
 | `make flow-picture` | renders the routed controller into `doc/goats_ctrl.png` |
 | `make pair-mismatch` | runs both read methods of a receiver current at 5, 20, 50 and 100 uA with 30 mismatch samples at each corner, outside CI (about 20 minutes on 2 cores), recorded in the datasheet, section 9 |
 | `make pair-plots` | runs `make pair-mismatch` and the pair bench at tt, then draws the datasheet's two plots of the receiver current read into `doc/` |
+| `make characterisation` | runs the benches of `characterisation/` at tt, slow and fast outside CI (supply rejection, bandwidth against input level, charge injection, pad shorts, off isolation and crosstalk) and draws the bandwidth plot into `doc/` (about 15 minutes on 2 cores), recorded in the datasheet, section 12 |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about an hour on 2 cores) |
 | `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
 | `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |

@@ -243,6 +243,10 @@ Near the rails only one input pair conducts and one device of the transmission g
 signal, so the density there is about twice that at mid-supply. The totals differ less than the
 densities, because the bandwidth at mid-supply is about twice that near the rails.
 
+Section 12 gives the figures that no row of this section holds, from benches outside CI: supply
+rejection, bandwidth against input level, charge kicked into a sensed node, the pad's current
+into a short, off isolation and the crosstalk between the two paths.
+
 ## 5 Test register and timing
 
 The test register holds the channel and a connect bit, as listed below. tr_q shows the register
@@ -823,3 +827,136 @@ The routed block has the size below, from the flow's final report of the same ru
 The picture below shows the routed block, rendered from the flow's GDS by `make flow-picture`.
 
 ![goats_ctrl routed](goats_ctrl.png)
+
+## 12 Further characteristics
+
+The figures of this section describe path A beyond the rows of section 4. Each comes from a deck
+in `characterisation/`, run through `characterisation/characterisation.toml`, which includes the
+sign-off configuration, so the amplifier core is simulated from its extraction and every other
+block from its schematic at the three corners of section 3, outside CI. Sources are 1 kOhm and
+the pad carries 10 pF parallel 1 kOhm plus 0.3 pF of pad metal unless a subsection says
+otherwise. The design note Characterisation gives the decks, the measures and the causes. That
+configuration holds three rows whose limits the plan sets for parts not built yet, the
+constant-gm input stage, the guarded channel and a later supply rejection mode. All three are
+missed today and stand in `signoff/pending`, and since the parts that they guard are not built
+they are not part of the sign-off configuration yet. The table below gives them, each as the
+worst of its input levels at each corner.
+
+| Row | Limit | tt | slow | fast | Verdict |
+|---|---|---|---|---|---|
+| Rejection of VDD at pad A at 100 kHz, mid-supply input (`supply_rejection`) | at least 60 dB | 55.0 | 53.8 | 56.1 | missed |
+| -3 dB bandwidth at 10%, 30%, 50%, 70% and 90% inputs (`bandwidth_levels`) | at least 15 MHz | 11.5 | 10.0 | 13.2 | missed |
+| Stretch: the same (`bandwidth_levels_stretch`) | at least 25 MHz | 11.5 | 10.0 | 13.2 | missed (stretch) |
+
+### 12.1 Supply rejection
+
+A small signal on VDD reaches pad A with the input at mid-supply as the table below gives, from
+`signoff sim characterisation/characterisation.toml supply_rejection bandwidth_level pad_short
+crosstalk --corner tt,slow,fast -j 2`. The figure is -20 log10 |v(pad) / v(vdd)|.
+
+| Frequency | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| 10 kHz | 75.0 | 73.8 | 76.1 |
+| 100 kHz | 55.0 | 53.8 | 56.1 |
+| 1 MHz | 35.0 | 33.9 | 36.1 |
+
+The rejection falls 20 dB a decade and stands about 6 dB above the buffer's loop gain, so it
+misses 60 dB at 100 kHz by about 5 dB at every corner.
+
+### 12.2 Bandwidth against input level
+
+The -3 dB bandwidth from a 1 kOhm source to the pad depends on the input level, as the table
+below gives in MHz, from `signoff sim characterisation/characterisation.toml bandwidth_level
+--corner tt,slow,fast --at level=0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9 -j 2`.
+
+| Input (% of VDD) | tt | slow | fast |
+|---|---|---|---|
+| 10 | 13.7 | 11.5 | 20.8 |
+| 20 | 44.6 | 13.4 | 59.7 |
+| 30 | 54.4 | 61.6 | 58.2 |
+| 40 | 44.8 | 34.4 | 54.6 |
+| 50 | 40.1 | 31.8 | 49.4 |
+| 60 | 33.5 | 24.7 | 41.4 |
+| 70 | 12.7 | 10.2 | 24.6 |
+| 80 | 13.1 | 9.8 | 14.8 |
+| 90 | 11.5 | 10.0 | 13.2 |
+
+Near VSS only the PMOS input pair conducts and the buffer's own bandwidth falls, and from about
+60% of VDD up only the transmission gate's PMOS conducts and the channel's pole falls to 11 to
+18 MHz. The mid-supply row of section 4 (`bandwidth`) is met at every corner. The plot below was
+drawn by `python3 plots/bandwidth_levels.py` from the curves that the same run wrote, with
+15 MHz and the 25 MHz stretch marked.
+
+![Path A bandwidth against input level at tt, slow and fast](goats_bandwidth_levels.png)
+
+### 12.3 Charge kicked into a sensed node
+
+A channel that closes or opens kicks charge into its sensed node through the level shifter, the
+transmission gate, bus A and the buffer's input. The table below gives the figures of
+`signoff sim characterisation/characterisation.toml injection --corner tt,slow,fast --at
+rsource=1k,100k -j 2`, on the whole analog macro with the selects driven from kit stdcell
+buffers, a node at mid-supply with no capacitance beyond the macro's 10 fF route, and bus A left
+by the previous read of a node at the same level and a break-before-make gap of two cycles. The
+peak is the largest departure of the node from its level before the edge. The charge is what the
+source gives the node over the 800 ns after the edge, less its steady current. The recovery runs
+from the select's crossing of VDDL / 2 until the node stays within 0.1 mV of its final level.
+
+| Source | Corner | Closing, peak (mV) | Closing, charge (fC) | Closing, recovery (ns) | Opening, peak (mV) | Opening, charge (fC) | Opening, recovery (ns) |
+|---|---|---|---|---|---|---|---|
+| 1 kOhm | tt | 23.1 | -4.35 | 11.3 | 7.9 | 4.18 | 4.9 |
+| 1 kOhm | slow | 13.4 | -3.86 | 11.2 | 7.4 | 3.73 | 4.6 |
+| 1 kOhm | fast | 30.7 | -4.89 | 11.8 | 9.5 | 4.65 | 5.6 |
+| 100 kOhm | tt | 259 | -4.43 | 200 | 246 | 4.03 | 11.6 |
+| 100 kOhm | slow | 228 | -3.93 | 194 | 226 | 3.61 | 11.6 |
+| 100 kOhm | fast | 287 | -4.99 | 204 | 256 | 4.43 | 12.4 |
+
+Closing lifts the node and opening drops it. The charge on closing includes the bus's return from
+the break-before-make gap, 13 to 21 mV below the node. A node with capacitance of its own takes
+the same charge with a smaller peak.
+
+### 12.4 Pad shorted while enabled
+
+With the input at mid-supply, pad A shorted through 0.1 Ohm carries the currents below, from the
+run of section 12.1. The recovery runs from the release of the short until the pad stays within
+0.1% of its final level.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Current out of the pad, shorted to VSS (mA) | 109.4 | 87.8 | 128.7 |
+| Current into the pad, shorted to VDD (mA) | 69.5 | 61.7 | 72.1 |
+| Recovery to 0.1% after the short to VSS (ns) | 248 | 302 | 190 |
+| Recovery to 0.1% after the short to VDD (ns) | 118 | 159 | 81 |
+
+The macro has no pad current limit, so a short draws the output devices' full current through the
+series resistor for as long as it lasts. A limit near 10 mA is planned as a later mode.
+
+### 12.5 Off isolation and crosstalk
+
+A 1 MHz signal behind 1 kOhm on an off channel of mux A, while another channel is read, reaches
+pad A as the table below gives, from `signoff sim characterisation/characterisation.toml
+off_isolation --corner tt,slow,fast --at c_cross=0,0.5f -j 2`. The kit's hv MOS models give an off
+gate almost no capacitance from source to drain, so the deck adds c_cross from the sensed node to
+the bus for the gate's metal and the route crossing. The isolation falls 6 dB each time that
+capacitance doubles.
+
+| Coupling | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| none, devices alone | 190.7 | 191.4 | 188.9 |
+| 0.5 fF, estimate | 102.9 | 102.9 | 102.3 |
+
+The table below gives the crosstalk between the two paths at 1 MHz, from the run of section
+11.1, on the whole analog macro with static selects. The first two cases read as attenuation, the
+last three as pad A's response against pad B's.
+
+| Case | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| Pad A reads a sense node carrying the signal, pad B below it | 161.6 | 160.6 | 161.3 |
+| Pair mode, signal on an off sense node, pad B below it | 205.0 | 206.9 | 202.0 |
+| Pair mode, ripple on the t0 current, pad A against pad B | -28.2 | -29.8 | -26.0 |
+| Pair mode, the same, ret against pad B | -28.2 | -29.8 | -26.0 |
+| Pair mode, the same, pad A less ret against pad B | -56.9 | -57.7 | -55.0 |
+
+The schematic couples the two paths only through the shared reference and enable, with ideal
+supplies, so the first two figures bound what the netlist holds and not the crosstalk of the
+chip. In pair mode pad A follows ret, which the t0 current moves through the lift, and that
+movement cancels in pad B less pad A. What remains is pad A's own tracking error at 1 MHz.
