@@ -51,6 +51,13 @@ class LogicBench(unittest.TestCase):
         self.assertRegex(result.stdout, r"(?m)^failed: break_gap at \d+\.\d+ ns$")
         self.assertEqual(self.figure(result, "unknown_outputs"), 0)
 
+    def test_ret_held_on_release(self):
+        result = self.run_copy("ret_held_on_release.patch")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertGreater(self.figure(result, "failures"), 0)
+        self.assertRegex(result.stdout, r"(?m)^failed: pair_exit at \d+\.\d+ ns$")
+        self.assertEqual(self.figure(result, "unknown_outputs"), 0)
+
     def test_register_not_reset(self):
         result = self.run_copy("register_not_reset.patch")
         self.assertEqual(result.returncode, 0, result.stderr)

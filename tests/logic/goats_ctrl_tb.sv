@@ -13,6 +13,11 @@ module goats_ctrl_tb;
     localparam real SETTLE_NS = 2000.0;
     localparam real SAMPLE_NS = 1.0;
 
+    // Select indices: sel[7:0], then sel_ret, then selb[7:0]
+    localparam int RET     = 8;
+    localparam int B       = 9;
+    localparam int SELECTS = 17;
+
     // ------------------------------------------------------------ checks
     localparam int ONE_HOT         = 0;
     localparam int SELECT_READY    = 1;
@@ -35,14 +40,26 @@ module goats_ctrl_tb;
     localparam int WRITE_IN_WAKE   = 18;
     localparam int RESTART_GAP     = 19;
     localparam int PATH_B_IDLE     = 20;
-    localparam int GROUPS          = 21;
+    localparam int SELECT_B        = 21;
+    localparam int PAIR_ENTRY      = 22;
+    localparam int PAIR_EXIT       = 23;
+    localparam int WRITE_IN_PAIR   = 24;
+    localparam int PAIR_IN_BREAK   = 25;
+    localparam int BACK_TO_BACK    = 26;
+    localparam int PAIR_POWERDOWN  = 27;
+    localparam int PAIR_RESET      = 28;
+    localparam int PAD_B_FOLLOWS   = 29;
+    localparam int PAIR_READ       = 30;
+    localparam int GROUPS          = 31;
 
     string group_name [GROUPS] = '{
         "one_hot", "select_ready", "select_sequence", "break_gap", "write_opens",
         "bus_overlap", "close_ready", "readback", "enable_sequence", "ready_wake",
         "powerdown", "reset_clear", "pad_follows", "hold_select", "connect_low",
         "wake_order", "reset_exit", "pd_in_break", "write_in_wake", "restart_gap",
-        "path_b_idle"
+        "path_b_idle", "select_b_sequence", "pair_entry", "pair_exit", "write_in_pair",
+        "pair_in_break", "back_to_back", "pair_powerdown", "pair_reset", "pad_b_follows",
+        "pair_read"
     };
 
     int runs   [GROUPS];
@@ -84,7 +101,8 @@ module goats_ctrl_tb;
     logic [7:0] closed_b;
     logic       closed_ret;
 
-    // Sense nodes 0.1 VDD from each other and from the taps
+    // Sense nodes 0.1 VDD from each other and from the taps, the currents'
+    // tops 33 mV apart and ret 0.05 VDD from every other input
     initial begin
         node[0] = 0.2 * VDD;
         node[1] = 0.3 * VDD;
@@ -98,7 +116,7 @@ module goats_ctrl_tb;
         t[1]    = 0.26 * VDD;
         t[2]    = 0.27 * VDD;
         t[3]    = 0.28 * VDD;
-        ret     = 0.2 * VDD;
+        ret     = 0.15 * VDD;
     end
 
     goats_ctrl #(.WAKE(WAKE)) controller (
@@ -147,117 +165,212 @@ module goats_ctrl_tb;
 
     always #(PERIOD_NS / 2.0) clk = !clk;
 
-    function automatic logic [7:0] one_hot(input logic [3:0] value);
-        return value[3] ? 8'b1 << value[2:0] : 8'b0;
-    endfunction
+    // Icarus 13 miscounts a concatenation inside $countones and $onehot0 in
+    // procedural code, so each bus is a named vector.
+    logic [SELECTS-1:0] selects;
+    logic [SELECTS-1:0] conducting;
+    logic [8:0]         bus_a_selects;
+    logic [8:0]         bus_a_switches;
+
+    assign selects        = {selb, sel_ret, sel};
+    assign conducting     = {closed_b, closed_ret, closed};
+    assign bus_a_selects  = {sel_ret, sel};
+    assign bus_a_switches = {closed_ret, closed};
 
     // ------------------------------------------------------------ event times
     realtime en_rise_time     = -1.0;
     realtime ready_rise_time  = -1.0;
-    realtime change_time      = -1.0e9;
-    realtime select_rise_time [0:7];
-    realtime close_time       [0:7];
-    realtime open_time        [0:7];
+    realtime change_time_a    = -1.0e9;
+    realtime change_time_b    = -1.0e9;
+    realtime select_rise_time [0:SELECTS-1];
+    realtime select_fall_time [0:SELECTS-1];
+    realtime close_time       [0:SELECTS-1];
+    realtime open_time        [0:SELECTS-1];
 
     initial
-        for (int channel = 0; channel < 8; channel++) begin
-            select_rise_time[channel] = -1.0;
-            close_time[channel]       = -1.0;
-            open_time[channel]        = -1.0;
+        for (int index = 0; index < SELECTS; index++) begin
+            select_rise_time[index] = -1.0;
+            select_fall_time[index] = -1.0;
+            close_time[index]       = -1.0;
+            open_time[index]        = -1.0;
         end
 
     always @(posedge en)    en_rise_time    = $realtime;
     always @(posedge ready) ready_rise_time = $realtime;
 
     // ------------------------------------------------------------ cycle reference
-    // Sampled at the edge before the controller's registers update, then
-    // compared one nanosecond later with the reference's next state.
-    logic       pd_seen_model;
+    // The reference holds its own registers, wake count and edges since each
+    // bus last changed. It steps on the inputs sampled at each rising edge,
+    // before the controller's registers update, and the controller's outputs
+    // are compared with its new state one nanosecond later.
+    localparam int NONE = -1;
+
+    logic [3:0] register_a;
+    logic [3:0] register_b;
+    logic       pd_before;
+    logic       enable;
+    logic       awake;
     int         enabled_edges;
-    int         edges_since_change;
+    int         edges_since_a;
+    int         edges_since_b;
+    int         channel_a;
+    int         channel_b;
+    logic [7:0] expected_sel;
+    logic       expected_ret;
+    logic [7:0] expected_selb;
 
     task automatic reset_reference();
-        pd_seen_model      = 1'b1;
-        enabled_edges      = 0;
-        edges_since_change = 2;
+        register_a    = 4'b0;
+        register_b    = 4'b0;
+        pd_before     = 1'b1;
+        enable        = 1'b0;
+        awake         = 1'b0;
+        enabled_edges = 0;
+        edges_since_a = 2;
+        edges_since_b = 2;
+        channel_a     = NONE;
+        channel_b     = NONE;
+        expected_sel  = 8'b0;
+        expected_ret  = 1'b0;
+        expected_selb = 8'b0;
     endtask
 
     initial reset_reference();
 
+    // Channel that a register connects, or NONE
+    function automatic int connected(input logic [3:0] value);
+        return value[3] ? int'(value[2:0]) : NONE;
+    endfunction
+
+    // Bus A carries ret (index RET) while register B connects a current.
+    function automatic int bus_a_channel(input logic [3:0] value_a, input logic [3:0] value_b);
+        int current;
+        current = connected(value_b);
+        if (current >= 0 && current <= 3)
+            return RET;
+        return connected(value_a);
+    endfunction
+
+    task automatic step_reference(input logic pd_in, input logic we_in, input logic a_in,
+                                  input logic [3:0] d_in, output logic changed_a,
+                                  output logic changed_b);
+        int   new_a, new_b;
+        logic was_ready, was_enabled, allowed;
+
+        was_ready   = awake;
+        was_enabled = enable;
+        if (we_in && !a_in)
+            register_a = d_in;
+        if (we_in && a_in)
+            register_b = d_in;
+
+        new_a     = bus_a_channel(register_a, register_b);
+        new_b     = connected(register_b);
+        changed_a = we_in && new_a != channel_a;
+        changed_b = we_in && new_b != channel_b;
+        channel_a = new_a;
+        channel_b = new_b;
+        edges_since_a = changed_a ? 0 : (edges_since_a < 2 ? edges_since_a + 1 : 2);
+        edges_since_b = changed_b ? 0 : (edges_since_b < 2 ? edges_since_b + 1 : 2);
+
+        if (pd_in || !was_enabled)
+            enabled_edges = 0;
+        else if (enabled_edges < WAKE)
+            enabled_edges++;
+        awake     = enabled_edges >= WAKE;
+        enable    = !pd_before;
+        pd_before = pd_in;
+
+        allowed       = was_ready && !pd_in;
+        expected_sel  = 8'b0;
+        expected_ret  = 1'b0;
+        expected_selb = 8'b0;
+        if (allowed && edges_since_a >= 2 && channel_a == RET)
+            expected_ret = 1'b1;
+        else if (allowed && edges_since_a >= 2 && channel_a != NONE)
+            expected_sel[channel_a] = 1'b1;
+        if (allowed && edges_since_b >= 2 && channel_b != NONE)
+            expected_selb[channel_b] = 1'b1;
+    endtask
+
     always @(posedge clk) begin
-        logic       was_ready, was_en, was_pd, was_we, change;
-        logic [3:0] was_d, was_q;
-        logic [7:0] was_sel, expected_sel;
-        logic       expected_en, expected_ready;
-        logic [3:0] expected_q;
+        logic               was_ready, was_en, was_pd, was_we, was_a;
+        logic [3:0]         was_d;
+        logic [SELECTS-1:0] was_selects;
+        logic               changed_a, changed_b;
 
-        if (rst_n === 1'b1) begin
-            was_ready = ready;
-            was_en    = en;
-            was_pd    = pd;
-            was_we    = tr_we;
-            was_d     = tr_d;
-            was_q     = tr_q;
-            was_sel   = sel;
+        if (rst_n !== 1'b1)
+            reset_reference();
+        else begin
+            was_ready   = ready;
+            was_en      = en;
+            was_pd      = pd;
+            was_we      = tr_we;
+            was_a       = tr_a;
+            was_d       = tr_d;
+            was_selects = selects;
 
-            change = was_we && (one_hot(was_d) != one_hot(was_q));
-            if (change) begin
-                edges_since_change = 0;
-                change_time        = $realtime;
-            end else if (edges_since_change < 2)
-                edges_since_change++;
-
-            if (was_pd || !was_en)
-                enabled_edges = 0;
-            else if (enabled_edges < WAKE)
-                enabled_edges++;
-
-            expected_en    = !pd_seen_model;
-            pd_seen_model  = was_pd;
-            expected_ready = enabled_edges >= WAKE;
-            expected_q     = was_we ? was_d : was_q;
-            expected_sel   = (was_pd || !was_ready || change || edges_since_change < 2)
-                           ? 8'b0 : one_hot(was_q);
+            step_reference(was_pd, was_we, was_a, was_d, changed_a, changed_b);
+            if (changed_a)
+                change_time_a = $realtime;
+            if (changed_b)
+                change_time_b = $realtime;
 
             #(SAMPLE_NS);
             if (rst_n === 1'b1) begin
-                check(ONE_HOT,         $onehot0(sel) && !$isunknown(sel));
-                check(PATH_B_IDLE,     selb === 8'b0 && sel_ret === 1'b0 && trb_q === 4'b0);
-                check(SELECT_SEQUENCE, sel === expected_sel);
-                check(READBACK,        tr_q === expected_q);
-                check(ENABLE_SEQUENCE, en === expected_en);
-                check(READY_WAKE,      ready === expected_ready);
-                if (sel !== 8'b0)
+                check(ONE_HOT,         $onehot0(bus_a_selects) && $onehot0(selb)
+                                       && !$isunknown(selects));
+                check(SELECT_SEQUENCE, sel === expected_sel && sel_ret === expected_ret);
+                check(SELECT_B,        selb === expected_selb);
+                check(READBACK,        tr_q === register_a && trb_q === register_b);
+                check(ENABLE_SEQUENCE, en === enable);
+                check(READY_WAKE,      ready === awake);
+                if (!register_b[3])
+                    check(PATH_B_IDLE, selb === 8'b0 && sel_ret === 1'b0);
+                if (selects !== '0)
                     check(SELECT_READY, was_ready === 1'b1 && was_en === 1'b1 && en === 1'b1);
-                if (change)
-                    check(WRITE_OPENS, sel === 8'b0);
+                if (changed_a)
+                    check(WRITE_OPENS, sel === 8'b0 && sel_ret === 1'b0);
+                if (changed_b)
+                    check(WRITE_OPENS, selb === 8'b0);
                 if (was_pd)
-                    check(POWERDOWN, sel === 8'b0 && ready === 1'b0);
-                for (int channel = 0; channel < 8; channel++)
-                    if (sel[channel] === 1'b1 && was_sel[channel] !== 1'b1) begin
-                        select_rise_time[channel] = $realtime - SAMPLE_NS;
-                        check(BREAK_GAP, $realtime - SAMPLE_NS - change_time >= 2.0 * PERIOD_NS);
+                    check(POWERDOWN, selects === '0 && ready === 1'b0);
+                for (int index = 0; index < SELECTS; index++) begin
+                    if (selects[index] === 1'b1 && was_selects[index] !== 1'b1) begin
+                        select_rise_time[index] = $realtime - SAMPLE_NS;
+                        check(BREAK_GAP, $realtime - SAMPLE_NS
+                                         - (index < B ? change_time_a : change_time_b)
+                                         >= 2.0 * PERIOD_NS);
                     end
+                    if (selects[index] !== 1'b1 && was_selects[index] === 1'b1)
+                        select_fall_time[index] = $realtime - SAMPLE_NS;
+                end
             end
         end
     end
 
-    // ------------------------------------------------------------ bus
+    // ------------------------------------------------------------ buses
+    // The selects of one bus are never high together, nor its switches
+    // closed together, at any sample.
     initial begin
         #(SAMPLE_NS / 4.0);
         forever begin
-            check(BUS_OVERLAP, $countones(closed) <= 1 && !$isunknown(closed));
+            if (rst_n === 1'b1)
+                check(ONE_HOT, $onehot0(bus_a_selects) && $onehot0(selb)
+                               && !$isunknown(selects));
+            check(BUS_OVERLAP, $countones(bus_a_switches) <= 1 && $countones(closed_b) <= 1
+                               && !$isunknown(conducting));
             #(SAMPLE_NS);
         end
     end
 
-    for (genvar channel = 0; channel < 8; channel++) begin : channel_watch
-        always @(posedge closed[channel]) begin
-            close_time[channel] = $realtime;
-            check(CLOSE_READY, ready === 1'b1 && en === 1'b1 && sel[channel] === 1'b1);
+    for (genvar index = 0; index < SELECTS; index++) begin : switch_watch
+        always @(posedge conducting[index]) begin
+            close_time[index] = $realtime;
+            check(CLOSE_READY, ready === 1'b1 && en === 1'b1 && selects[index] === 1'b1);
         end
-        always @(negedge closed[channel])
-            open_time[channel] = $realtime;
+        always @(negedge conducting[index])
+            open_time[index] = $realtime;
     end
 
     // ------------------------------------------------------------ stimulus
@@ -266,14 +379,41 @@ module goats_ctrl_tb;
         repeat (count) @(posedge clk);
     endtask
 
-    task automatic write(input logic [3:0] data, output realtime edge_time);
+    task automatic write_to(input logic register, input logic [3:0] data,
+                            output realtime edge_time);
         @(negedge clk);
         tr_we = 1'b1;
+        tr_a  = register;
         tr_d  = data;
         @(posedge clk);
         edge_time = $realtime;
         @(negedge clk);
         tr_we = 1'b0;
+        tr_a  = 1'b0;
+    endtask
+
+    task automatic write(input logic [3:0] data, output realtime edge_time);
+        write_to(1'b0, data, edge_time);
+    endtask
+
+    task automatic write_b(input logic [3:0] data, output realtime edge_time);
+        write_to(1'b1, data, edge_time);
+    endtask
+
+    // Writes on consecutive edges, each word {tr_a, tr_d}, leftmost first
+    task automatic write_run(input logic [3:0][4:0] words, input int count,
+                             output realtime first_time);
+        @(negedge clk);
+        for (int index = count - 1; index >= 0; index--) begin
+            tr_we        = 1'b1;
+            {tr_a, tr_d} = words[index];
+            @(posedge clk);
+            if (index == count - 1)
+                first_time = $realtime;
+            @(negedge clk);
+        end
+        tr_we = 1'b0;
+        tr_a  = 1'b0;
     endtask
 
     task automatic power_down(output realtime edge_time);
@@ -290,17 +430,53 @@ module goats_ctrl_tb;
         edge_time = $realtime;
     endtask
 
-    real largest_read_mv = 0.0;
+    real largest_read_mv   = 0.0;
+    real largest_read_b_mv = 0.0;
+    real largest_pair_mv   = 0.0;
+
+    function automatic real error_mv(input real measured, input real expected);
+        real difference;
+        difference = (measured - expected) * 1e3;
+        return difference < 0.0 ? -difference : difference;
+    endfunction
+
+    // Source of each channel: sense nodes and taps on bus A with ret in
+    // place of a channel in pair mode, and t0 to t3, ret and the taps on
+    // bus B
+    function automatic real source_a(input int channel);
+        return channel == RET ? ret : node[channel];
+    endfunction
+
+    function automatic real source_b(input int channel);
+        if (channel < 4)
+            return t[channel];
+        return channel == 4 ? ret : node[channel];
+    endfunction
+
+    // Both pads 2 us after their selects; pad B is skipped with NONE.
+    task automatic read_pads(input int channel_a, input int channel_b);
+        real error_a, error_b, error_pair;
+        #(SETTLE_NS);
+        error_a = error_mv(pad, source_a(channel_a));
+        if (error_a > largest_read_mv)
+            largest_read_mv = error_a;
+        check(PAD_FOLLOWS, bus_a_switches === (9'b1 << channel_a) && error_a <= READ_MV);
+        if (channel_b != NONE) begin
+            error_b = error_mv(pad_b, source_b(channel_b));
+            if (error_b > largest_read_b_mv)
+                largest_read_b_mv = error_b;
+            check(PAD_B_FOLLOWS, closed_b === (8'b1 << channel_b) && error_b <= READ_MV);
+        end
+        if (channel_a == RET && channel_b != NONE && channel_b < 4) begin
+            error_pair = error_mv(pad_b - pad, t[channel_b] - ret);
+            if (error_pair > largest_pair_mv)
+                largest_pair_mv = error_pair;
+            check(PAIR_READ, error_pair <= READ_MV);
+        end
+    endtask
 
     task automatic read_pad(input int channel);
-        real error_mv;
-        #(SETTLE_NS);
-        error_mv = (pad - node[channel]) * 1e3;
-        if (error_mv < 0.0)
-            error_mv = -error_mv;
-        if (error_mv > largest_read_mv)
-            largest_read_mv = error_mv;
-        check(PAD_FOLLOWS, closed === (8'b1 << channel) && error_mv <= READ_MV);
+        read_pads(channel, NONE);
     endtask
 
     // Edges from a write to the end of its break-before-make, then one more
@@ -309,6 +485,12 @@ module goats_ctrl_tb;
         check(BREAK_GAP, select_rise_time[channel] == write_time + 2.0 * PERIOD_NS);
     endtask
 
+    // Every output at its reset value, with no unknown bit
+    function automatic bit all_clear();
+        return tr_q === 4'b0 && trb_q === 4'b0 && selects === '0 && en === 1'b0
+               && ready === 1'b0;
+    endfunction
+
     // ------------------------------------------------------------ sequence
     int      walk [7] = '{0, 1, 3, 4, 6, 5, 7};
     realtime write_time, second_time, pd_time, wake_time, reset_time;
@@ -316,7 +498,7 @@ module goats_ctrl_tb;
     initial begin
         // Reset exit with pd low and a write at the first edge
         edges(5);
-        check(RESET_CLEAR, sel === 8'b0 && en === 1'b0 && ready === 1'b0 && tr_q === 4'b0);
+        check(RESET_CLEAR, all_clear());
         @(negedge clk);
         rst_n      = 1'b1;
         reset_time = $realtime;
@@ -441,9 +623,8 @@ module goats_ctrl_tb;
         edges(10);
         #(PERIOD_NS / 4.0);
         rst_n = 1'b0;
-        reset_reference();
         #(SAMPLE_NS);
-        check(RESET_CLEAR, sel === 8'b0 && en === 1'b0 && ready === 1'b0 && tr_q === 4'b0);
+        check(RESET_CLEAR, all_clear());
         edges(3);
         check(RESET_CLEAR, closed === 8'b0);
 
@@ -455,16 +636,216 @@ module goats_ctrl_tb;
         edges(WAKE + 4);
         check(RESET_EXIT, en === 1'b0 && ready === 1'b0 && sel === 8'b0 && closed === 8'b0);
 
+        // ---------------------------------------------------- pair mode
+        // Channel 4 on bus A, register B idle
+        wake(wake_time);
+        edges(WAKE + 4);
+        read_pad(4);
+
+        // Entry: channel 4 opens at the write's edge, ret and t0 close two
+        // cycles later.
+        write_b(4'b1000, write_time);
+        edges(3);
+        check(PAIR_ENTRY, select_fall_time[4] == write_time);
+        check(PAIR_ENTRY, select_rise_time[RET] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_ENTRY, select_rise_time[B + 0] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_ENTRY, sel === 8'b0 && sel_ret === 1'b1 && selb === 8'b0000_0001);
+        check(PAIR_ENTRY, closed === 8'b0 && open_time[4] > write_time);
+        read_pads(RET, 0);
+
+        // From one current to the next, ret stays on bus A
+        write_b(4'b1001, write_time);
+        edges(3);
+        check(WRITE_IN_PAIR, select_fall_time[B + 0] == write_time);
+        check(WRITE_IN_PAIR, select_rise_time[B + 1] == write_time + 2.0 * PERIOD_NS);
+        check(WRITE_IN_PAIR, select_rise_time[RET] < write_time && sel_ret === 1'b1);
+        read_pads(RET, 1);
+
+        // Register A written under pair mode: ret holds, and bus A returns to
+        // the new channel on release.
+        write(4'b1110, write_time);
+        edges(4);
+        check(WRITE_IN_PAIR, tr_q === 4'b1110 && sel === 8'b0 && sel_ret === 1'b1);
+        check(WRITE_IN_PAIR, select_fall_time[RET] < write_time && selb === 8'b0000_0010);
+        read_pads(RET, 1);
+        write_b(4'b1100, write_time);
+        edges(3);
+        check(PAIR_EXIT, select_fall_time[RET] == write_time);
+        check(PAIR_EXIT, select_fall_time[B + 1] == write_time);
+        check(PAIR_EXIT, select_rise_time[6] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_EXIT, select_rise_time[B + 4] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_EXIT, sel === 8'b0100_0000 && sel_ret === 1'b0 && selb === 8'b0001_0000);
+        read_pads(6, 4);
+
+        // Register B written one edge into register A's break: pair entry
+        // restarts bus A's count, and channel 5 never rises.
+        write_run({5'b0_1101, 5'b1_1010}, 2, write_time);
+        edges(4);
+        check(PAIR_IN_BREAK, select_fall_time[6] == write_time);
+        check(PAIR_IN_BREAK, select_rise_time[5] < write_time);
+        check(PAIR_IN_BREAK, select_rise_time[RET] == write_time + 3.0 * PERIOD_NS);
+        check(PAIR_IN_BREAK, select_fall_time[B + 4] == write_time + PERIOD_NS);
+        check(PAIR_IN_BREAK, select_rise_time[B + 2] == write_time + 3.0 * PERIOD_NS);
+        read_pads(RET, 2);
+
+        // Pair exit two edges into register B's break, where t3 would rise:
+        // t3 never rises and channel 5 follows bus A's own count.
+        write_b(4'b1011, write_time);
+        write_b(4'b1110, second_time);
+        edges(4);
+        check(PAIR_IN_BREAK, second_time == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_IN_BREAK, select_rise_time[B + 3] < write_time);
+        check(PAIR_IN_BREAK, select_fall_time[RET] == second_time);
+        check(PAIR_IN_BREAK, select_rise_time[5] == second_time + 2.0 * PERIOD_NS);
+        check(PAIR_IN_BREAK, select_rise_time[B + 6] == second_time + 2.0 * PERIOD_NS);
+        read_pads(5, 6);
+
+        // Register A written one edge into register B's break
+        write_run({5'b1_1111, 5'b0_1000}, 2, write_time);
+        edges(4);
+        check(PAIR_IN_BREAK, select_fall_time[B + 6] == write_time);
+        check(PAIR_IN_BREAK, select_rise_time[B + 7] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_IN_BREAK, select_fall_time[5] == write_time + PERIOD_NS);
+        check(PAIR_IN_BREAK, select_rise_time[0] == write_time + 3.0 * PERIOD_NS);
+        read_pads(0, 7);
+
+        // Register A written one edge after pair entry, inside register B's
+        // break: bus A stays on ret and keeps the entry's count.
+        write_run({5'b1_1011, 5'b0_1001}, 2, write_time);
+        edges(4);
+        check(PAIR_IN_BREAK, select_fall_time[0] == write_time);
+        check(PAIR_IN_BREAK, select_rise_time[RET] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_IN_BREAK, select_rise_time[B + 3] == write_time + 2.0 * PERIOD_NS);
+        check(PAIR_IN_BREAK, select_rise_time[1] < write_time && tr_q === 4'b1001);
+        read_pads(RET, 3);
+
+        // Exit one edge after entry: ret never rises, and channel 1 waits
+        // two cycles from the exit.
+        write_b(4'b0000, write_time);
+        edges(4);
+        write_run({5'b1_1000, 5'b1_1101}, 2, write_time);
+        edges(4);
+        check(PAIR_EXIT, select_rise_time[RET] < write_time);
+        check(PAIR_EXIT, select_fall_time[1] == write_time);
+        check(PAIR_EXIT, select_rise_time[1] == write_time + 3.0 * PERIOD_NS);
+        check(PAIR_EXIT, select_rise_time[B + 0] < write_time);
+        check(PAIR_EXIT, select_rise_time[B + 5] == write_time + 3.0 * PERIOD_NS);
+        read_pads(1, 5);
+
+        // Back-to-back writes of register A: only the last channel rises,
+        // two cycles after it.
+        write_run({5'b0_1010, 5'b0_1011, 5'b0_1100}, 3, write_time);
+        edges(4);
+        check(BACK_TO_BACK, select_fall_time[1] == write_time);
+        check(BACK_TO_BACK, select_rise_time[2] < write_time && select_rise_time[3] < write_time);
+        check(BACK_TO_BACK, select_rise_time[4] == write_time + 4.0 * PERIOD_NS);
+        check(BACK_TO_BACK, tr_q === 4'b1100 && sel === 8'b0001_0000);
+        read_pads(4, 5);
+
+        // Back-to-back writes of register B, ending in pair mode
+        write_run({5'b1_1110, 5'b1_1001, 5'b1_1010}, 3, write_time);
+        edges(4);
+        check(BACK_TO_BACK, select_fall_time[B + 5] == write_time);
+        check(BACK_TO_BACK, select_rise_time[B + 6] < write_time);
+        check(BACK_TO_BACK, select_rise_time[B + 1] < write_time);
+        check(BACK_TO_BACK, select_fall_time[4] == write_time + PERIOD_NS);
+        check(BACK_TO_BACK, select_rise_time[RET] == write_time + 3.0 * PERIOD_NS);
+        check(BACK_TO_BACK, select_rise_time[B + 2] == write_time + 4.0 * PERIOD_NS);
+        read_pads(RET, 2);
+
+        // Alternating registers on four consecutive edges, ending out of
+        // pair mode on channel 7 and tap90 on bus B
+        write_run({5'b0_1101, 5'b1_1000, 5'b0_1111, 5'b1_1111}, 4, write_time);
+        edges(4);
+        check(BACK_TO_BACK, select_fall_time[RET] == write_time + 3.0 * PERIOD_NS);
+        check(BACK_TO_BACK, select_rise_time[7] == write_time + 5.0 * PERIOD_NS);
+        check(BACK_TO_BACK, select_rise_time[5] < write_time);
+        check(BACK_TO_BACK, select_rise_time[B + 7] == write_time + 5.0 * PERIOD_NS);
+        check(BACK_TO_BACK, select_rise_time[B + 0] < write_time);
+        check(BACK_TO_BACK, tr_q === 4'b1111 && trb_q === 4'b1111);
+        read_pads(7, 7);
+
+        // Power-down and wake with pair mode held
+        write_b(4'b1011, write_time);
+        edges(4);
+        check(PAIR_POWERDOWN, sel_ret === 1'b1 && selb === 8'b0000_1000 && sel === 8'b0);
+        power_down(pd_time);
+        #(SAMPLE_NS);
+        check(PAIR_POWERDOWN, selects === '0 && ready === 1'b0 && en === 1'b1);
+        edges(1);
+        #(SAMPLE_NS);
+        check(PAIR_POWERDOWN, en === 1'b0 && tr_q === 4'b1111 && trb_q === 4'b1011);
+        edges(5);
+        check(PAIR_POWERDOWN, conducting === '0);
+        wake(wake_time);
+        edges(WAKE + 4);
+        check(PAIR_POWERDOWN, en_rise_time == wake_time + PERIOD_NS);
+        check(PAIR_POWERDOWN, ready_rise_time == en_rise_time + WAKE * PERIOD_NS);
+        check(PAIR_POWERDOWN, select_rise_time[RET] == ready_rise_time + PERIOD_NS);
+        check(PAIR_POWERDOWN, select_rise_time[B + 3] == ready_rise_time + PERIOD_NS);
+        check(PAIR_POWERDOWN, select_rise_time[7] < pd_time && sel === 8'b0);
+        read_pads(RET, 3);
+
+        // Writes of either register during wake, then at the edge that sets
+        // ready
+        power_down(pd_time);
+        edges(4);
+        wake(wake_time);
+        edges(10);
+        write_b(4'b1001, write_time);
+        write(4'b1011, second_time);
+        edges(WAKE);
+        check(WRITE_IN_WAKE, second_time < ready_rise_time);
+        check(WRITE_IN_WAKE, select_rise_time[RET] == ready_rise_time + PERIOD_NS);
+        check(WRITE_IN_WAKE, select_rise_time[B + 1] == ready_rise_time + PERIOD_NS);
+        check(WRITE_IN_WAKE, select_rise_time[3] < pd_time && sel === 8'b0);
+        read_pads(RET, 1);
+        power_down(pd_time);
+        edges(4);
+        wake(wake_time);
+        edges(WAKE);
+        write_b(4'b1110, write_time);
+        edges(4);
+        check(WRITE_IN_WAKE, write_time == ready_rise_time);
+        check(WRITE_IN_WAKE, select_rise_time[3] == write_time + 2.0 * PERIOD_NS);
+        check(WRITE_IN_WAKE, select_rise_time[B + 6] == write_time + 2.0 * PERIOD_NS);
+        check(WRITE_IN_WAKE, select_rise_time[RET] < pd_time);
+        read_pads(3, 6);
+
+        // Reset from pair mode, taken between edges
+        write_b(4'b1010, write_time);
+        edges(4);
+        check(PAIR_RESET, sel_ret === 1'b1 && selb === 8'b0000_0100);
+        read_pads(RET, 2);
+        #(PERIOD_NS / 4.0);
+        rst_n = 1'b0;
+        #(SAMPLE_NS);
+        check(PAIR_RESET, all_clear());
+        edges(3);
+        check(PAIR_RESET, conducting === '0 && all_clear());
+
+        // Reset exit with pd low: en, then ready, and no select without a
+        // write
+        @(negedge clk);
+        rst_n      = 1'b1;
+        reset_time = $realtime;
+        edges(WAKE + 4);
+        check(PAIR_RESET, en_rise_time == reset_time + 1.5 * PERIOD_NS);
+        check(PAIR_RESET, ready === 1'b1 && selects === '0 && conducting === '0);
+
         // Summary
         for (int group = 0; group < GROUPS; group++) begin
-            $display("check %-16s ran %6d times, failed %0d", group_name[group], runs[group],
+            $display("check %-17s ran %6d times, failed %0d", group_name[group], runs[group],
                      misses[group]);
             if (runs[group] == 0) begin
                 failures++;
                 $display("failed: %s never ran at %0.3f ns", group_name[group], $realtime);
             end
         end
-        $display("largest |pad - node| at a read %0.3f mV", largest_read_mv);
+        $display("largest |pad - source| at a read %0.3f mV", largest_read_mv);
+        $display("largest |pad_b - source| at a read %0.3f mV", largest_read_b_mv);
+        $display("largest |(pad_b - pad) - (t - ret)| at a pair read %0.3f mV",
+                 largest_pair_mv);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -8,6 +8,7 @@ module goats_reset_tb;
 
     localparam real PERIOD_NS = 100.0;
     localparam int  OUTPUTS   = 27;
+    localparam int  WAKE      = 32;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -23,7 +24,7 @@ module goats_reset_tb;
     logic       en;
     logic       ready;
 
-    goats_ctrl controller (
+    goats_ctrl #(.WAKE(WAKE)) controller (
         .clk     (clk),
         .rst_n   (rst_n),
         .pd      (pd),
@@ -65,6 +66,16 @@ module goats_reset_tb;
             end
     endtask
 
+    task automatic write(input logic register, input logic [3:0] data);
+        @(negedge clk);
+        tr_we = 1'b1;
+        tr_a  = register;
+        tr_d  = data;
+        @(negedge clk);
+        tr_we = 1'b0;
+        tr_a  = 1'b0;
+    endtask
+
     initial begin
         // Power-up: reset falls from unknown with no clock running
         #(PERIOD_NS / 4.0);
@@ -88,6 +99,36 @@ module goats_reset_tb;
         #(PERIOD_NS / 4.0);
         sample();
         repeat (4) begin
+            @(posedge clk);
+            #(PERIOD_NS / 4.0);
+            sample();
+        end
+
+        // Wake, then pair mode: channel 6 on register A, t1 on register B
+        @(negedge clk);
+        pd = 1'b0;
+        repeat (WAKE + 2) @(posedge clk);
+        write(1'b0, 4'b1110);
+        write(1'b1, 4'b1001);
+        repeat (3) @(posedge clk);
+        if (sel_ret !== 1'b1 || selb !== 8'b0000_0010 || ready !== 1'b1)
+            $display("error: pair mode not reached before the reset at %0.3f ns", $realtime);
+
+        // Asynchronous reset between edges, held for two edges, released
+        #(PERIOD_NS / 4.0);
+        rst_n = 1'b0;
+        #(1.0);
+        sample();
+        repeat (2) begin
+            @(posedge clk);
+            #(PERIOD_NS / 4.0);
+            sample();
+        end
+        @(negedge clk);
+        rst_n = 1'b1;
+        #(PERIOD_NS / 4.0);
+        sample();
+        repeat (2) begin
             @(posedge clk);
             #(PERIOD_NS / 4.0);
             sample();
