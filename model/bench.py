@@ -28,6 +28,7 @@ READ_TIME  = 1.2e-6
 # Large step timing in step.spice
 RISE_TIME  = 100e-9
 FALL_TIME  = 1.6e-6
+STEP_END   = 3.1e-6
 
 # Pair entry in pair.spice: the write as in tap.spice, TG 8 released one read later
 RELEASE_TIME = WRITE_TIME + READ_TIME
@@ -156,7 +157,8 @@ def bus_part(folder, log_text, supply):
 
 
 def step_part(folder, supply):
-    """Slew, split levels and slow tail of each path's large step, and its settling."""
+    """Slew, split levels and slow tails of each path's large step, and the settling of its
+    rise, keyed by the tail amplitude that is fitted to it."""
     times, (_, *signals) = measure.read_table(os.path.join(folder, "step.txt"), 1 + 2 * len(PATHS))
     result, settles = {}, {}
     for index, path in enumerate(PATHS):
@@ -186,7 +188,16 @@ def step_part(folder, supply):
         step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, RISE_TIME)
         _, tau = measure.tail_fit(times, pads, RISE_TIME, final_time, 1e-3 * abs(step))
         result[path + "tail_ns"] = tau * 1e9
-        settles[path] = measure.settling(times, pads, RISE_TIME, RISE_TIME, final_time, RISE_TIME)
+        settles[path + "tail_fraction"] = measure.settling(times, pads, RISE_TIME, RISE_TIME,
+                                                           final_time, RISE_TIME)
+
+        # slow tail of the falling step, as measured
+        # The model's tail after a step S is -a S exp(-t / tail_ns), so the
+        # fitted amplitude A gives a = -A / S.
+        final_time = STEP_END - 10e-9
+        step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, FALL_TIME)
+        amplitude, _ = measure.tail_fit(times, pads, FALL_TIME, final_time, 1e-3 * abs(step))
+        result[path + "tail_fall_fraction"] = -amplitude / step
     return result, settles
 
 
@@ -268,7 +279,7 @@ PATH_PARAMETERS = [
     "ugf_10_mhz", "ugf_50_mhz", "ugf_90_mhz", "pm_10_deg", "pm_50_deg", "pm_90_deg",
     "sr_rise_vus", "sr_rise_single_vus", "split_rise_v",
     "sr_fall_vus", "sr_fall_single_vus", "split_fall_v",
-    "tail_fraction", "tail_ns",
+    "tail_fraction", "tail_fall_fraction", "tail_ns",
     "r_load_ohm", "c_load_pf",
 ]
 
@@ -317,45 +328,44 @@ def run_model(folder, binary, parameter_path, arguments, signals, trace_name="mo
 
 
 def fit_tail(folder, parameters, corner, supply, targets):
-    """Slow-tail amplitude of each path at which the model's large step settles with the transistors'.
+    """Slow-tail amplitude after a rise at which the model's large step settles with the transistors'.
 
-    The model's settling time grows with the amplitude, so it is bisected
-    between 0 and 5% of the step, both paths in the same runs since they do
-    not interact. With no tail a path may already settle later than the
-    transistors, and its amplitude is then 0. Path B takes the step on t0,
-    whose source is the step deck's 1 kOhm in these runs.
+    targets gives the transistors' settling time of each path's rise, keyed
+    by its tail parameter. The model's settling time grows with the
+    amplitude, so each is bisected between 0 and 5% of the step, both paths in
+    the same runs since they do not interact. With no tail a path may already
+    settle later than the transistors, and its amplitude is then 0. Path B
+    takes the step on t0, whose source is the step deck's 1 kOhm in these runs.
     """
     binary = compile_model(folder, "large_step")
     path = os.path.join(folder, "parameters_fit.txt")
 
     def settle(fractions):
-        values = dict(parameters, r_top_ohm=SOURCE_OHM)
-        values.update({name + "tail_fraction": fraction for name, fraction in fractions.items()})
-        write_parameters(path, values, corner)
+        write_parameters(path, dict(parameters, r_top_ohm=SOURCE_OHM, **fractions), corner)
         times, (_, pads, _, pads_b), edge = run_model(folder, binary, path, {"vdd": supply}, 4,
                                                       "fit_trace.txt")
-        return {name: measure.settling(times, vector, edge, edge - 10e-9, edge + READ_TIME - 10e-9,
-                                       edge - 40e-9)
+        return {name + "tail_fraction": measure.settling(times, vector, edge, edge - 10e-9,
+                                                         edge + READ_TIME - 10e-9, edge - 40e-9)
                 for name, vector in zip(PATHS, (pads, pads_b))}
 
-    low = {name: 0.0 for name in PATHS}
-    high = {name: 0.05 for name in PATHS}
+    low = {name: 0.0 for name in targets}
+    high = {name: 0.05 for name in targets}
     at_low, at_high = settle(low), settle(high)
-    for name in PATHS:
+    for name in targets:
         if at_low[name] >= targets[name]:
             high[name] = 0.0
         elif at_high[name] < targets[name]:
-            raise BenchError(f"model large step on path {'B' if name else 'A'} settles under "
-                             f"{1e9 * targets[name]:.1f} ns with the largest tail")
-    while max(high[name] - low[name] for name in PATHS) > 1e-5:
-        middle = {name: 0.5 * (low[name] + high[name]) for name in PATHS}
+            raise BenchError(f"model large step settles under {1e9 * targets[name]:.1f} ns "
+                             f"with the largest {name}")
+    while max(high[name] - low[name] for name in targets) > 1e-5:
+        middle = {name: 0.5 * (low[name] + high[name]) for name in targets}
         at_middle = settle(middle)
-        for name in PATHS:
+        for name in targets:
             if at_middle[name] < targets[name]:
                 low[name] = middle[name]
             else:
                 high[name] = middle[name]
-    return {name + "tail_fraction": 0.5 * (low[name] + high[name]) for name in PATHS}
+    return {name: 0.5 * (low[name] + high[name]) for name in targets}
 
 
 def error_pct(model, transistors):
@@ -435,7 +445,7 @@ def main():
     print(f"pair_settle_transistor_ns = {pair_transistors['settle_ns']:.6g}")
     print(f"pair_settle_model_ns = {pair_settle:.6g}")
     for path in PATHS:
-        print(f"{path}step_settle_ns = {1e9 * step_settles[path]:.6g}")
+        print(f"{path}step_settle_ns = {1e9 * step_settles[path + 'tail_fraction']:.6g}")
     for name in PARAMETER_ORDER:
         print(f"{name} = {parameters[name]:.6g}")
     return 0

@@ -46,8 +46,8 @@ module goats_model (
     // slew, both pairs and one pair alone
     real sr_rise_vus [0:1], sr_rise_single_vus [0:1], split_rise_v [0:1];
     real sr_fall_vus [0:1], sr_fall_single_vus [0:1], split_fall_v [0:1];
-    // summing-stage and class-AB tail
-    real tail_fraction [0:1], tail_ns [0:1];
+    // summing-stage and class-AB tail, after a rise and after a fall
+    real tail_fraction [0:1], tail_fall_fraction [0:1], tail_ns [0:1];
     // pad load, for the output while disabled
     real r_load_ohm [0:1], c_load_pf [0:1];
 
@@ -99,6 +99,7 @@ module goats_model (
         else if (name == "sr_fall_single_vus")       sr_fall_single_vus[path] = number;
         else if (name == "split_fall_v")             split_fall_v[path]       = number;
         else if (name == "tail_fraction")            tail_fraction[path]      = number;
+        else if (name == "tail_fall_fraction")       tail_fall_fraction[path] = number;
         else if (name == "tail_ns")                  tail_ns[path]            = number;
         else if (name == "r_load_ohm")               r_load_ohm[path]         = number;
         else if (name == "c_load_pf")                c_load_pf[path]          = number;
@@ -159,6 +160,7 @@ module goats_model (
         define("sr_fall_single_vus",    15.6637);
         define("split_fall_v",          1.77343);
         define("tail_fraction",         0.0);
+        define("tail_fall_fraction",    0.0);
         define("tail_ns",               120.875);
         define("r_load_ohm",            1000.0);
         define("c_load_pf",             10.34);
@@ -183,6 +185,7 @@ module goats_model (
         define("b_sr_fall_single_vus",  15.6637);
         define("b_split_fall_v",        1.77343);
         define("b_tail_fraction",       0.0);
+        define("b_tail_fall_fraction",  0.0);
         define("b_tail_ns",             120.875);
         define("b_r_load_ohm",          1000.0);
         define("b_c_load_pf",           10.34);
@@ -303,7 +306,7 @@ module goats_model (
 
     task automatic advance(input int path, input real h_ns);
         real conductance, current, channel_ohm, branch_ohm, target;
-        real omega_u, omega_t, pole_2, rate, swing_high, h, w10, w50, w90;
+        real omega_u, omega_t, pole_2, rate, swing_high, h, w10, w50, w90, lag;
         int  channel;
         logic [RETURN:0] on;
 
@@ -335,8 +338,9 @@ module goats_model (
 
         // DC transfer with the slow tail on the input
         slow[path] += (bus_now[path] - slow[path]) * (1.0 - $exp(-h_ns / tail_ns[path]));
+        lag    = bus_now[path] - slow[path];
         target = 0.5 * vdd + offset_mv[path] * 1e-3 + gain[path] * (bus_now[path] - 0.5 * vdd)
-               - tail_fraction[path] * (bus_now[path] - slow[path]);
+               - (lag > 0.0 ? tail_fraction[path] : tail_fall_fraction[path]) * lag;
 
         // Two-pole loop from unity-gain frequency and phase margin
         omega_u = 2.0 * PI * 1e6
