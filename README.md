@@ -143,14 +143,15 @@ over the full range in 1 mV steps and writes `doc/linearity.md`. The controller 
 self-checking testbench around the model and its reset test in Icarus, and routes through the
 stock OpenROAD flow at 10 MHz on a 158.5 x 158.5 um die with no violation.
 
-The sign-off run catches each of the six planted faults. The following table lists them.
+The sign-off run catches each of the seven planted faults. The following table lists them.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_wrong_node | the reference's start-up device on the wrong node | startup, 20 us at tt |
 | sense_channels_swapped | sense channels 2 and 3 crossed in mux A of the macro netlist | function_tt, 660 mV at tt |
 | bias_resistor_short | the reference resistor drawn at half its length, which moves the model's pm_50_deg from 77.2 to 31.2 degrees at tt | phase_margin, 30.4 degrees at slow, 10 pF, 50% of VDD |
-| break_one_cycle | one clock cycle of break-before-make on bus A in the controller | logic_bench, 36 failed checks |
+| break_one_cycle | one clock cycle of break-before-make on bus A in the controller | logic_bench, 75 failed checks |
+| ret_held_on_release | sel_ret opened one edge late on release from the pair mode in the controller | logic_bench, 12 failed checks |
 | pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | pair_function_tt, 50.1 mV at tt |
 | core_pair_drain_crossed | the inn half of the NMOS pair on its partner's drain in the layout script | LVS of goats_core |
 

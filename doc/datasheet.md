@@ -740,66 +740,77 @@ which the gain bench measures on the transistors.
 ## 11 Controller verification and implementation
 
 The controller goats_ctrl (`rtl/goats_ctrl.sv`) is verified in Icarus Verilog 13 by a
-self-checking testbench around the real-number model and by a reset test, and is implemented
-through the kit's stock OpenROAD flow. The design note Controller verification and
-implementation holds the detail. The figures below come from
-`signoff sim signoff/goats.toml logic flow --corner tt -j 1 --out build/ctrl`, which runs the
-command benches of `make logic` and `make flow` together. Signoff runs both benches without
-corners, so their rows of section 4 stand at tt.
+self-checking testbench around the real-number model of both paths and by a reset test, and is
+implemented through the kit's stock OpenROAD flow. The design note Controller verification and
+implementation holds the detail. The testbench and reset test figures below come from
+`signoff sim signoff/goats.toml logic --corner tt` of 2026-12-26, which `make logic` runs. The
+flow figures come from `signoff sim signoff/goats.toml flow --corner tt -j 1` of the same day,
+which `make flow` runs, here with the flow held to two cores (MAKEFLAGS=NUM_CORES=2). Signoff
+runs both benches without corners, so their rows of section 4 stand at tt.
 
 ### 11.1 Self-checking testbench
 
 The testbench `tests/logic/goats_ctrl_tb.sv` drives the controller from a 10 MHz clock and feeds
-its selects and enable into the model with its built-in tt parameters. The eight nodes sit at
-distinct fractions of VDD, so a wrong channel reads at least 330 mV off. Three kinds of check
-run. An edge monitor compares the outputs after every rising edge with a cycle reference built
-from the event table of section 5. A bus monitor checks every 1 ns that at most one channel of
-the model conducts, and that a channel closes only while ready, en and its own select are high.
-A directed sequence times every event of section 5 and the special cases, which are a write
-during break-before-make, pd at the edge after a write and at the edge where the new select
-would rise, a write during wake and at the edge that sets ready, and reset in the middle of a
-read. The sequence covers 63.75 us, and a group of checks that never runs counts as a failure.
-The table below gives the figures of the run.
+all seventeen selects and the enable into the model with its built-in tt parameters. The eight
+nodes sit at distinct fractions of VDD, t0 to t3 33 mV apart and ret at least 165 mV from every
+other input, so a wrong channel on either bus reads well outside 12 mV. Three kinds of check run.
+
+1. An edge monitor compares sel, sel_ret, selb, tr_q, trb_q, en and ready after every rising
+   edge with a cycle reference. The reference holds its own two registers, wake count and
+   break-before-make count for each bus, built from the event table of section 5 and the
+   register B table of section 9.2.
+2. A bus monitor checks every 1 ns that no two selects of one bus are high together, and that at
+   most one switch of each bus conducts in the model. On bus A that includes TG 8.
+3. A directed sequence times every event of sections 5 and 9.2, and reads both pads 2 us after
+   each select. The special cases are a write during break-before-make, pd after a write, a
+   write of either register during wake and at the edge that sets ready, pair entry and exit, a
+   write of register A in the pair mode, each register written inside the other's
+   break-before-make, writes on consecutive edges to one register and alternating, power-down
+   and wake with the pair mode held, and reset in a read and from the pair mode.
+
+The sequence covers 127.65 us, and a group of checks that never runs counts as a failure. The
+table below gives the figures of the run.
 
 | Figure | Value | Limit | Row of section 4 |
 |---|---|---|---|
-| Checks run | 67,356 in 20 groups | | |
+| Checks run | 263,588 in 31 groups | | |
 | failures | 0 | 0 | logic_bench |
-| Largest \|pad - node\| at the 11 reads | 0.043 mV | | |
+| Largest \|pad A - source\| at the 28 reads | 0.048 mV | | |
+| Largest \|pad B - source\| at the 16 reads | 0.048 mV | | |
+| Largest \|(pad B - pad A) - (t_k - ret)\| at the 9 pair reads | 0.013 mV | | |
 
 ### 11.2 Reset test
 
 The reset test `tests/logic/goats_reset_tb.sv` holds the controller alone in reset from an
 unknown state with no clock, then for four clock cycles, and releases it between edges with pd
-high. It samples the 14 output bits (tr_q, sel, en and ready) ten times, before any edge, in
-reset and after the release, and counts every bit found unknown. The run gave
-`unknown_outputs = 0` (limit 0, row logic_reset).
+high. It then wakes, enters the pair mode and takes an asynchronous reset between edges. It
+samples the 27 output bits (trb_q, tr_q, selb, sel, sel_ret, en and ready) sixteen times and
+counts every bit found unknown. The run gave `unknown_outputs = 0` (limit 0, row logic_reset).
 
-### 11.3 Planted logic fault
+### 11.3 Planted logic faults
 
-The planted fault `tests/faults/break_one_cycle.patch` is a deliberate test bug that loads the
-break-before-make count with 1 instead of 2, so a new select rises one cycle after its write.
-The configuration's `[[fault]]` expects it to fail the row logic_bench. The table below gives the
-testbench's failed checks on a copy of `rtl/`, `model/` and `tests/logic/` with the patch
+Two deliberate test bugs are expected to fail the row logic_bench, each as a `[[fault]]` of the
+configuration. `tests/faults/break_one_cycle.patch` loads bus A's break-before-make count with 1
+instead of 2, so a new select rises one cycle after its write.
+`tests/faults/ret_held_on_release.patch` keeps sel_ret high at the edge of a write that changes
+bus A, so on release from the pair mode TG 8 opens one edge late. The table below gives the
+testbench's failed checks on a copy of `rtl/`, `model/` and `tests/logic/` with each patch
 applied, from `sh tests/logic/run.sh` in the copy, as `tests/test_logic.py` runs it.
 
-| Group | Failed checks |
-|---|---|
-| break_gap | 20 |
-| select_sequence | 12 |
-| restart_gap | 2 |
-| pd_in_break | 1 |
-| write_in_wake | 1 |
-| failures | 36 |
+| Group | break_one_cycle | ret_held_on_release |
+|---|---|---|
+| select_sequence | 26 | 4 |
+| break_gap | 34 | 0 |
+| write_opens | 0 | 4 |
+| path_b_idle | 0 | 1 |
+| pd_in_break, write_in_wake, restart_gap | 1, 2, 2 | 0, 0, 0 |
+| pair_entry, pair_exit, pair_in_break, back_to_back | 1, 2, 4, 3 | 0, 1, 1, 1 |
+| failures | 75 | 12 |
 
-The bus gap stays one cycle long under this fault, so bus_overlap does not fire, and the
-select checks catch it. The sign-off run of section 4 caught the fault with the same 36 failed
-checks, as its table of planted faults shows.
-
-The reset test has its own planted case, `tests/faults/register_not_reset.patch`, which takes
-the reset off the test register and which `tests/test_logic.py` applies under `make test`. On a
-copy made and run the same way, the reset test printed `unknown_outputs = 4` and named tr_q[0]
-to tr_q[3], and the testbench's reset_clear group failed twice.
+In both faults the switches of a bus never overlap, so bus_overlap does not fire, and the select
+checks catch them. The reset test has its own planted case, `tests/faults/register_not_reset.patch`,
+which takes the reset off register A and which `tests/test_logic.py` applies under `make test`.
+On a copy the reset test prints `unknown_outputs = 4` and names tr_q[0] to tr_q[3].
 
 ### 11.4 Routed controller
 
