@@ -46,9 +46,9 @@ sim: all
 	$(SIGNOFF) sim signoff/goats.toml system --corner tt -j 2 --out $(BUILD)/system
 
 # ---------------------------------------------------------------- model
-# The model bench at the three corners, then the model's full-range DC sweep
-# with the parameters that each corner's run wrote. The sweep runs the three
-# corners side by side and takes about 2 minutes.
+# The model bench at the three corners, then the model's full-range DC sweeps
+# of path A and of the pair with the parameters and the goats_isense sweep
+# that each corner's run wrote. The six sweeps run two at a time.
 MODEL_OUT := $(BUILD)/model
 MODEL_RUN  = $(SIGNOFF) sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out $(MODEL_OUT)
 

@@ -160,7 +160,7 @@ module goats_model (
         define("sr_fall_single_vus",    15.6637);
         define("split_fall_v",          1.77343);
         define("tail_fraction",         0.0);
-        define("tail_fall_fraction",    0.0);
+        define("tail_fall_fraction",    0.00123842);
         define("tail_ns",               120.875);
         define("r_load_ohm",            1000.0);
         define("c_load_pf",             10.34);
@@ -185,7 +185,7 @@ module goats_model (
         define("b_sr_fall_single_vus",  15.6637);
         define("b_split_fall_v",        1.77343);
         define("b_tail_fraction",       0.0);
-        define("b_tail_fall_fraction",  0.0);
+        define("b_tail_fall_fraction",  0.00123842);
         define("b_tail_ns",             120.875);
         define("b_r_load_ohm",          1000.0);
         define("b_c_load_pf",           10.34);

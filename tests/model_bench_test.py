@@ -114,6 +114,48 @@ class PairSettling(unittest.TestCase):
             measure.pair_settling(times, pad_a, [0.75] * len(times), 0.0, 1.4e-6, 100e-9)
 
 
+class StepTails(unittest.TestCase):
+    """Tail amplitudes of the large step of both paths, from a written step table."""
+
+    def pad(self, when, supply, rise_tail, fall_tail):
+        # 30 V/us ramps, then an exponential tail of 120 ns referred to the step
+        low, high, rate, tau = 0.1 * supply, 0.9 * supply, 30e6, 120e-9
+        ramp = (high - low) / rate
+        if when < bench.RISE_TIME:
+            return low
+        if when < bench.FALL_TIME:
+            age = when - bench.RISE_TIME
+            return low + rate * age if age < ramp else high + rise_tail * math.exp(-age / tau)
+        age = when - bench.FALL_TIME
+        return high - rate * age if age < ramp else low + fall_tail * math.exp(-age / tau)
+
+    def test_fall_fraction_of_each_path(self):
+        supply, folder = 3.3, tempfile.mkdtemp()
+        rows = []
+        for index in range(int(bench.STEP_END / 0.5e-9) + 1):
+            when = index * 0.5e-9
+            pad_a = self.pad(when, supply, -3e-3, 2.9e-3)
+            pad_b = self.pad(when, supply, -3e-3, 1.0e-3)
+            values = (0.0, pad_a, pad_a, pad_b, pad_b)
+            rows.append(" ".join(f"{when:.6e} {value:.9f}" for value in values))
+        write(folder, "step.txt", "\n".join(rows) + "\n")
+        result, settles = bench.step_part(folder, supply)
+        # a = -A / S with S = -2.64 V: 2.9 mV gives 0.001098, 1.0 mV gives 0.000379
+        self.assertAlmostEqual(result["tail_fall_fraction"], 2.9e-3 / 2.64, delta=2e-5)
+        self.assertAlmostEqual(result["b_tail_fall_fraction"], 1.0e-3 / 2.64, delta=2e-5)
+        self.assertAlmostEqual(result["tail_ns"], 120.0, delta=2.0)
+        self.assertAlmostEqual(result["sr_rise_vus"], 30.0, delta=0.1)
+        self.assertAlmostEqual(result["b_sr_fall_vus"], 30.0, delta=0.1)
+        self.assertEqual(sorted(settles), ["b_tail_fraction", "tail_fraction"])
+
+    def test_missing_path_fails(self):
+        folder = tempfile.mkdtemp()
+        write(folder, "step.txt", "".join(f"{index}e-9 0.1 {index}e-9 0.2 {index}e-9 0.3\n"
+                                          for index in range(10)))
+        with self.assertRaises(MeasureError):
+            bench.step_part(folder, 3.3)
+
+
 class SelectDelay(unittest.TestCase):
 
     def ramps(self, select_mid, switch_mid, rising):
