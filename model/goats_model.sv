@@ -126,7 +126,7 @@ module goats_model (
 
     // Built-in defaults
     // Typical corner (tt, 3.3 V, 27 C) with the extracted core, from
-    // signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model_helper/model3
+    // signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2
     task automatic load_defaults();
         define("r_sense_ohm",           1000.0);
         define("r_tap10_ohm",           9012.25);

@@ -38,8 +38,8 @@ kit's device generators, with common-centroid input pairs, and every bench that 
 simulates its extraction. Both buffers are instances of the same drawn core. The controller is
 `rtl/goats_ctrl.sv`, with its testbench and reset test in `tests/logic/` and its OpenROAD flow
 in `flow/`. The benches are plain ngspice decks in `benches/`, and the real-number model of mux,
-buffer and pad is `model/goats_model.sv` with its bench in `model/`. The model carries path A
-only.
+buffer and pad of both paths, with TG 8, is `model/goats_model.sv` with its bench in
+`model/`.
 
 The following table gives the macro's ports. The controller's ports at the logic side are in
 the datasheet, [GOATS analog test-access macro](doc/datasheet.md), section 2.
@@ -136,10 +136,11 @@ whole circuit is every analog block in transistors with the controller's source 
 ngspice through d_cosim. The readable range into 1 kOhm is 0 V to VDD - 0.25 V. The second pad,
 its benches and its two read methods are described in the note [Second pad](doc/notes/pair.md).
 
-The real-number model `model/goats_model.sv` takes its parameters from block simulations that
-the model bench makes at each corner, and its 0.1% settling time of the tap step lies within
-11% of the transistors' at every corner. It carries path A only. `make linearity` sweeps it
-over the full range in 1 mV steps and writes `doc/linearity.md`. The controller passes its
+The real-number model `model/goats_model.sv` carries both paths and takes each path's
+parameters from block simulations that the model bench makes at each corner. Its 0.1% settling
+time lies within 11% of the transistors' on the tap step and within 5% on pair entry at every
+corner. `make linearity` sweeps path A over the full range in 1 mV steps and the pair over the
+full range of one receiver current, and writes `doc/linearity.md`. The controller passes its
 self-checking testbench around the model and its reset test in Icarus, and routes through the
 stock OpenROAD flow at 10 MHz on a 158.5 x 158.5 um die with no violation.
 

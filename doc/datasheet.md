@@ -582,31 +582,32 @@ pad A is then the pair's own offset, which the pair_offset row of section 4 hold
 
 ### 10.1 Scope
 
-The real-number model goats_model (`model/goats_model.sv`) describes the mux, the buffer and the
-pad into 10 pF parallel 1 kOhm, for runs too long for the transistors such as the DC sweep of
-section 10.5 and the controller's testbench of section 11. It is written in SystemVerilog with
-real ports, runs in Icarus Verilog 13 under `iverilog -g2012`, and advances on a 1 ns step in
-20 substeps of 50 ps. The table below lists what it carries. The design note Real-number model
-gives the equations in section 2.
+The real-number model goats_model (`model/goats_model.sv`) describes both paths into their
+pads, each into 10 pF parallel 1 kOhm: path A (mux A, TG 8, buffer A, pad A) and path B (mux B,
+buffer B, pad B). It serves runs too long for the transistors, such as the DC sweeps of section
+10.5 and the controller's testbench of section 11. It is written in SystemVerilog with real
+ports, runs in Icarus Verilog 13 under `iverilog -g2012`, and advances on a 1 ns step in 20
+substeps of 50 ps. The table below lists what it carries, on each path with that path's own
+parameters. The design note Real-number model gives the equations in section 2.
 
 | Effect | Model |
 |---|---|
-| Select path | turn-on and turn-off delay from each select to its channel |
-| Bus | charged by each closed channel through its source resistance and the transmission gate's on-resistance, into the bus capacitance, and holding its charge while no channel is closed |
+| Select path | turn-on and turn-off delay from each of the seventeen selects to its switch, with TG 8's own; a select that changes back first cancels the pending change |
+| Bus | charged by each closed channel through its source resistance and the transmission gate's on-resistance, into the bus capacitance, and holding its charge while no channel is closed; t0 to t3 and ret behind the sense resistor and the lift |
 | DC transfer | offset and gain, a straight line between the two clipping levels |
 | Slew | rising and falling rates with both input pairs and with one pair alone, changing at a split level |
 | Small signal | two-pole loop with the unity-gain frequency and phase margin of the level where a step ends |
-| Slow tail | one slow pole after a step, with a fitted amplitude |
+| Slow tail | one slow pole after a step, with a fitted amplitude after a rise and a measured one after a fall |
 | Clipping | pad held between swing_low_v and VDD - headroom_high_v |
-| Disabled | output stage off, pad discharged through the load |
+| Disabled | both output stages off, each pad discharged through its load |
 
 The model does not carry the following, so a figure that depends on them must come from the
 transistors.
 
 1. The disturbance of the bus by the buffer's input while the pad slews, and the overshoot and
    undershoot of the pad after the slew that follow it (Real-number model, section 10). The model
-   is judged on the settling time of the tap step alone, and its waveform differs from the
-   transistors' between the end of the slew and that time (section 10.4).
+   is judged on the settling time of the tap step and of pair entry, and its waveform differs
+   from the transistors' between the end of the slew and that time (section 10.4).
 2. The fall of the bus during break-before-make. In the transistor runs of section 10.4 the bus,
    and the pad with it, falls by 46 mV at tt, 39 mV at slow and 52 mV at fast while no channel is
    closed, where the model's bus holds its level.
@@ -614,7 +615,11 @@ transistors.
    clipping levels, so the linearity of section 10.5 is that of the model and not of the
    transistors, which the rows rail_low, rail_high and rail_top of section 4 hold.
 4. Mismatch and noise. Temperature and supply enter only through each corner's parameters, and
-   the offset is that of nominal devices.
+   each path's offset is that of nominal devices, so the pair's offset with mismatch comes from
+   the pair_offset row.
+5. The charge that a closing switch dumps into ret or t0 to t3, and the lift's recovery from it.
+   Those inputs are ideal voltages behind their small-signal resistances at the pair bench's
+   currents.
 
 ### 10.2 Ports and parameters
 
@@ -623,47 +628,53 @@ The model has the ports below.
 | Port | Direction | Type | Function |
 |---|---|---|---|
 | vdd | input | real | analog supply (V) |
-| node0 to node7 | input | real | channel inputs, channels 5, 6 and 7 being the 10%, 50% and 90% taps |
-| sel[7:0] | input | logic | one-hot selects from goats_ctrl |
-| en | input | logic | buffer enable from goats_ctrl |
-| bus | output | real | mux bus (V) |
-| pad | output | real | pad (V) |
-| closed[7:0] | output | logic | channel switches conducting, after the select-path delay |
+| node0 to node7 | input | real | mux A inputs, channels 5, 6 and 7 being the 10%, 50% and 90% taps, which mux B reads too |
+| t0 to t3 | input | real | receiver sense resistor tops, mux B channels 0 to 3 |
+| ret | input | real | receiver sense return, mux B channel 4 and TG 8 |
+| sel[7:0], selb[7:0] | input | logic | one-hot selects of mux A and mux B from goats_ctrl |
+| sel_ret | input | logic | TG 8 select from goats_ctrl |
+| en | input | logic | enable of both buffers from goats_ctrl |
+| bus, bus_b | output | real | bus A and bus B (V) |
+| pad, pad_b | output | real | pad A and pad B (V) |
+| closed[7:0], closed_b[7:0], closed_ret | output | logic | switches conducting, after the select-path delay |
 
 The parameters are read at time zero from the file named by the plusarg `+parameters=FILE`,
 one `name = value` a line, with `#` starting a comment. An unknown, missing or repeated name or
-an unreadable line stops the run with `$fatal`. Without the plusarg the model takes its built-in
-defaults, which are the tt column below.
+an unreadable line stops the run with `$fatal`. Path B's parameters carry the prefix `b_`, and
+the TG, ladder and goats_isense figures are shared. Without the plusarg the model takes its
+built-in defaults, which are the tt column below.
 
 The model bench `model` of the sign-off configuration writes the file `parameters.txt` into its
 run folder at each corner, from block simulations of that corner with the extracted core and
-every other block as schematic. The table below gives the parameters of
-`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out build/model` (`make
-model`), with the circuit each comes from. The design note Real-number model gives the decks and
-measures in section 3. This table was made on the one-path buffer, before each buffer's current
-was cut for the second pad, and was not repeated since, and the model's built-in defaults are
-still its tt column. Section 9.4 gives the agreement on the present buffer.
+every other block as schematic, buffer B on the bias block's second output pair beside buffer A.
+The table below gives the parameters of `signoff sim signoff/goats.toml model --corner
+tt,slow,fast -j 2`, with the circuit each comes from. Where path
+B's value differs from path A's in the fourth digit, the cell gives path A's, then path B's. The
+design note Real-number model gives the decks and measures in section 3.
 
 | Parameter | Unit | Source | tt | slow | fast |
 |---|---|---|---|---|---|
-| t_on_ns, t_off_ns | ns | whole macro, tap step | 0.83, 4.09 | 1.17, 4.43 | 0.72, 4.40 |
+| t_on_ns, t_off_ns | ns | whole macro, tap step (A) and pair entry (B) | 0.827, 4.087; 0.806, 3.967 | 1.169, 4.429; 1.148, 4.309 | 0.720, 4.401; 0.702, 4.272 |
+| t_on_ret_ns, t_off_ret_ns | ns | whole macro, pair entry | 0.810, 4.084 | 1.149, 4.408 | 0.710, 4.404 |
 | r_tap10_ohm, r_tap50_ohm, r_tap90_ohm | Ohm | ladder, tap impedance at 1 kHz | 9012, 24980, 9017 | 9812, 27212, 9826 | 8285, 22945, 8282 |
 | r_tg_10_ohm, r_tg_50_ohm, r_tg_90_ohm | Ohm | one transmission gate at 10%, 50% and 90% of VDD | 529, 1263, 12922 | 449, 1260, 13417 | 655, 1433, 13766 |
-| c_bus_pf | pF | whole macro, bus pole | 0.492 | 0.496 | 0.486 |
-| offset_mv | mV | buffer, DC sweep | -0.0035 | -0.0046 | +0.0004 |
-| gain | | buffer, DC sweep | 1.00003 | 1.00003 | 1.00004 |
-| swing_low_v, headroom_high_v | V | buffer, DC sweep | 0.00019, 0.0772 | 0.00013, 0.0764 | 0.00298, 0.0787 |
-| ugf_10_mhz, ugf_50_mhz, ugf_90_mhz | MHz | loop bench circuit, 10 pF | 12.5, 29.9, 13.6 | 10.9, 26.5, 12.1 | 15.7, 33.2, 15.5 |
-| pm_10_deg, pm_50_deg, pm_90_deg | deg | loop bench circuit, 10 pF | 74.0, 70.1, 70.2 | 75.1, 74.7, 73.8 | 69.3, 63.9, 64.3 |
-| sr_rise_vus, sr_rise_single_vus | V/us | buffer, 10% to 90% step | 31.7, 26.6 | 21.9, 14.4 | 51.0, 45.0 |
-| split_rise_v | V | buffer, 10% to 90% step | 2.149 | 2.106 | 2.723 |
-| sr_fall_vus, sr_fall_single_vus | V/us | buffer, 90% to 10% step | 21.4, 19.7 | 14.8, 13.5 | 33.8, 31.5 |
-| split_fall_v | V | buffer, 90% to 10% step | 1.712 | 1.580 | 1.791 |
-| tail_ns | ns | buffer, fit to the rising step's tail | 115.3 | 115.6 | 115.7 |
-| tail_fraction | | fitted so that the model's large step settles with the transistors' | 0.00677 | 0.00427 | 0.00473 |
+| r_top_ohm, r_return_ohm | Ohm | goats_isense in the macro, 5 to 100 uA, impedance at 1 kHz | 10389, 404 | 11241, 363 | 9657, 487 |
+| c_bus_pf | pF | whole macro, bus pole (A, then B) | 0.509, 0.551 | 0.512, 0.481 | 0.509, 0.616 |
+| offset_mv | mV | each buffer, DC sweep | -0.0081 | -0.0078 | -0.0114 |
+| gain | | each buffer, DC sweep | 1.00003 | 1.00003 | 1.00004 |
+| swing_low_v, headroom_high_v | V | each buffer, DC sweep | 0.00017, 0.0868 | 0.00012, 0.0866 | 0.00209, 0.0889 |
+| ugf_10_mhz, ugf_50_mhz, ugf_90_mhz | MHz | loop bench circuit, 10 pF | 10.9, 30.4, 12.1 | 9.5, 27.3, 10.8 | 13.7, 33.2, 13.7 |
+| pm_10_deg, pm_50_deg, pm_90_deg | deg | loop bench circuit, 10 pF | 78.9, 77.2, 77.1 | 80.8, 81.6, 80.4 | 73.5, 71.1, 71.2 |
+| sr_rise_vus, sr_rise_single_vus | V/us | each buffer, 10% to 90% step | 26.6, 20.9 | 18.2, 10.9 | 43.6, 35.7 |
+| split_rise_v | V | each buffer, 10% to 90% step | 1.964 | 2.091 | 2.454 |
+| sr_fall_vus, sr_fall_single_vus | V/us | each buffer, 90% to 10% step | 17.5, 15.7 | 12.0, 10.8 | 28.0, 25.1 |
+| split_fall_v | V | each buffer, 90% to 10% step | 1.773 | 1.605 | 1.863 |
+| tail_ns | ns | each buffer, fit to the rising step's tail | 120.9 | 119.5 | 121.9 |
+| tail_fraction | | fitted so that the model's large step settles with the transistors' | 0 | 0.00099 | 0.00609, 0.00606 |
+| tail_fall_fraction | | fit to the falling step's tail, as measured | 0.00124 | 0.00151 | 0.00097 |
 
 r_sense_ohm (1000), r_load_ohm (1000) and c_load_pf (10.34, with 0.3 pF of pad metal and 40 fF of
-route) are the bench's constants at every corner.
+route) are the bench's constants at every corner, on both paths.
 
 ### 10.3 Use in a long run
 
@@ -674,34 +685,41 @@ parameter file of the wanted corner, for example as follows.
     iverilog -g2012 -o build/sweep.vvp SWEEP.sv model/goats_model.sv
     vvp -n build/sweep.vvp +parameters=build/model/spec/model/slow/parameters.txt
 
-The linearity sweep `model/linearity.sv` of section 10.5 and the model runs of the model bench
-(`model/tap_step.sv` with the controller's own source) are built this way. The sweep at tt
-covers 332 us of simulated time in 3301 steps.
+The linearity sweeps `model/linearity.sv` of section 10.5 and the model runs of the model bench
+(`model/tap_step.sv` with the controller's own source, `model/pair_step.sv` with fixed selects)
+are built this way. The path A sweep at tt covers 332 us of simulated time in 3301 steps.
 
 ### 10.4 Agreement with the transistors
 
 The model bench runs the 10% to 90% tap step of the system bench on the transistors, with the
 selects timed as the controller drives them in the system bench, and on the model with the
-controller's own source. It then compares the two 0.1% settling times from the select clock
-edge. settle_error_pct is 100 x (model - transistors) / transistors, and the specification's
-limit is 20% either way. The table below gives the figures of `signoff sim signoff/goats.toml
-model --corner tt,slow,fast -j 3 --out build/model`, which `make plots` ran on 2026-12-25 on the
-present buffer.
+controller's own source. It also runs pair entry: pad A leaves sense0 at 90% of VDD for ret
+through TG 8 while pad B leaves the 90% tap for t0 at 5 uA, the pair bench's first and longest
+read, on the whole macro with fixed selects and on the model with the same selects. Each pad of
+the pair is held within 0.1% of its own final value, as in the pair_settling row. It compares the
+0.1% settling times from the select clock edge. settle_error_pct and pair_settle_error_pct are
+100 x (model - transistors) / transistors, and the limit is 20% either way. The table below gives
+the figures of `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2`.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Tap step, transistors (ns) | 379.3 | 386.1 | 437.3 |
-| Tap step, model (ns) | 339.5 | 391.1 | 438.0 |
-| settle_error_pct | -10.49 | +1.30 | +0.16 |
+| Tap step, model (ns) | 339.5 | 391.1 | 437.8 |
+| settle_error_pct | -10.49 | +1.30 | +0.12 |
+| Pair entry, transistors (ns) | 388.0 | 408.1 | 380.0 |
+| Pair entry, model (ns) | 387.2 | 404.5 | 397.6 |
+| pair_settle_error_pct | -0.20 | -0.88 | +4.63 |
 
-The plot below shows both steps at the three corners, from the same run, drawn by `make plots`
-from the transistor waveform (tap.txt) and the model's trace (model_trace.txt) in each corner's
-run folder. The upper row gives the pad, the lower row the pad less its final value with the
-0.1% band shaded, and the dotted lines mark both settling times. The transistor curves come from
-the whole macro with the extracted core and every other block as schematic, the dashed curves
-from the model. The model settles 40 ns early at tt, inside the limit. On the one-path buffer it
-settled 51 ns early at slow instead, and the cause of either difference was not isolated
-(Real-number model, section 5).
+The plot below shows the tap step at the three corners, drawn by `make plots` from the
+transistor waveform (tap.txt) and the model's trace (model_trace.txt) in each corner's run
+folder of the model bench run of 2026-12-25, before path B was in the model. Its settling times
+are those of the table but the model's at fast, 438.0 ns there. The upper row gives the pad, the lower row the pad less its final value with the 0.1%
+band shaded, and the dotted lines mark both settling times. The transistor curves come from the
+whole macro with the extracted core and every other block as schematic, the dashed curves from
+the model. The model settles 40 ns early on the tap step at tt, inside the limit, and the cause
+was not isolated (Real-number model, section 5). Pair entry agreed only once the tail after a
+fall was taken as measured: with the rising step's fitted amplitude the model settled 63% late at
+fast (Real-number model, section 6).
 
 ![10% to 90% tap step, transistors and model, at tt, slow and fast](goats_tap_step.png)
 

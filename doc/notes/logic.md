@@ -145,7 +145,7 @@ through. It exits non-zero when a compile fails, when vvp ends with an error, or
 prints its figure other than exactly once. The bench `logic` in `signoff/goats.toml` runs it
 without corners, because the testbenches are digital and the model uses its typical values. The
 following table gives the figures of
-`signoff sim signoff/goats.toml logic --corner tt --out build/logic_helper/logic`, from Icarus.
+`signoff sim signoff/goats.toml logic --corner tt`, from Icarus.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -271,8 +271,7 @@ from this run, a negative slack, and the worst corner taken with either corner w
 written first.
 
 The following table gives the figures of the routed block from
-`MAKEFLAGS=NUM_CORES=2 signoff sim signoff/goats.toml flow --corner tt -j 1 --out
-build/logic_helper/flow_run` of 2026-12-26 (OpenROAD, RCX parasitics, 5% derate), on the
+`MAKEFLAGS=NUM_CORES=2 signoff sim signoff/goats.toml flow --corner tt -j 1` of 2026-12-26 (OpenROAD, RCX parasitics, 5% derate), on the
 controller with both test registers. MAKEFLAGS sets the flow's NUM_CORES to 2 from the command
 line, and OpenROAD reported 2 threads. The run of 2026-12-25 on three cores gave the same
 figures.

@@ -165,7 +165,7 @@ steps and writes t0 and ret, which the pair linearity of section 7 reads.
 ## 4 Parameters at the three corners
 
 The following table gives the parameters that the model bench wrote, from
-`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model_helper/model3`,
+`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2`,
 with the extracted core. Where path B's value differs from path A's in the fourth digit, the
 cell gives path A's, then path B's. The two buffers are the same circuit on two copies of the
 bias, so their nominal figures agree. The select-path delays and the bus capacitances differ,
@@ -259,7 +259,7 @@ them.
 
 | # | Model | pair_settle_error_pct | Run |
 |---|---|---|---|
-| 3 | One slow-tail amplitude a path, bisected on the rising large step as in attempt 2, and taken after a fall too | tt -5.32, slow -2.00, fast +63.16 | `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out build/model_helper/model3`, first run |
+| 3 | One slow-tail amplitude a path, bisected on the rising large step as in attempt 2, and taken after a fall too | tt -5.32, slow -2.00, fast +63.16 | `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2`, first run |
 | 4 | A second amplitude after a fall, bisected the same way on the step deck's falling step | fast +44.11 | the bench's own step_part, fit_tail and pair run in Python on attempt 3's tables at fast |
 | 5 | The amplitude after a fall taken as measured, from the exponential fit of the falling step's tail | tt -0.20, slow -0.88, fast +4.63 | the same command, second run (sections 4 and 5) |
 
@@ -282,11 +282,11 @@ TG 8, while one receiver current into t0 steps by 1 uA from zero up to where t0,
 reaches the end of the readable range at VDD - 0.25 V. t0 and ret follow the isense deck's
 transistor sweep of goats_isense at the corner, so both ends move, and each step is held for
 500 ns, four of the slow tail's time constants, before the pads are read. The following tables
-repeat its figures from `python3 model/linearity.py --build build/model_helper/model3 --output
-doc/linearity.md --command "signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2 --out
-build/model_helper/model3" tt=build/model_helper/model3/spec/model/tt
-slow=build/model_helper/model3/spec/model/slow fast=build/model_helper/model3/spec/model/fast`,
-the Makefile's linearity recipe on that run folder, which took 24 min 20 s on 2 cores.
+repeat its figures from `python3 model/linearity.py --build build/model --output
+doc/linearity.md --jobs 6 --command "signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2"
+tt=build/model/spec/model/tt slow=build/model/spec/model/slow fast=build/model/spec/model/fast`,
+the Makefile's linearity recipe on the run folder of that model run. The sweeps took 24 min 20 s
+on 2 cores.
 
 The following table gives path A's sweep.
 
