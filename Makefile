@@ -48,7 +48,7 @@ sim: all
 # ---------------------------------------------------------------- model
 # The model bench at the three corners, then the model's full-range DC sweeps
 # of path A and of the pair with the parameters and the goats_isense sweep
-# that each corner's run wrote. The six sweeps run two at a time.
+# that each corner's run wrote. The six sweeps run three at a time.
 MODEL_OUT := $(BUILD)/model
 MODEL_RUN  = $(SIGNOFF) sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out $(MODEL_OUT)
 
@@ -57,7 +57,7 @@ model: all
 	$(MODEL_RUN)
 
 linearity: model
-	python3 model/linearity.py --build $(MODEL_OUT) --output doc/linearity.md \
+	python3 model/linearity.py --build $(MODEL_OUT) --output doc/linearity.md --jobs 3 \
 	    --command "$(MODEL_RUN)" \
 	    tt=$(MODEL_OUT)/spec/model/tt slow=$(MODEL_OUT)/spec/model/slow fast=$(MODEL_OUT)/spec/model/fast
 

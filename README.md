@@ -197,7 +197,7 @@ The following table lists the make targets.
 | `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `plots/bandwidth_levels.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
 | `make check` | runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make model` | runs the model bench at tt, slow and fast (about 1.5 minutes on 3 cores) |
-| `make linearity` | runs `make model`, then the model's DC sweep in 1 mV steps at each corner, and writes `doc/linearity.md` (about 3.5 minutes) |
+| `make linearity` | runs `make model`, then the model's DC sweeps at each corner (path A in 1 mV steps, the pair over one receiver current in 1 uA steps), and writes `doc/linearity.md` (about 25 minutes on 3 cores) |
 | `make logic` | runs the controller testbench and reset test in Icarus through signoff |
 | `make flow` | runs the controller through the stock OpenROAD flow and prints violations and slack (about a minute on 3 cores) |
 | `make flow-picture` | renders the routed controller into `doc/goats_ctrl.png` |

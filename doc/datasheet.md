@@ -725,11 +725,12 @@ fast (Real-number model, section 6).
 
 ### 10.5 DC linearity
 
-`make linearity` runs the model bench at the three corners as in section 10.2, then sweeps the
-model from 0 V to VDD in 1 mV steps with each corner's parameters, holding each step for 100 ns
-before the pad is read, and writes the generated table Model DC linearity. The target took
-3 min 29 s on 3 cores for the one-path buffer, and its model runs were `signoff sim signoff/goats.toml model --corner
-tt,slow,fast -j 3 --out build/model`. The table below repeats its figures. The integral
+`make linearity` runs the model bench at the three corners as in section 10.2, then sweeps
+path A of the model from 0 V to VDD in 1 mV steps with each corner's parameters, holding each
+step for 100 ns before the pad is read, sweeps the pair over one receiver current, and writes
+the generated table Model DC linearity. Its sweeps were last run on the model runs of
+`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2` of 2026-12-26 and took
+9 min 14 s with six sweeps side by side. The table below repeats path A's figures. The integral
 nonlinearity (INL) is the largest departure from the least-squares line over the readable
 range, 0 V to VDD - 0.25 V, and again from 10 mV up. A clipping input is the one beyond which the
 pad leaves that line by more than 1 mV.
@@ -738,7 +739,7 @@ pad leaves that line by more than 1 mV.
 |---|---|---|---|---|---|---|---|
 | tt | +232.9 | -0.07 | 0.00350 | -0.0081 | none | 3.215 | 3.2132 |
 | slow | +171.4 | -0.67 | 0.00314 | -0.0086 | none | 2.885 | 2.8834 |
-| fast | +2202.9 | -0.28 | 0.00550 | -0.0164 | 0.001 | 3.543 | 3.5411 |
+| fast | +2202.8 | -0.28 | 0.00550 | -0.0164 | 0.001 | 3.543 | 3.5411 |
 
 The plot below shows the pad less the least-squares line over the full sweep, from 0 V to VDD,
 at the three corners, drawn by `make plots` from the sweep data that `make linearity` leaves in
@@ -754,6 +755,21 @@ agrees within 0.00001% with the gain_error row of section 4 (0.00349%, 0.00313% 
 which the gain bench measures on the transistors.
 
 ![Model DC linearity error from 0 V to VDD at tt, slow and fast](goats_linearity.png)
+
+The pair sweep reads t0 on pad B and ret on pad A through TG 8 while one receiver current into
+t0 steps by 1 uA from zero until t0 reaches VDD - 0.25 V, with t0 and ret following a transistor
+sweep of goats_isense at the corner, so both ends move, and each step held 500 ns. The error is
+(pad B - pad A) less (t0 - ret), and the INL the largest departure of pad B - pad A from its own
+least-squares line against t0 - ret. The table below repeats its figures from the same record.
+
+| Corner | Last current (uA) | t0 there (V) | ret there (V) | Worst error (uV) | INL (uV) | Error at 5, 20, 50 and 100 uA (uV) |
+|---|---|---|---|---|---|---|
+| tt | 233 | 3.049 | 0.722 | +81.3 | -0.00 | +1.75, +6.98, +17.45, +34.90 |
+| slow | 177 | 2.716 | 0.790 | +60.1 | -0.45 | +1.51, +6.63, +16.86, +33.89 |
+| fast | 300 | 3.377 | 0.626 | +150.4 | -1.45 | +1.40, +9.03, +24.21, +49.48 |
+
+Both buffers of the model carry nominal offsets that nearly cancel, so the pair's error here is
+the gain error times t0 - ret, far below the pair's error with mismatch in section 9.4.
 
 ## 11 Controller verification and implementation
 
