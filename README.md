@@ -72,9 +72,9 @@ The picture shows the drawn core (172 x 210 um), rendered by `make picture`.
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
-worst figure at each corner. The figures come from `signoff run signoff/goats.toml -j 5` and
-`signoff run signoff/goats_core.toml -j 2` of 2026-12-25 with signoff 1.6c, and CI's `make
-check` repeats them. The amplifier cores of both buffers are simulated from the drawn core's
+worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release
+-j 5` and `signoff run signoff/goats_core.toml --release -j 3` of 2026-12-26 with signoff 1.6c,
+and CI's `make check` repeats them. The amplifier cores of both buffers are simulated from the drawn core's
 Magic extraction in every bench that holds them, and every other block from its schematic. In a
 configuration of kind models signoff words each verdict "on the schematic" even so, and each
 run's cells.spice names the core "extracted by Magic". The specification takes the offset row on
@@ -101,7 +101,7 @@ margin is the worst of its six cases.
 | Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 373 | 407 | 381 | whole circuit, extracted core |
 | Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.41 | 5.32 | 4.84 | extracted core, mismatch |
 | Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 77.0 | 80.4 | 71.1 | extracted core |
-| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -10.49 | +1.30 | +0.16 | model against the whole macro, extracted core |
+| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -10.49 | +1.30 | +0.12 | model against the whole macro, extracted core |
 | Controller testbench, failed checks | 0 | 0 | | | Icarus, model at its typical parameters |
 | Controller reset test, unknown output bits | 0 | 0 | | | Icarus |
 | Controller flow, routing and antenna violations | 0 | 0 | | | OpenROAD, routed block |
@@ -127,6 +127,7 @@ line.
 | VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.009 | 0.006 | 0.229 | extracted core, rest schematic |
 | Test register A read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
 | Test register B read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
+| Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -0.20 | -0.88 | +4.63 | model against the whole macro, extracted core |
 | LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
 | Wide-metal spacing margin, own script (um) | at least 0 | 2.00 (cap) | | | drawn core |
 
@@ -169,10 +170,11 @@ conditions, electrical characteristics, test register timing, power-up order, th
 procedures for a receiver current read (the pair and two reads of pad B, with their errors at 5,
 20, 50 and 100 uA over mismatch) and its self-test with the ladder taps on either pad.
 
-The two runs above ended with the following last lines. They are not a release, because
-`signoff/pending` holds the parts of the second pad that are not built yet (the pair in the
-model, the controller testbench's pair cases and the datasheet's differential-read section) and
-the two misses at ff, 125 C and 2.97 V, each with its reason, and CI prints that list.
+The two runs above ended with the following last lines. `signoff/pending` still holds four
+rows of the project's own, each with its reason and figure, and CI prints that list. Two are the
+misses at ff, 125 C and 2.97 V above. The other two are limits that the plan sets for parts not
+built yet, the bandwidth at 10% to 90% inputs and a supply rejection of 60 dB at 100 kHz, whose
+figures stand in the datasheet, section 12, from benches outside CI.
 
 ```
 SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
