@@ -82,7 +82,9 @@ flow-picture: $(FLOW_GDS)
 
 # sign-off of every configuration, then the open items
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target only after
-# every configuration has run, so one report shows all of them.
+# every configuration has run, so one report shows all of them. The short
+# tests run beside the sign-off, since both take minutes and share nothing,
+# and their log is printed once they end.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # own scripts against their known cases
@@ -98,11 +100,14 @@ test:
 	python3 -m unittest tests/test_flow_figures.py tests/test_logic.py
 
 .PHONY: check
-check: all test
+check: all | $(BUILD)
 	@status=0; \
+	$(MAKE) --no-print-directory test > $(BUILD)/test.log 2>&1 & tests=$$!; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
+	wait $$tests || { echo "make: the short tests failed" >&2; status=1; }; \
+	echo; echo "make test:"; cat $(BUILD)/test.log; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -197,7 +197,7 @@ The following table lists the make targets.
 | `make` | builds the controller for ngspice's d_cosim and the core's layout (`build/layout/`) from source |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `plots/bandwidth_levels.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
-| `make check` | runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | runs `make test` beside `signoff run` on every configuration in `signoff/`, then prints the tests' log and `signoff/pending` |
 | `make model` | runs the model bench at tt, slow and fast (about 1.5 minutes on 3 cores) |
 | `make linearity` | runs `make model`, then the model's DC sweeps at each corner (path A in 1 mV steps, the pair over one receiver current in 1 uA steps), and writes `doc/linearity.md` (about 25 minutes on 3 cores) |
 | `make logic` | runs the controller testbench and reset test in Icarus through signoff |
