@@ -50,8 +50,9 @@ def clipping(inputs, outputs, slope, intercept, limit):
     return low, high
 
 
-def read_sweep(path):
-    inputs, outputs = [], []
+def read_rows(path, columns, least):
+    """Rows of `columns` numbers a line, at least `least` of them."""
+    rows = []
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -59,14 +60,20 @@ def read_sweep(path):
         raise MeasureError(f"{path}: {error.strerror}") from None
     for number, line in enumerate(lines, 1):
         try:
-            x, y = (float(field) for field in line.split())
+            values = tuple(float(field) for field in line.split())
+            if len(values) != columns:
+                raise ValueError
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable line") from None
-        inputs.append(x)
-        outputs.append(y)
-    if len(inputs) < 100:
-        raise MeasureError(f"{path}: {len(inputs)} points")
-    return inputs, outputs
+        rows.append(values)
+    if len(rows) < least:
+        raise MeasureError(f"{path}: {len(rows)} points")
+    return rows
+
+
+def read_sweep(path):
+    rows = read_rows(path, 2, 100)
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def pair_inputs(currents, tops, returns, supply, step):
@@ -96,23 +103,7 @@ def pair_inputs(currents, tops, returns, supply, step):
 
 def read_pair_sweep(path):
     """Rows of current, t0, ret, pad A and pad B from the model's pair sweep."""
-    rows = []
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(lines, 1):
-        try:
-            values = tuple(float(field) for field in line.split())
-            if len(values) != 5:
-                raise ValueError
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line") from None
-        rows.append(values)
-    if len(rows) < 10:
-        raise MeasureError(f"{path}: {len(rows)} points")
-    return rows
+    return read_rows(path, 5, 10)
 
 
 def pair_error(rows):
