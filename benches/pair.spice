@@ -3,6 +3,7 @@ GOATS second pad: each receiver current as pad B less pad A, then pad B alone
 * pair.spice  whole circuit, both paths, controller in d_cosim
 * ---------------------------------------------------------------------------
 .include netlist/goats_analog.spice
+.include benches/receiver_mirror.spice
 
 * ---------------------------------------------------------------- sequence
 * Clock edges fall on whole 100 ns steps, inputs change halfway between.
@@ -46,11 +47,7 @@ rsrc4 src4 sense4 1k
 * The receiver's own PMOS mirror on VDD feeds 5, 20, 50 and 100 uA, unequal
 * so that a crossed channel shows. Its reference starts once VDD is up.
 irx    rx_gate 0       pwl(0 0 2u 0 2.5u 5u)
-xrx_d  rx_gate rx_gate vdd vdd sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
-xrx_0  t0      rx_gate vdd vdd sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
-xrx_1  t1      rx_gate vdd vdd sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
-xrx_2  t2      rx_gate vdd vdd sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
-xrx_3  t3      rx_gate vdd vdd sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+xrx    rx_gate t0 t1 t2 t3 vdd receiver_mirror
 
 * ---------------------------------------------------------------- controller inputs
 vclk   clk_src 0 pulse(0 {vddl} 0 {t_edge} {t_edge} {50n - t_edge} 100n)

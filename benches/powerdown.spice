@@ -3,6 +3,7 @@ GOATS power-down supply current with the pad held
 * powerdown.spice  VDD current in power-down, pad driven
 * ---------------------------------------------------------------------------
 .include netlist/goats_analog.spice
+.include benches/receiver_mirror.spice
 .param pad_frac = 0.5
 .param t_edge   = 1n
 .param t_en     = 2.5u
@@ -34,16 +35,10 @@ rsrc4   level4 sense4 1k
 * The receiver may keep running through the macro's power-down. Its mirrors
 * feed 5, 20, 50 and 100 uA into each macro from a supply of their own.
 vvdd_rx vdd_rx  0       pwl(0 0 1u 0 2u {vdd})
-irx     rx_gate 0       pwl(0 0 2u 0 2.5u 5u)
-xrx_d   rx_gate rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
-xrx_a0  t0_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
-xrx_a1  t1_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
-xrx_a2  t2_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
-xrx_a3  t3_a    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
-xrx_b0  t0_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1
-xrx_b1  t1_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4
-xrx_b2  t2_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10
-xrx_b3  t3_b    rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20
+irx_a   rx_gate_a 0     pwl(0 0 2u 0 2.5u 5u)
+irx_b   rx_gate_b 0     pwl(0 0 2u 0 2.5u 5u)
+xrx_a   rx_gate_a t0_a t1_a t2_a t3_a vdd_rx receiver_mirror
+xrx_b   rx_gate_b t0_b t1_b t2_b t3_b vdd_rx receiver_mirror
 
 * ---------------------------------------------------------------- logic inputs
 * Macro a is never enabled. Macro b reads channel 0 on path A and the 50%

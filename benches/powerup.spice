@@ -3,6 +3,7 @@ GOATS analog supply up with the logic supply absent
 * powerup.spice  VDD first, VDDL off, sense and supply currents
 * ---------------------------------------------------------------------------
 .include netlist/goats_analog.spice
+.include benches/receiver_mirror.spice
 
 * ---------------------------------------------------------------- supplies
 * The logic supply stays off for the whole run.
@@ -33,11 +34,7 @@ vm4   meter4 sense4 0
 * The mirrors have a supply of their own, so vvdd carries the macro alone.
 vvdd_rx vdd_rx  0       pwl(0 0 1u {vdd})
 irx     rx_gate 0       pwl(0 0 1u 5u)
-xrx_d   rx_gate rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
-xrx_0   t0      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
-xrx_1   t1      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
-xrx_2   t2      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
-xrx_3   t3      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+xrx     rx_gate t0 t1 t2 t3 vdd_rx receiver_mirror
 
 * ---------------------------------------------------------------- logic inputs
 * The unpowered logic holds every select and the enable near VSS.

@@ -3,6 +3,7 @@ GOATS quiescent supply current, both buffers enabled, no load
 * quiescent.spice  analog macro idle current from a transient
 * ---------------------------------------------------------------------------
 .include netlist/goats_analog.spice
+.include benches/receiver_mirror.spice
 
 .param t_edge  = 1n
 .param t_en    = 2.5u
@@ -27,11 +28,7 @@ rsrc4 mid sense4 1k
 * macro's current alone. They feed 5, 20, 50 and 100 uA as in a pair read.
 vvdd_rx vdd_rx  0       pwl(0 0 1u 0 2u {vdd})
 irx     rx_gate 0       pwl(0 0 2u 0 2.5u 5u)
-xrx_d   rx_gate rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
-xrx_0   t0      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
-xrx_1   t1      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
-xrx_2   t2      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
-xrx_3   t3      rx_gate vdd_rx vdd_rx sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+xrx     rx_gate t0 t1 t2 t3 vdd_rx receiver_mirror
 
 * ---------------------------------------------------------------- enable and one select a path
 * Path A reads sense0 and path B the 50% tap.

@@ -6,6 +6,7 @@ GOATS crosstalk between the two paths at 1 MHz
 * selects are held static, so each case takes the operating point of its own
 * select levels, and the deck counts any gate found at the wrong level.
 .include netlist/goats_analog.spice
+.include benches/receiver_mirror.spice
 .csparam logic_high = {vddl}
 .csparam supply     = {vdd}
 
@@ -30,11 +31,7 @@ rsrc4 src4 sense4 1k
 * The receiver's PMOS mirror feeds 5, 20, 50 and 100 uA as in the pair
 * bench, and a small-signal current beside it stands for a ripple on t0.
 irx    rx_gate 0       5u
-xrx_d  rx_gate rx_gate vdd vdd sg13_hv_pmos w=2u  l=2u ng=1    ; reference diode, 5 uA
-xrx_0  t0      rx_gate vdd vdd sg13_hv_pmos w=2u  l=2u ng=1    ; 5 uA
-xrx_1  t1      rx_gate vdd vdd sg13_hv_pmos w=8u  l=2u ng=4    ; 20 uA
-xrx_2  t2      rx_gate vdd vdd sg13_hv_pmos w=20u l=2u ng=10   ; 50 uA
-xrx_3  t3      rx_gate vdd vdd sg13_hv_pmos w=40u l=2u ng=20   ; 100 uA
+xrx    rx_gate t0 t1 t2 t3 vdd receiver_mirror
 irip   vdd     t0      dc 0 ac 0
 
 * ---------------------------------------------------------------- selects
