@@ -141,8 +141,10 @@ The following table lists the cases of the second review.
      - The system bench selects all eight channels, with five sense voltages
        spaced well over 12 mV apart, and compares the pad with each channel's
        own source.
-     - system bench, rows function_tt and function; planted fault
-       sense_channels_swapped (channels 2 and 3 crossed) fails function_tt
+     - system bench, rows function_tt and function; static read bench, row
+       read_static; planted fault sense_channels_swapped (channels 2 and 3
+       crossed) fails read_static (594 to 726 mV over the corners, signoff run
+       signoff/goats.toml --release of 2026-12-26)
    * - S2
      - Leakage was judged for one off gate, but a selected node takes the
        leakage of seven.
@@ -281,8 +283,10 @@ the light-load phase margin that the build added.
      - moderate
      - The pair bench also reads pad B alone on channels 4 to 7 (ret and the
        taps), judged in the same figure as the pair reads.
-     - pair_function_tt and pair_function (0.166 mV at worst, signoff run signoff/goats.toml -j 5 of 2026-12-25); planted fault
-       pair_channel_wrong_node caught by pair_function_tt (50.1 mV at tt)
+     - pair_function_tt and pair_function (0.166 mV at worst, signoff run signoff/goats.toml -j 5 of 2026-12-25); the static
+       read bench also reads pad B alone on ret, the taps and t0 to t3 (row read_static); planted fault
+       pair_channel_wrong_node caught by read_static (46.1 to 54.5 mV over the corners, signoff run signoff/goats.toml --release
+       of 2026-12-26), as it was by pair_function_tt (50.1 mV at tt)
    * - L1
      - Into 10 pF with no resistive load, a tester whose input is
        high-impedance, the extracted core's phase margin was 54.0 degrees at

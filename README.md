@@ -72,8 +72,8 @@ The picture shows the drawn core (172 x 210 um), rendered by `make picture`.
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
-worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release
--j 5` and `signoff run signoff/goats_core.toml --release -j 3` of 2026-12-26 with signoff 1.6c,
+worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release`
+and `signoff run signoff/goats_core.toml --release` of 2026-12-26 with signoff 1.6c,
 and CI's `make check` repeats them. The amplifier cores of both buffers are simulated from the drawn core's
 Magic extraction in every bench that holds them, and every other block from its schematic. In a
 configuration of kind models signoff words each verdict "on the schematic" even so, and each
@@ -127,6 +127,8 @@ line.
 | VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.009 | 0.006 | 0.229 | extracted core, rest schematic |
 | Test register A read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
 | Test register B read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
+| Static pair read on fixed selects (mV), pair_static | at most 12 | 0.021 | 0.016 | 0.049 | whole macro without the controller, extracted core |
+| Static single reads on fixed selects, both pads (mV), read_static | at most 12 | 0.098 | 0.080 | 0.166 | whole macro without the controller, extracted core |
 | Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -0.20 | -0.88 | +4.63 | model against the whole macro, extracted core |
 | LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
 | Wide-metal spacing margin, own script (um) | at least 0 | 2.00 (cap) | | | drawn core |
@@ -150,11 +152,11 @@ The sign-off run catches each of the seven planted faults. The following table l
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_wrong_node | the reference's start-up device on the wrong node | startup, 20 us at tt |
-| sense_channels_swapped | sense channels 2 and 3 crossed in mux A of the macro netlist | function_tt, 660 mV at tt |
+| sense_channels_swapped | sense channels 2 and 3 crossed in mux A of the macro netlist | read_static, 594 to 726 mV |
 | bias_resistor_short | the reference resistor drawn at half its length, which moves the model's pm_50_deg from 77.2 to 31.2 degrees at tt | phase_margin, 30.4 degrees at slow, 10 pF, 50% of VDD |
 | break_one_cycle | one clock cycle of break-before-make on bus A in the controller | logic_bench, 75 failed checks |
 | ret_held_on_release | sel_ret opened one edge late on release from the pair mode in the controller | logic_bench, 12 failed checks |
-| pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | pair_function_tt, 50.1 mV at tt |
+| pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | read_static, 46.1 to 54.5 mV |
 | core_pair_drain_crossed | the inn half of the NMOS pair on its partner's drain in the layout script | LVS of goats_core |
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,

@@ -179,6 +179,8 @@ The following table gives the rows of `signoff run signoff/goats.toml --release`
 | VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.00906 | 0.00552 |  | extracted core | powerdown | met |
 | VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.229 | extracted core | powerdown | met |
 | Real-number model against the transistors, 0.1% settling time of pair entry, each pad within 0.1% of its own final value (`model_pair_settling`) | within ±20 | % | -0.199 | -0.88 | 4.62 | model | model | met |
+| Static pair read of each receiver current on fixed selects, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\| (`pair_static`) | at most 12 | mV | 0.0206 | 0.0155 | 0.0486 | extracted core | isense_pair | met |
+| Static reads of every channel alone on fixed selects, both pads, worst \|pad - node\| (`read_static`) | at most 12 | mV | 0.0975 | 0.0803 | 0.166 | extracted core | isense_pair | met |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (`register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | system | met |
 | Whole circuit, test register B read back after each of its nine writes, wrong codes (`pair_register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | pair | met |
 
@@ -188,10 +190,10 @@ The following table gives the planted faults of the same run.
 |---|---|---|---|
 | faults | startup_kick_wrong_node | pass | caught by spec:startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
 | faults | bias_resistor_short | pass | caught by spec:phase_margin: 30.3505 deg (at least 55) at slow cload=10p vin_frac=0.5; 18 values from 30.351 to 106.74, 3 outside |
-| faults | ret_held_on_release | pass | caught by spec:logic_bench: 12 checks (at most 0) at tt |
 | faults | break_one_cycle | pass | caught by spec:logic_bench: 75 checks (at most 0) at tt |
-| faults | sense_channels_swapped | pass | caught by spec:function_tt: 660.007 mV (at most 12) at tt |
-| faults | pair_channel_wrong_node | pass | caught by spec:pair_function_tt: 50.1267 mV (at most 12) at tt |
+| faults | ret_held_on_release | pass | caught by spec:logic_bench: 12 checks (at most 0) at tt |
+| faults | pair_channel_wrong_node | pass | caught by spec:read_static: 54.5362 mV (at most 12) at slow; 3 values from 46.086 to 54.536, 3 outside |
+| faults | sense_channels_swapped | pass | caught by spec:read_static: 726.008 mV (at most 12) at fast; 3 values from 594.01 to 726.01, 3 outside |
 
 The following table gives the rows of `signoff run signoff/goats_core.toml --release` (signoff 1.6c, verdict PASS).
 

@@ -121,7 +121,9 @@ signoff takes for a missing unit prefix, so the system bench lists `read_error_m
 samples. A copy of the fast-corner deck with the inputs of channels 1 and 2 swapped read
 363 mV, so the sequence shows a swapped channel. The same slip is kept as the planted fault
 `tests/faults/sense_channels_swapped.patch` (channels 2 and 3 crossed in mux A of the macro
-netlist), which the sign-off run catches through function_tt (660 mV at tt, one-path macro).
+netlist). The sign-off run caught it through function_tt (660 mV at tt, one-path macro), and now
+aims it at the static read row read_static, whose bench takes a minute and a half in place of ten
+(Second pad, section 3).
 
 The bench also reads the test register back (tr_q through dac bridges) at the end of each of
 the eight reads and prints readback_errors, the number of codes that differ from the channel
