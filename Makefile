@@ -98,6 +98,7 @@ test:
 	python3 -m unittest tests/test_characterisation.py
 	python3 -m unittest tests/model_bench_test.py
 	python3 -m unittest tests/test_flow_figures.py tests/test_logic.py
+	python3 -m unittest tests/test_ugf_spread.py
 
 .PHONY: check
 check: all | $(BUILD)
@@ -137,7 +138,9 @@ pair-plots: pair-mismatch
 # ---------------------------------------------------------------- characterisation
 # Datasheet figures that no locked row holds, at the three corners, outside
 # CI. The bandwidth curve takes nine input levels and the plot is drawn from
-# the curves that the deck wrote. About 15 minutes on 2 cores.
+# the curves that the deck wrote. About 15 minutes on 2 cores. A run whose
+# rows miss fails the target only after every run and the plot, since the
+# configuration's rows stand in signoff/pending.
 CHAR_CONFIG := characterisation/characterisation.toml
 CHAR_OUT    := $(BUILD)/characterisation
 CHAR_SIM    := $(SIGNOFF) sim $(CHAR_CONFIG)
@@ -147,16 +150,18 @@ CHAR_LEVELS := 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9
 characterisation: all
 	$(PLOT_PYTHON) -m pip install --quiet matplotlib
 	rm -rf $(CHAR_OUT)
-	$(CHAR_SIM) supply_rejection bandwidth_level pad_short crosstalk --corner tt,slow,fast -j 2 --out $(CHAR_OUT)/figures
-	$(CHAR_SIM) bandwidth_level --corner tt,slow,fast --at level=$(CHAR_LEVELS) -j 2 --out $(CHAR_OUT)/curve
-	$(CHAR_SIM) injection --corner tt,slow,fast --at rsource=1k,100k -j 2 --out $(CHAR_OUT)/injection
-	$(CHAR_SIM) off_isolation --corner tt,slow,fast --at c_cross=0,0.5f -j 2 --out $(CHAR_OUT)/off_isolation
+	@status=0; \
+	$(CHAR_SIM) supply_rejection bandwidth_level pad_short crosstalk --corner tt,slow,fast -j 2 --out $(CHAR_OUT)/figures || status=1; \
+	$(CHAR_SIM) bandwidth_level --corner tt,slow,fast --at level=$(CHAR_LEVELS) -j 2 --out $(CHAR_OUT)/curve || status=1; \
+	$(CHAR_SIM) injection --corner tt,slow,fast --at rsource=1k,100k -j 2 --out $(CHAR_OUT)/injection || status=1; \
+	$(CHAR_SIM) off_isolation --corner tt,slow,fast --at c_cross=0,0.5f -j 2 --out $(CHAR_OUT)/off_isolation || status=1; \
 	$(PLOT_PYTHON) plots/bandwidth_levels.py \
 	    --runs tt   $(CHAR_OUT)/curve/spec/bandwidth_level/tt_*/bandwidth_curve.txt \
 	    --runs slow $(CHAR_OUT)/curve/spec/bandwidth_level/slow_*/bandwidth_curve.txt \
 	    --runs fast $(CHAR_OUT)/curve/spec/bandwidth_level/fast_*/bandwidth_curve.txt \
 	    --caption "Path A -3 dB bandwidth, 1 kOhm source, 10 pF parallel 1 kOhm, extracted core" \
-	    --output doc/goats_bandwidth_levels.png
+	    --output doc/goats_bandwidth_levels.png || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings outside CI, then doc/crossings.md
@@ -188,6 +193,29 @@ crossings: all test
 	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CROSSING -j 2 --out $(CROSSING_OUT)/CROSSING/benches" \
 	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) offset --corner CROSSING --samples $(CROSSING_SAMPLES) -j 2 --out $(CROSSING_OUT)/CROSSING/offset" \
 	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) system --corner CROSSING -j 1 --out $(CROSSING_OUT)/CROSSING/system" \
+	    --output doc/crossings.md || status=1; \
+	exit $$status
+
+# ---------------------------------------------------------------- core crossings
+# The amplifier core's shortest benches at the hot crossings and at typical
+# devices at both temperature ends. They make one section of doc/crossings.md,
+# so the record of make crossings stays as it is.
+CORE_CROSSINGS := ss_hot ff_hot_low tt_cold tt_hot
+CORE_BENCHES   := ugf_spread loop bandwidth quiescent idle
+CORE_OUT       := $(BUILD)/crossings_core
+
+.PHONY: crossings-core
+crossings-core: all test
+	rm -rf $(CORE_OUT)
+	@status=0; \
+	for crossing in $(CORE_CROSSINGS); do \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) $(CORE_BENCHES) --corner $$crossing -j 2 \
+	        --out $(CORE_OUT)/$$crossing/benches || status=1; \
+	done; \
+	python3 crossings/report.py --root $(CORE_OUT) --crossings "$(CORE_CROSSINGS)" \
+	    --parts "benches" --section "Amplifier core benches" \
+	    --config signoff/goats.limits.toml --config crossings/crossings.limits.toml \
+	    --command "$(SIGNOFF) sim $(CROSSING_CONFIG) $(CORE_BENCHES) --corner CROSSING -j 2 --out $(CORE_OUT)/CROSSING/benches" \
 	    --output doc/crossings.md || status=1; \
 	exit $$status
 

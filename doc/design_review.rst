@@ -299,3 +299,68 @@ the light-load phase margin that the build added.
        the row and was not kept.
      - own row phase_margin_light at every corner (58.0 degrees at worst, fast and 50%, signoff run signoff/goats.toml -j 5 of 2026-12-25); four attempts
        in the amplifier note, section 10.4
+
+The constant-gm input stage and the guarded channel were reviewed in the same
+way before either was built, by a reader who had the specification and the
+built design (GOATS plan review, review of the constant-gm input stage and the
+guarded channel). The input stage is now built. The following table lists the
+review's cases, with the build's run for each that the input stage covers, and
+marks the cases whose parts are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With fixed top sources the cascode branches' current falls from about
+       80 uA at a 10% input to 28 uA at mid-supply, so the class-AB control
+       moves and the macro would draw about 1.95 mA against the 1.6 mA row.
+     - serious
+     - Each top source is a fixed part plus half the NMOS tail, copied from
+       the switch's mirror, so the branches carry 48 to 50 uA at tt at every
+       input level. The build's fixed part is 46 uA, not the plan's 30 uA,
+       since it sets the slew, and the tail is 84 uA, since the plan's 100 to
+       110 uA drew 1.80 mA.
+     - own row idle_ratio at 10% and 90% (0.94 to 1.20 over the three corners);
+       quiescent row (1.472 mA at tt); phase_margin_light at 10%, 50% and 90%
+       (63.5 degrees at worst, fast), signoff run signoff/goats.toml --release
+       of 2026-12-26
+   * - G2
+     - The guarded channel's T2 leaks at its bus-side diffusions, and the
+       nominal leakage bench misses the channel current at a 3-sigma offset,
+       2.1 to 2.6 nA against 2 nA.
+     - serious
+     - Section 12 of the plan budgets each part, and a run outside CI repeats
+       the read-node case on 30 mismatch samples.
+     - not built yet: the guarded channel is the next issue's part, and the
+       leakage row holds today's unguarded channel (1.78 nA at fast)
+   * - G3
+     - The pairs run in moderate inversion, so the sum of their gm peaks at
+       the hand-over, about 1.35 with two thirds of the gate area.
+     - moderate
+     - The gate area stays as built, and the spread is held at 1.4 over 10%,
+       50%, 90% and the hand-over input.
+     - own row ugf_spread (1.33 to 1.36 over the three corners, signoff run
+       signoff/goats.toml --release of 2026-12-26); at three hot crossings it
+       reads 1.44 to 1.53, which stands in signoff/pending
+   * - G4
+     - goats_out's proposed row is set by the core's loop, and a
+       capacitance-only extraction gives a resistor block's DC figures as its
+       schematic.
+     - moderate
+     - goats_out's row is the phase margin; taps and ret are drawn with no
+       current in the wire to their channel, and a script reads the gradient
+       errors.
+     - not built yet: the drawn output stage and leaf blocks are later
+       issues' parts
+   * - G5
+     - A one-cycle tap50 pre-charge inside a two-cycle gap shares an edge with
+       the old or new select.
+     - moderate
+     - The gentle read takes two gaps.
+     - not built yet: the gentle read is not planned for a build

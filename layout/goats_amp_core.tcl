@@ -8,66 +8,94 @@
 set device_table {
     xin_np    n     fold_p2   inp      tail_n     96    1.5    4     2
     xin_nn    n     fold_p1   inn      tail_n     96    1.5    4     2
-    xtail_n   n     tail_n    ibn      vss        48    4      2     2
+    xsteer    n     steer     steer    vss        96    2      4     2
+    xtail_n   n     tail_n    steer    vss        96    2      4     2
+    xcopy_n   n     track     steer    vss        12    2      1     1
     xbot1     n     fold_n1   mirror   vss       144    4      4     2
     xbot2     n     fold_n2   mirror   vss       144    4      4     2
     xcasn1    n     mirror    casc_n   fold_n1    96    0.6    4     2
     xcasn2    n     gn        casc_n   fold_n2    96    0.6    4     2
     xbn       n     ibn       ibn      vss         8    4      1     1
-    xcn_dio   n     casc_n    casc_n   vss         4    4      1     1
-    xcp_snk   n     casc_p    ibn      vss         8    4      1     1
+    xcn_dio   n     casc_n    casc_n   vss         2    4      1     1
+    xcp_snk   n     casc_p    ibn      vss         4    4      1     1
     xsp_snk   n     class_p   ibn      vss        16    4      1     2
+    xdead     n     steer     ibn      vss         8    4      1     1
+    xtkeep    n     track     ibn      vss         1    8      1     1
     xsn_ab    n     class_n   class_n  rep_n       4    1      1     1
     xsn_out   n     rep_n     rep_n    vss         6    0.6    1     1
-    xfl_n     n     left_top  class_n  mirror      4    1      1     1
-    xab_n     n     gp        class_n  gn          4    1      1     1
+    xfl_n     n     left_top  class_n  mirror      1    2      1     1
+    xab_n     n     gp        class_n  gn        4.8    1      1     1
+    xvsw_dio  n     vsw       vsw      vsw_low    42    1.5    1     4
     xoff_bn   n     ibn       enb      vss         1    0.6    1     1
     xoff_gn   n     gn        enb      vss         4    0.6    1     1
     xoff_cn   n     class_n   enb      vss         1    0.6    1     1
+    xoff_vsw  n     vsw       enb      vss         1    0.6    1     1
+    xoff_st   n     steer     enb      vss         1    0.6    1     1
     xin_pp    p     fold_n2   inp      tail_p    128    1      4     2
     xin_pn    p     fold_n1   inn      tail_p    128    1      4     2
-    xtail_p   p     tail_p    ibp      vdd       200    3      5     2
-    xtop1     p     fold_p1   ibp      vdd       280    3      4     2
-    xtop2     p     fold_p2   ibp      vdd       280    3      4     2
+    xsw       p     steer     vsw      tail_p    256    1      8     2
+    xtail_p   p     tail_p    ibp      vdd       360    3      9     2
+    xtop1     p     fold_p1   ibp      vdd       200    3      4     2
+    xtop2     p     fold_p2   ibp      vdd       200    3      4     2
+    xtrk1     p     fold_p1   track    vdd       120    1.5    4     2
+    xtrk2     p     fold_p2   track    vdd       120    1.5    4     2
+    xtrack    p     track     track    vdd        30    1.5    1     2
     xcasp1    p     left_top  casc_p   fold_p1   200    0.5    4     4
     xcasp2    p     gp        casc_p   fold_p2   200    0.5    4     4
     xbp       p     ibp       ibp      vdd        40    3      1     2
-    xcn_src   p     casc_n    ibp      vdd        40    3      1     2
+    xcn_src   p     casc_n    ibp      vdd        20    3      1     1
     xsn_src   p     class_n   ibp      vdd        80    3      2     2
-    xcp_dio   p     casc_p    casc_p   vdd        16    3      1     1
+    xvsw_src  p     vsw       ibp      vdd        40    3      1     2
+    xcp_dio   p     casc_p    casc_p   vdd         8    3      1     1
     xsp_ab    p     class_p   class_p  rep_p      10    1      1     1
     xsp_out   p     rep_p     rep_p    vdd        50    0.5    1     5
-    xfl_p     p     mirror    class_p  left_top   20    1      1     2
-    xab_p     p     gn        class_p  gp         10    1      1     1
+    xfl_p     p     mirror    class_p  left_top   50    1      1     2
+    xab_p     p     gn        class_p  gp         12    1      1     1
     xoff_bp   p     ibp       en       vdd         1    0.5    1     1
     xoff_gp   p     gp        en       vdd         4    0.5    1     1
     xoff_cp   p     class_p   en       vdd         1    0.5    1     1
+    xoff_tr   p     track     en       vdd         1    0.5    1     1
 }
 
 # Miller branches, top plate on the output gate, both resistors ending on out
 #        branch  top   cap_w  cap_l  res_w  res_l
 set miller_table {
-    p       gp    31.6   31.6   1      12
-    n       gn    36.5   36.5   1      18
+    p       gp    30     30     1      13
+    n       gn    39     39     1      10
 }
 
+# hand-over stack resistor, left of the rows, low end on its net's track and
+# high end on a VSS track in the top channel
+#        name     low      high   w    l
+set bias_resistor {xvsw_r   vsw_low  vss    1    230}
+
 # ---------------------------------------------------------------- floorplan
-# Rows from the bottom. A unit list names a device once per unit, and
-# "dummy" is a one-finger unit of the neighbour's size with every terminal
-# on the rail. Each matched pair is ABBA BAAB.
+# Rows from the bottom. A unit list names a device once per unit. "dummyN"
+# is a one-finger unit with every terminal on the rail, named xdummyN_k as
+# in the schematic, of the size of its left neighbour, or of its right one
+# where the left is another dummy or the row's end. Each matched pair is
+# ABBA BAAB, and the current switch flanks the PMOS pair, four units a side.
 set row_table {
-    n  {dummy xbot1 xbot2 xbot2 xbot1 xbot2 xbot1 xbot1 xbot2 dummy}
-    n  {dummy xcasn1 xcasn2 xcasn2 xcasn1 xcasn2 xcasn1 xcasn1 xcasn2 dummy xtail_n xtail_n}
-    n  {dummy xin_np xin_nn xin_nn xin_np xin_nn xin_np xin_np xin_nn dummy
-        xbn xcp_snk xsp_snk xcn_dio xsn_out xsn_ab xfl_n xab_n xoff_bn xoff_gn xoff_cn}
-    p  {dummy xin_pp xin_pn xin_pn xin_pp xin_pn xin_pp xin_pp xin_pn dummy
-        xcp_dio xsp_out xsp_ab xfl_p xab_p xoff_bp xoff_gp xoff_cp}
-    p  {dummy xcasp1 xcasp2 xcasp2 xcasp1 xcasp2 xcasp1 xcasp1 xcasp2 dummy}
-    p  {dummy xtop1 xtop2 xtop2 xtop1 xtop2 xtop1 xtop1 xtop2 dummy}
-    p  {xtail_p xtail_p xtail_p xtail_p xtail_p xbp xcn_src xsn_src xsn_src}
+    n  {dummy1 xbot1 xbot2 xbot2 xbot1 xbot2 xbot1 xbot1 xbot2 dummy1}
+    n  {dummy2 xcasn1 xcasn2 xcasn2 xcasn1 xcasn2 xcasn1 xcasn1 xcasn2 dummy2
+        xbn xcp_snk xsp_snk xdead xtkeep xcn_dio xsn_out xsn_ab xfl_n xab_n xvsw_dio
+        xoff_bn xoff_gn xoff_cn xoff_vsw xoff_st}
+    n  {dummy3 xin_np xin_nn xin_nn xin_np xin_nn xin_np xin_np xin_nn dummy3
+        dummy8 xsteer xtail_n xtail_n xsteer xtail_n xsteer xsteer xtail_n dummy8 xcopy_n}
+    p  {dummy4 xsw xsw xsw xsw xin_pp xin_pn xin_pn xin_pp xin_pn xin_pp xin_pp xin_pn
+        xsw xsw xsw xsw dummy4}
+    p  {dummy5 xcasp1 xcasp2 xcasp2 xcasp1 xcasp2 xcasp1 xcasp1 xcasp2 dummy5
+        xcp_dio xsp_out xsp_ab xab_p xoff_bp xoff_gp xoff_cp xoff_tr}
+    p  {dummy6 xtop1 xtop2 xtop2 xtop1 xtop2 xtop1 xtop1 xtop2 dummy6
+        dummy7 xtrk1 xtrk2 xtrk2 xtrk1 xtrk2 xtrk1 xtrk1 xtrk2 dummy7 xtrack xfl_p}
+    p  {xtail_p xtail_p xtail_p xtail_p xtail_p xtail_p xtail_p xtail_p xtail_p
+        xbp xcn_src xsn_src xsn_src xvsw_src}
 }
 
 set ports {inp inn out gp gn ibn ibp en enb vdd vss}
+
+# inner nets that benches probe on the extraction
+set probes {vsw}
 
 # ---------------------------------------------------------------- wiring rules
 set grid          0.005
@@ -172,6 +200,17 @@ proc mos_parameters {type width length fingers} {
     return $parameters
 }
 
+proc generate_rppd {name width length} {
+    set parameters [sg13g2::rppd_defaults]
+    dict set parameters w $width
+    dict set parameters l $length
+    dict set parameters bar 0
+    # A ring this close shares the resistor's pSD, and its contacts then fall
+    # under Rppd.c, so the resistor stands on the substrate without one.
+    dict set parameters guard 0
+    generate $name sg13g2::rppd_draw $parameters
+}
+
 proc mos_generator {type} {
     if {$type eq "n"} {return sg13g2::sg13_hv_nmos_draw}
     return sg13g2::sg13_hv_pmos_draw
@@ -190,13 +229,16 @@ foreach {type names} $row_table {
     set count [llength $names]
     for {set k 0} {$k < $count} {incr k} {
         set name [lindex $names $k]
-        if {$name eq "dummy"} {
-            set neighbour [lindex $names [expr {$k == 0 ? 1 : $k - 1}]]
+        if {[regexp {^dummy([0-9]+)$} $name - group]} {
+            set neighbour [lindex $names [expr {$k - 1}]]
+            if {$k == 0 || [string match dummy* $neighbour]} {
+                set neighbour [lindex $names [expr {$k + 1}]]
+            }
             lassign $device($neighbour) - - - - width length units fingers
             set rail [expr {$type eq "n" ? "vss" : "vdd"}]
             set finger_width [expr {$width / double($units * $fingers)}]
-            incr dummy_count($row_index)
-            lappend entries [list xdummy[expr {$row_index + 1}]_$dummy_count($row_index) \
+            incr dummy_count($group)
+            lappend entries [list xdummy${group}_$dummy_count($group) \
                 $type $rail $rail $rail $finger_width $length 1]
         } else {
             lassign $device($name) device_type drain gate source width length units fingers
@@ -277,6 +319,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         add_net lower_nets($row) $gate
     }
 }
+add_net upper_nets([expr {$row_count - 1}]) [lindex $bias_resistor 2]
 
 # channel k lies below row k; channel row_count lies above the last row
 for {set channel 0} {$channel <= $row_count} {incr channel} {
@@ -382,16 +425,51 @@ for {set row 0} {$row < $row_count} {incr row} {
     }
 }
 
+# ---------------------------------------------------------------- hand-over resistor
+# The resistor stands on the substrate left of the rows, its high end on the
+# VSS track of the top channel. The low end turns right and rises or falls on
+# Metal2 to its net's track, which runs out to it.
+lassign $bias_resistor name low_net high_net res_w res_l
+set resistor [cell_name res_${res_w}_$res_l]
+generate_rppd $resistor $res_w $res_l
+set res_end [label_position $resistor R1]
+set res_bbox [fixed_bbox $resistor]
+
+load goats_amp_core -silent
+box values 0 0 0 0
+units microns
+set high_y [track_y $row_count $high_net below]
+set res_center_y [snap [expr {$high_y - [lindex $res_end 1]}]]
+set res_x [snap [expr {-4.0 - [lindex $res_bbox 2]}]]
+getcell $resistor child 0 0 parent $res_x $res_center_y
+identify $name
+via via2 $res_x $high_y $via_size
+track_reach $row_count below $high_net $res_x
+
+for {set channel 1} {$channel <= $row_count} {incr channel} {
+    if {[lsearch -exact [lrange $channel_tracks($channel) 0 [expr {$channel_split($channel) - 1}]] $low_net] >= 0} {
+        break
+    }
+}
+if {$channel > $row_count} {error "$low_net: no track for the resistor's low end"}
+set low_y [expr {$res_center_y - [lindex $res_end 1]}]
+set jog_x [snap [expr {$res_x + [lindex $res_bbox 2] + 1.5}]]
+set track [track_y $channel $low_net below]
+hwire metal2 $low_y $res_x [expr {$jog_x + $via_size / 2.0}] $via_size
+vwire metal2 $jog_x [expr {$low_y - $via_size / 2.0}] [expr {$track + $via_size / 2.0}] $via_size
+via via2 $jog_x $track $via_size
+track_reach $channel below $low_net $jog_x
+
 # ---------------------------------------------------------------- spines
-# A net on more than one track, and every port, gets a vertical Metal4 spine
-# right of the array, and its tracks run out to it.
+# A net on more than one track, and every port and probe, gets a vertical
+# Metal4 spine right of the array, and its tracks run out to it.
 foreach key [array names track_left] {
     lassign [split $key ,] channel part net
     lappend net_tracks($net) $channel
 }
 set spine_x [expr {$array_right + 2.0}]
 foreach net [lsort [array names net_tracks]] {
-    if {[llength $net_tracks($net)] > 1 || [lsearch -exact $ports $net] >= 0} {
+    if {[llength $net_tracks($net)] > 1 || [lsearch -exact [concat $ports $probes] $net] >= 0} {
         set spine($net) [snap $spine_x]
         set spine_x [expr {$spine_x + $spine_pitch}]
     }
@@ -433,14 +511,7 @@ foreach {branch top cap_w cap_l res_w res_l} $miller_table {
     dict set parameters l $cap_l
     generate $capacitor sg13g2::cap_cmim_draw $parameters
     set resistor [cell_name res_${res_w}_$res_l]
-    set parameters [sg13g2::rppd_defaults]
-    dict set parameters w $res_w
-    dict set parameters l $res_l
-    dict set parameters bar 0
-    # A ring this close shares the resistor's pSD, and its contacts then fall
-    # under Rppd.c, so the resistor stands on the substrate without one.
-    dict set parameters guard 0
-    generate $resistor sg13g2::rppd_draw $parameters
+    generate_rppd $resistor $res_w $res_l
     set res_end [label_position $resistor R1]
     set res_bbox [fixed_bbox $resistor]
 
@@ -500,6 +571,12 @@ foreach net $ports {
     box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
     label $net center $layer
     port make
+}
+foreach net $probes {
+    set x $spine($net)
+    set y [expr {$spine_low($net) + 0.3}]
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net center metal4
 }
 
 # ---------------------------------------------------------------- output

@@ -184,10 +184,14 @@ def step_part(folder, supply):
         result[path + "split_fall_v"] = split_fall
 
         # slow tail of the rising step, and its settling
+        # At slow the rise rings through the band and its tail stays under 2%
+        # of it, too small to fit, so the fall's time constant stands in.
         final_time = FALL_TIME - 10e-9
         step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, RISE_TIME)
-        _, tau = measure.tail_fit(times, pads, RISE_TIME, final_time, 1e-3 * abs(step))
-        result[path + "tail_ns"] = tau * 1e9
+        try:
+            _, tau = measure.tail_fit(times, pads, RISE_TIME, final_time, 1e-3 * abs(step))
+        except measure.ShortTail:
+            tau = None
         settles[path + "tail_fraction"] = measure.settling(times, pads, RISE_TIME, RISE_TIME,
                                                            final_time, RISE_TIME)
 
@@ -196,8 +200,9 @@ def step_part(folder, supply):
         # fitted amplitude A gives a = -A / S.
         final_time = STEP_END - 10e-9
         step = measure.value_at(times, pads, final_time) - measure.value_at(times, pads, FALL_TIME)
-        amplitude, _ = measure.tail_fit(times, pads, FALL_TIME, final_time, 1e-3 * abs(step))
+        amplitude, fall_tau = measure.tail_fit(times, pads, FALL_TIME, final_time, 1e-3 * abs(step))
         result[path + "tail_fall_fraction"] = -amplitude / step
+        result[path + "tail_ns"] = (fall_tau if tau is None else tau) * 1e9
     return result, settles
 
 

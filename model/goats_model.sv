@@ -125,8 +125,8 @@ module goats_model (
     endtask
 
     // Built-in defaults
-    // Typical corner (tt, 3.3 V, 27 C) with the extracted core, from
-    // signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2
+    // Typical corner (tt, 3.3 V, 27 C) with the extracted steered-tail core,
+    // from signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3
     task automatic load_defaults();
         define("r_sense_ohm",           1000.0);
         define("r_tap10_ohm",           9012.25);
@@ -137,56 +137,56 @@ module goats_model (
         define("r_tg_90_ohm",           12922.1);
         define("r_top_ohm",             10388.9);
         define("r_return_ohm",          403.528);
-        define("t_on_ret_ns",           0.810479);
-        define("t_off_ret_ns",          4.08384);
+        define("t_on_ret_ns",           0.810052);
+        define("t_off_ret_ns",          4.08562);
 
-        define("t_on_ns",               0.826985);
-        define("t_off_ns",              4.08717);
-        define("c_bus_pf",              0.508882);
-        define("offset_mv",             -0.0080718);
-        define("gain",                  1.00003);
-        define("swing_low_v",           0.000167445);
-        define("headroom_high_v",       0.086813);
-        define("ugf_10_mhz",            10.8604);
-        define("ugf_50_mhz",            30.3961);
-        define("ugf_90_mhz",            12.0598);
-        define("pm_10_deg",             78.8746);
-        define("pm_50_deg",             77.1571);
-        define("pm_90_deg",             77.0503);
-        define("sr_rise_vus",           26.6176);
-        define("sr_rise_single_vus",    20.9107);
-        define("split_rise_v",          1.96368);
-        define("sr_fall_vus",           17.5419);
-        define("sr_fall_single_vus",    15.6637);
-        define("split_fall_v",          1.77343);
-        define("tail_fraction",         0.0);
-        define("tail_fall_fraction",    0.00123842);
-        define("tail_ns",               120.875);
+        define("t_on_ns",               0.827071);
+        define("t_off_ns",              4.08728);
+        define("c_bus_pf",              0.492937);
+        define("offset_mv",             -0.0147497);
+        define("gain",                  0.999998);
+        define("swing_low_v",           0.000431357);
+        define("headroom_high_v",       0.0868297);
+        define("ugf_10_mhz",            15.2051);
+        define("ugf_50_mhz",            20.1373);
+        define("ugf_90_mhz",            15.6155);
+        define("pm_10_deg",             78.831);
+        define("pm_50_deg",             86.5736);
+        define("pm_90_deg",             79.8649);
+        define("sr_rise_vus",           15.3614);
+        define("sr_rise_single_vus",    19.9515);
+        define("split_rise_v",          1.70507);
+        define("sr_fall_vus",           12.7513);
+        define("sr_fall_single_vus",    12.12);
+        define("split_fall_v",          0.869128);
+        define("tail_fraction",         0.0201996);
+        define("tail_fall_fraction",    0.00356528);
+        define("tail_ns",               50.1427);
         define("r_load_ohm",            1000.0);
         define("c_load_pf",             10.34);
 
-        define("b_t_on_ns",             0.806268);
-        define("b_t_off_ns",            3.96749);
-        define("b_c_bus_pf",            0.551095);
-        define("b_offset_mv",           -0.0080718);
-        define("b_gain",                1.00003);
-        define("b_swing_low_v",         0.000167446);
-        define("b_headroom_high_v",     0.086813);
-        define("b_ugf_10_mhz",          10.8604);
-        define("b_ugf_50_mhz",          30.3961);
-        define("b_ugf_90_mhz",          12.0598);
-        define("b_pm_10_deg",           78.8746);
-        define("b_pm_50_deg",           77.1571);
-        define("b_pm_90_deg",           77.0503);
-        define("b_sr_rise_vus",         26.6176);
-        define("b_sr_rise_single_vus",  20.9107);
-        define("b_split_rise_v",        1.96368);
-        define("b_sr_fall_vus",         17.5419);
-        define("b_sr_fall_single_vus",  15.6637);
-        define("b_split_fall_v",        1.77343);
-        define("b_tail_fraction",       0.0);
-        define("b_tail_fall_fraction",  0.00123842);
-        define("b_tail_ns",             120.875);
+        define("b_t_on_ns",             0.805704);
+        define("b_t_off_ns",            3.96808);
+        define("b_c_bus_pf",            0.481842);
+        define("b_offset_mv",           -0.0147497);
+        define("b_gain",                0.999998);
+        define("b_swing_low_v",         0.000431357);
+        define("b_headroom_high_v",     0.0868297);
+        define("b_ugf_10_mhz",          15.2051);
+        define("b_ugf_50_mhz",          20.1373);
+        define("b_ugf_90_mhz",          15.6155);
+        define("b_pm_10_deg",           78.831);
+        define("b_pm_50_deg",           86.5736);
+        define("b_pm_90_deg",           79.8649);
+        define("b_sr_rise_vus",         15.3614);
+        define("b_sr_rise_single_vus",  19.9515);
+        define("b_split_rise_v",        1.70507);
+        define("b_sr_fall_vus",         12.7513);
+        define("b_sr_fall_single_vus",  12.12);
+        define("b_split_fall_v",        0.869128);
+        define("b_tail_fraction",       0.020224);
+        define("b_tail_fall_fraction",  0.00356528);
+        define("b_tail_ns",             50.1427);
         define("b_r_load_ohm",          1000.0);
         define("b_c_load_pf",           10.34);
     endtask

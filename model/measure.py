@@ -10,6 +10,10 @@ class MeasureError(Exception):
     pass
 
 
+class ShortTail(MeasureError):
+    """The error after a step leaves too few points of one sign to fit a tail."""
+
+
 # ---------------------------------------------------------------- tables
 
 def read_table(path, signals):
@@ -211,9 +215,11 @@ def split_level(times, values, start, low, high, rate_both, rate_single, window)
 def tail_fit(times, values, step_time, final_time, band):
     """Slow tail after a step, fitted as amplitude x exp(-(t - step_time) / tau).
 
-    The fit takes the error from 100 ns after the last time it exceeds half
+    The fit takes the error from 50 ns after the last time it exceeds half
     the band until it falls under a hundredth of the band, on the log of its
-    magnitude. Returns (amplitude in V at step_time, tau in s).
+    magnitude. The steered-tail core's rise leaves its linear settling within
+    50 ns and its tail under a hundredth of the band within 150 ns, so a later
+    start finds no tail. Returns (amplitude in V at step_time, tau in s).
     """
     final = value_at(times, values, final_time)
     last_large = None
@@ -222,7 +228,7 @@ def tail_fit(times, values, step_time, final_time, band):
             last_large = when
     if last_large is None:
         raise MeasureError("no step found before the tail")
-    begin = last_large + 100e-9
+    begin = last_large + 50e-9
     points = []
     sign = None
     for index, when in enumerate(times):
@@ -237,7 +243,7 @@ def tail_fit(times, values, step_time, final_time, band):
             break
         points.append((when - step_time, math.log(abs(error))))
     if len(points) < 5 or points[-1][0] - points[0][0] < 50e-9:
-        raise MeasureError("tail too short to fit")
+        raise ShortTail("tail too short to fit")
     count = len(points)
     mean_x = sum(x for x, _ in points) / count
     mean_y = sum(y for _, y in points) / count

@@ -4,7 +4,9 @@ GOATS is the analog test-access macro of an optical-link transceiver on IHP SG13
 one of eight internal nodes (five sense nodes and the 10%, 50% and 90% taps of an rppd ladder)
 through a transmission-gate mux to a rail-to-rail unity-gain buffer, which drives one analog pad
 for the production tester into 10 pF parallel 1 kOhm. The buffer's complementary NMOS and PMOS
-input pairs fold into one shared cascode summing stage, so the input reaches both rails, and a
+input pairs share one tail, which a current switch hands from the PMOS pair to the NMOS pair as
+the input rises, so the loop's bandwidth stays near constant over the input range. Both pairs
+fold into one shared cascode summing stage, so the input reaches both rails, and a
 Miller-compensated class-AB push-pull stage drives the pad through an rppd series resistor with
 feedback taken at the pad. A second path of the same buffer drives pad B, and reads each of the
 receiver's bias currents across an rppd sense resistor as pad B less pad A, which cancels ground
@@ -67,7 +69,7 @@ The following table gives the controller's ports that the second pad adds.
 
 ![goats_amp_core layout](doc/goats_amp_core.png)
 
-The picture shows the drawn core (172 x 210 um), rendered by `make picture`.
+The picture shows the drawn core (216.9 x 231.2 um), rendered by `make picture`.
 
 ## 2 Results
 
@@ -84,24 +86,24 @@ margin is the worst of its six cases.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 0.1 | 0.0035 | 0.0031 | 0.0055 | extracted core |
-| Offset (mV) | within 12 | 3.37 | 3.31 | 2.99 | extracted core, mismatch |
-| Offset, stretch (mV) | within 6 | 3.37 | 3.31 | 2.99 | extracted core, mismatch |
-| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 40.1 | 31.8 | 49.4 | extracted core |
-| Phase margin (deg) | at least 55 | 77.0 | 80.4 | 71.1 | extracted core |
-| Settling to 0.1% (ns) | at most 1000 | 380 | 386 | 438 | whole circuit, extracted core |
-| Read error, function_tt and function (mV) | at most 12 | 0.097 | 0.089 | 0.166 | whole circuit, extracted core |
-| 10% tap ratio error (% of VDD) | within 0.4 | +0.021 | +0.015 | +0.029 | whole circuit, extracted core |
-| 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.001 | whole circuit, extracted core |
-| 90% tap ratio error (% of VDD) | within 0.4 | -0.030 | -0.034 | -0.030 | whole circuit, extracted core |
+| Gain error (%) | at most 0.1 | 0.00017 | 0.00001 | 0.0010 | extracted core |
+| Offset (mV) | within 12 | 3.27 | 3.23 | 3.27 | extracted core, mismatch |
+| Offset, stretch (mV) | within 6 | 3.27 | 3.23 | 3.27 | extracted core, mismatch |
+| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 20.8 | 17.7 | 27.4 | extracted core |
+| Phase margin (deg) | at least 55 | 78.8 | 80.3 | 75.1 | extracted core |
+| Settling to 0.1% (ns) | at most 1000 | 406 | 457 | 357 | whole circuit, extracted core |
+| Read error, function_tt and function (mV) | at most 12 | 0.033 | 0.032 | 0.045 | whole circuit, extracted core |
+| 10% tap ratio error (% of VDD) | within 0.4 | +0.024 | +0.018 | +0.033 | whole circuit, extracted core |
+| 50% tap ratio error (% of VDD) | within 0.4 | -0.004 | -0.008 | +0.001 | whole circuit, extracted core |
+| 90% tap ratio error (% of VDD) | within 0.4 | -0.031 | -0.035 | -0.031 | whole circuit, extracted core |
 | Off-channel leakage (nA) | at most 2, fast only | | | 1.78 | schematic |
-| Quiescent current, both paths biased (mA) | at most 1.6, tt only | 1.405 | | | extracted core, rest schematic |
+| Quiescent current, both paths biased (mA) | at most 1.6, tt only | 1.472 | | | extracted core, rest schematic |
 | Reference start-up (us) | at most 5 | 1.020 | 1.027 | 1.010 | schematic |
-| Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.098 | 0.080 | 0.166 | whole circuit, extracted core |
-| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 373 | 407 | 381 | whole circuit, extracted core |
-| Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.41 | 5.32 | 4.84 | extracted core, mismatch |
-| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 77.0 | 80.4 | 71.1 | extracted core |
-| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -10.49 | +1.30 | +0.12 | model against the whole macro, extracted core |
+| Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.029 | 0.029 | 0.043 | whole circuit, extracted core |
+| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 452 | 484 | 411 | whole circuit, extracted core |
+| Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.44 | 5.47 | 5.34 | extracted core, mismatch |
+| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 78.8 | 80.3 | 75.1 | extracted core |
+| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -4.38 | -5.18 | -1.32 | model against the whole macro, extracted core |
 | Controller testbench, failed checks | 0 | 0 | | | Icarus, model at its typical parameters |
 | Controller reset test, unknown output bits | 0 | 0 | | | Icarus |
 | Controller flow, routing and antenna violations | 0 | 0 | | | OpenROAD, routed block |
@@ -110,38 +112,42 @@ margin is the worst of its six cases.
 
 The project's own rows follow. The bandwidth at ss, 125 C and 2.97 V is a stretch row, and the
 power-state rows hold the macro with VDDL absent and in power-down with both pads held by the
-line.
+line. The steered tail halves the bandwidth at mid-supply against the former core's 40.1, 31.8
+and 49.4 MHz, since mid-supply now lies above the hand-over, where one pair carries the tail, and
+the locked stretch row of 25 MHz is missed at tt and slow (Amplifier, section 12.4).
 
 | Own row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.17 | 0.12 | 2.09 | extracted core |
-| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.0070 | 0.0066 | 0.0111 | extracted core |
-| Read at VDD into 100 kOhm (mV) | at most 12 | 0.90 | 0.90 | 0.96 | extracted core |
-| Loop gain at 10% and 90% into 1 kOhm (dB), loop_gain_ends | at least 70 | 81.1 | 82.8 | 70.9 | extracted core |
-| Phase margin into 10 pF alone (deg), phase_margin_light | at least 55 | 61.5 | 63.8 | 58.0 | extracted core |
-| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 25.0 | | extracted core |
+| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.43 | 0.31 | 0.78 | extracted core |
+| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.026 | 0.020 | 0.052 | extracted core |
+| Read at VDD into 100 kOhm (mV) | at most 12 | 0.91 | 0.90 | 0.97 | extracted core |
+| Loop gain at 10% and 90% into 1 kOhm (dB), loop_gain_ends | at least 70 | 89.3 | 89.6 | 84.3 | extracted core |
+| Phase margin into 10 pF alone (deg), phase_margin_light | at least 55 | 68.4 | 71.8 | 63.5 | extracted core |
+| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 30.3 | | extracted core |
 | Shifter pull-down over pull-up | at least 2 | 5.5 | 3.9 | 6.9 | schematic |
 | Shifter keeper hand-over margin (V) | at least 0.5 | 1.24 | 1.14 | 1.32 | schematic |
-| Sense-node current, VDD up with VDDL off (nA) | at most 2 | 0.0002 | 0.000004 | 0.115 | extracted core, rest schematic |
-| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.006 | 0.003 | 0.229 | extracted core, rest schematic |
-| VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.009 | 0.006 | 0.229 | extracted core, rest schematic |
+| Sense-node current, VDD up with VDDL off (nA) | at most 2 | 0.0002 | 0.000004 | 0.113 | extracted core, rest schematic |
+| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.016 | 0.004 | 0.235 | extracted core, rest schematic |
+| VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.015 | 0.007 | 0.234 | extracted core, rest schematic |
 | Test register A read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
 | Test register B read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
-| Static pair read on fixed selects (mV), pair_static | at most 12 | 0.021 | 0.016 | 0.049 | whole macro without the controller, extracted core |
-| Static single reads on fixed selects, both pads (mV), read_static | at most 12 | 0.098 | 0.080 | 0.166 | whole macro without the controller, extracted core |
-| Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -0.20 | -0.88 | +4.63 | model against the whole macro, extracted core |
+| Static pair read on fixed selects (mV), pair_static | at most 12 | 0.014 | 0.014 | 0.019 | whole macro without the controller, extracted core |
+| Static single reads on fixed selects, both pads (mV), read_static | at most 12 | 0.034 | 0.032 | 0.044 | whole macro without the controller, extracted core |
+| Unity-gain frequency, largest over smallest of 10%, 50%, 90% and the hand-over, ugf_spread | at most 1.4 | 1.33 | 1.35 | 1.36 | extracted core |
+| Output stage idle at 10% and 90% over mid-supply, idle_ratio | 0.7 to 1.4 | 0.94 to 1.17 | 0.94 to 1.20 | 0.95 to 1.14 | extracted core |
+| Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -8.63 | -2.99 | -9.91 | model against the whole macro, extracted core |
 | LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
 | Wide-metal spacing margin, own script (um) | at least 0 | 2.00 (cap) | | | drawn core |
 
 The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS. It
-covers 36,020 um2 (goats_amp_core.area_um2) and carries 1,988 fF of extracted wiring. The
+covers 50,149 um2 (goats_amp_core.area_um2) and carries 2,708 fF of extracted wiring. The
 whole circuit is every analog block in transistors with the controller's source running in
 ngspice through d_cosim. The readable range into 1 kOhm is 0 V to VDD - 0.25 V. The second pad,
 its benches and its two read methods are described in the note [Second pad](doc/notes/pair.md).
 
 The real-number model `model/goats_model.sv` carries both paths and takes each path's
 parameters from block simulations that the model bench makes at each corner. Its 0.1% settling
-time lies within 11% of the transistors' on the tap step and within 5% on pair entry at every
+time lies within 6% of the transistors' on the tap step and within 10% on pair entry at every
 corner. `make linearity` sweeps path A over the full range in 1 mV steps and the pair over the
 full range of one receiver current, and writes `doc/linearity.md`. The controller passes its
 self-checking testbench around the model and its reset test in Icarus, and routes through the
@@ -153,7 +159,7 @@ The sign-off run catches each of the seven planted faults. The following table l
 |---|---|---|
 | startup_kick_wrong_node | the reference's start-up device on the wrong node | startup, 20 us at tt |
 | sense_channels_swapped | sense channels 2 and 3 crossed in mux A of the macro netlist | read_static, 594 to 726 mV |
-| bias_resistor_short | the reference resistor drawn at half its length, which moves the model's pm_50_deg from 77.2 to 31.2 degrees at tt | phase_margin, 30.4 degrees at slow, 10 pF, 50% of VDD |
+| bias_resistor_short | the reference resistor drawn at half its length, so every current of the macro runs high | gain_error, 0.17% to 10.9% |
 | break_one_cycle | one clock cycle of break-before-make on bus A in the controller | logic_bench, 75 failed checks |
 | ret_held_on_release | sel_ret opened one edge late on release from the pair mode in the controller | logic_bench, 12 failed checks |
 | pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | read_static, 46.1 to 54.5 mV |
@@ -161,22 +167,26 @@ The sign-off run catches each of the seven planted faults. The following table l
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
 outside CI, and `doc/crossings.md` records every figure with the command that made it, from
-`make crossings` of 2026-12-25. Every row holds there, the stretch rows included, but two at
-ff, 125 C and 2.97 V. The loop gain at 10% reads 69.5 dB against the 70 dB of loop_gain_ends,
-where the gain error is still 0.0081%, and the quiescent current reads 1.93 mA, against a row
-that the specification takes at the typical corner alone. Both stand in `signoff/pending`.
-The stretch bandwidth at ss, 125 C meets its 25 MHz by 0.05 MHz.
+`make crossings` of 2026-12-25 on the former core, and the amplifier core's shortest benches on
+the steered-tail core from `make crossings-core` of 2026-12-26 at ss, ff and tt at 125 C and tt at
+-40 C. On the steered-tail core the loop gain at 10% at ff, 125 C and 2.97 V reads 83.7 dB. The
+unity-gain frequency's spread reads 1.53, 1.52 and 1.44 at the three hot crossings against the
+1.4 of ugf_spread, and the phase margin into 10 pF alone 54.8 degrees at ff, 125 C and 2.97 V
+against 55, and both stand in `signoff/pending`. The quiescent current, which the specification
+takes at the typical corner alone, is largest at the fast corner, 2.17 mA, which the datasheet
+gives as the macro's maximum supply current (section 3).
 
 The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
 conditions, electrical characteristics, test register timing, power-up order, the tester's
 procedures for a receiver current read (the pair and two reads of pad B, with their errors at 5,
 20, 50 and 100 uA over mismatch) and its self-test with the ladder taps on either pad.
 
-The two runs above ended with the following last lines. `signoff/pending` still holds four
+The two runs above ended with the following last lines. `signoff/pending` still holds five
 rows of the project's own, each with its reason and figure, and CI prints that list. Two are the
-misses at ff, 125 C and 2.97 V above. The other two are limits that the plan sets for parts not
-built yet, the bandwidth at 10% to 90% inputs and a supply rejection of 60 dB at 100 kHz, whose
-figures stand in the datasheet, section 12, from benches outside CI.
+crossing misses above. Two are limits that the plan sets for parts not built yet, the bandwidth
+at 10% to 90% inputs and a supply rejection of 60 dB at 100 kHz, whose figures stand in the
+datasheet, section 12, from benches outside CI. The fifth is a find in the plan's current budget
+for the steered tail, which the project can't edit.
 
 ```
 SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -198,7 +208,7 @@ The following table lists the make targets.
 |---|---|
 | `make` | builds the controller for ngspice's d_cosim and the core's layout (`build/layout/`) from source |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `plots/bandwidth_levels.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`) and the controller testbench on planted copies |
+| `make test` | runs the short tests of the project's own scripts (`layout/rules.py`, `crossings/report.py`, `doc/characteristics.py`, `plots/plots.py`, `plots/pair_plots.py`, `plots/bandwidth_levels.py`, `model/measure.py`, `model/linearity.py`, `flow/figures.py`, `benches/ugf_spread.py`) and the controller testbench on planted copies |
 | `make check` | runs `make test` beside `signoff run` on every configuration in `signoff/`, then prints the tests' log and `signoff/pending` |
 | `make model` | runs the model bench at tt, slow and fast (about 1.5 minutes on 3 cores) |
 | `make linearity` | runs `make model`, then the model's DC sweeps at each corner (path A in 1 mV steps, the pair over one receiver current in 1 uA steps), and writes `doc/linearity.md` (about 25 minutes on 3 cores) |
@@ -209,6 +219,7 @@ The following table lists the make targets.
 | `make pair-plots` | runs `make pair-mismatch` and the pair bench at tt, then draws the datasheet's two plots of the receiver current read into `doc/` |
 | `make characterisation` | runs the benches of `characterisation/` at tt, slow and fast outside CI (supply rejection, bandwidth against input level, charge injection, pad shorts, off isolation and crosstalk) and draws the bandwidth plot into `doc/` (about 15 minutes on 2 cores), recorded in the datasheet, section 12 |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.md` (about an hour on 2 cores) |
+| `make crossings-core` | runs the amplifier core's shortest benches (ugf_spread, loop, bandwidth, quiescent, idle) at ss_hot, ff_hot_low, tt_cold and tt_hot outside CI and writes their section of `doc/crossings.md`, keeping the rest (about 10 minutes on 2 cores) |
 | `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
 | `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |
 | `make picture` | renders the core's layout into `doc/goats_amp_core.png` |

@@ -8,8 +8,10 @@ and 90% taps of an rppd ladder inside the macro, which serve as self-test refere
 selected node passes through an hv transmission gate to a rail-to-rail unity-gain buffer, which
 drives the pad into 10 pF parallel 1 kOhm with at most 0.1% gain error.
 
-The buffer's complementary NMOS and PMOS input pairs fold into one shared cascode summing stage,
-so the input reaches both rails. A floating class-AB control sets the quiescent current of a
+The buffer's complementary NMOS and PMOS input pairs share one tail, which a current switch hands
+from the PMOS pair to the NMOS pair as the input rises, so the loop's bandwidth stays near
+constant over the input range. Both pairs fold into one shared cascode summing stage, so the
+input reaches both rails. A floating class-AB control sets the quiescent current of a
 Miller-compensated common-source push-pull stage, which drives the pad through an rppd series
 resistor. Feedback is taken at the pad, so the drop across that resistor lies inside the loop.
 In power-down the output devices are off and off-state hv NMOS and PMOS clamps hold the pad.
@@ -45,7 +47,7 @@ paths.
 The amplifier core goats_amp_core, from the input pairs to the Miller capacitors, is drawn in
 Magic with common-centroid input pairs and simulated from its extraction, and both buffers are
 instances of it. Every other analog block is a hand-written SPICE schematic. The picture below
-shows the drawn core (172 x 210 um), rendered by `make picture`.
+shows the drawn core (216.9 x 231.2 um), rendered by `make picture`.
 
 ![goats_amp_core layout](goats_amp_core.png)
 
@@ -118,8 +120,26 @@ resistors and MIM capacitors the kit's corner in the third column.
 Each block's shortest bench also runs once, outside CI, at the crossings that these three
 leave out (ss at 125 C and 2.97 V, ff at 125 C and 2.97 V, sf and fs at -40 C with VDD of 3.63 V
 and VDDL of 1.08 V, and the passives at the opposite extreme to the transistors). The document
-GOATS crossings gives every figure there in section 2, and its section 3 lists no row missed at
-any crossing.
+GOATS crossings gives every figure there in section 2 and the rows missed there in section 3, and
+its section 4 gives the amplifier core's shortest benches with the steered tail at four
+crossings, typical devices at -40 C and 125 C among them.
+
+The quiescent row holds the supply current at the typical corner. Over the conditions above the
+supply current from VDD with both paths biased and no load is largest at the fast corner, at most
+2.17 mA, as the table below gives from `signoff sim crossings/crossings.toml quiescent --corner
+fast,ff_passive_wcs,sf_cold,fs_cold,slow,ss_passive_bcs -j 2` and `make crossings-core` of
+2026-12-26, with the typical figure from the sign-off run of section 4.
+
+| Condition | MOS, VDD, temperature | Supply current (mA) |
+|---|---|---|
+| tt | tt, 3.3 V, 27 C | 1.47 |
+| slow | ss, 2.97 V, -40 C | 1.06 |
+| fast | ff, 3.63 V, 125 C | 2.17 |
+| ss_hot | ss, 2.97 V, 125 C | 1.46 |
+| ff_hot_low | ff, 2.97 V, 125 C | 1.94 |
+| ff_passive_wcs | ff, 3.63 V, 125 C, passives wcs | 1.64 |
+| tt_cold | tt, 3.3 V, -40 C | 1.29 |
+| tt_hot | tt, 3.3 V, 125 C | 1.80 |
 
 ## 4 Electrical characteristics
 
@@ -141,65 +161,67 @@ The following table gives the rows of `signoff run signoff/goats.toml --release`
 
 | Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 0.00349 | 0.00313 | 0.00551 | extracted core | gain | met |
-| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | 3.37 | 3.31 | 2.99 | extracted core, mismatch, 30 samples | offset | met |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | 3.37 | 3.31 | 2.99 | extracted core, mismatch, 30 samples | offset | met (stretch) |
-| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 40.1 | 31.8 | 49.4 | extracted core | bandwidth | met |
-| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 40.1 | 31.8 | 49.4 | extracted core | bandwidth | met (stretch) |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 77 | 80.4 | 71.1 | extracted core | loop | met |
-| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 380 | 386 | 438 | extracted core | system | met |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.0974 |  |  | extracted core | system | met |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.0974 | 0.0893 | 0.166 | extracted core | system | met |
-| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0212 | 0.0154 | 0.0287 | extracted core | system | met |
-| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.0033 | -0.00825 | 0.00121 | extracted core | system | met |
-| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0304 | -0.0342 | -0.0303 | extracted core | system | met |
+| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 0.000168 | 9.76e-06 | 0.00105 | extracted core | gain | met |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | -3.27 | -3.23 | -3.27 | extracted core, mismatch, 30 samples | offset | met |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | -3.27 | -3.23 | -3.27 | extracted core, mismatch, 30 samples | offset | met (stretch) |
+| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 20.8 | 17.7 | 27.4 | extracted core | bandwidth | met |
+| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 20.8 | 17.7 | 27.4 | extracted core | bandwidth | missed (stretch) |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 78.8 | 80.3 | 75.1 | extracted core | loop | met |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 406 | 457 | 357 | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.0334 |  |  | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.0334 | 0.032 | 0.045 | extracted core | system | met |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0236 | 0.0175 | 0.0329 | extracted core | system | met |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.00352 | -0.00845 | 0.000964 | extracted core | system | met |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0309 | -0.0346 | -0.0313 | extracted core | system | met |
 | Off-channel leakage into a sensed node, 125 C, fast corner (`leakage`) | at most 2 | nA |  |  | 1.78 | schematic | leakage | met |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (`quiescent`) | at most 1.6 | mA | 1.41 |  |  | extracted core | quiescent | met |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (`quiescent`) | at most 1.6 | mA | 1.47 |  |  | extracted core | quiescent | met |
 | Reference start-up from a 1 us supply ramp, to within 2% of its final current (`startup`) | at most 5 | us | 1.02 | 1.03 | 1.01 | schematic | startup | met |
-| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes, typical (`pair_function_tt`) | at most 12 | mV | 0.0975 |  |  | extracted core | pair | met |
-| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes (`pair_function`) | at most 12 | mV | 0.0975 | 0.0803 | 0.166 | extracted core | pair | met |
-| Pair settling, both pads within 0.1% of their final values, from the write's clock edge, break-before-make included (`pair_settling`) | at most 1000 | ns | 373 | 407 | 381 | extracted core | pair | met |
-| Pair offset, \|mean\| + 3 sigma of pad_b - pad_a with both paths on one ladder tap (`pair_offset`) | within ±12 | mV | -5.41 | -5.32 | -4.84 | extracted core, mismatch, 30 samples | pair_offset | met |
-| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | -10.5 | 1.3 | 0.122 | model | model | met |
+| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes, typical (`pair_function_tt`) | at most 12 | mV | 0.0287 |  |  | extracted core | pair | met |
+| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes (`pair_function`) | at most 12 | mV | 0.0287 | 0.0293 | 0.043 | extracted core | pair | met |
+| Pair settling, both pads within 0.1% of their final values, from the write's clock edge, break-before-make included (`pair_settling`) | at most 1000 | ns | 452 | 484 | 411 | extracted core | pair | met |
+| Pair offset, \|mean\| + 3 sigma of pad_b - pad_a with both paths on one ladder tap (`pair_offset`) | within ±12 | mV | -5.44 | -5.47 | -5.34 | extracted core, mismatch, 30 samples | pair_offset | met |
+| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | -4.38 | -5.18 | -1.32 | model | model | met |
 | Self-checking controller bench around the model: failed checks (`logic_bench`) | at most 0 | checks | 0 |  |  | Icarus | logic | met |
 | Reset test: controller output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | Icarus | logic | met |
 | Controller through the stock OpenROAD flow: routing and antenna violations (`flow_violations`) | at most 0 | violations | 0 |  |  | OpenROAD | flow | met |
 | Controller worst setup slack at the slow and fast library corners, 5% derate, 10 MHz (`flow_setup`) | at least 0 | ns | 77.3 |  |  | OpenROAD | flow | met |
 | Controller worst hold slack at the slow and fast library corners, 5% derate (`flow_hold`) | at least 0 | ns | 0.109 |  |  | OpenROAD | flow | met |
-| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.167 | 0.116 | 2.09 | extracted core | rails | met |
-| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.00696 | 0.00662 | 0.0111 | extracted core | rails | met |
-| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.904 | 0.899 | 0.956 | extracted core | rails | met |
-| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (`loop_gain_ends`) | at least 70 | dB | 81.1 | 82.8 | 70.9 | extracted core | loop | met |
-| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (`phase_margin_light`) | at least 55 | deg | 61.5 | 63.8 | 58 | extracted core | loop | met |
-| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 25 |  | extracted core | bandwidth | met (stretch) |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.431 | 0.312 | 0.784 | extracted core | rails | met |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.0259 | 0.0199 | 0.0521 | extracted core | rails | met |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.905 | 0.9 | 0.97 | extracted core | rails | met |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (`loop_gain_ends`) | at least 70 | dB | 89.3 | 89.6 | 84.3 | extracted core | loop | met |
+| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (`phase_margin_light`) | at least 55 | deg | 68.4 | 71.8 | 63.5 | extracted core | loop | met |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 30.3 |  | extracted core | bandwidth | met (stretch) |
 | Level shifter latch pull-down current over pull-up current at mid-rail (`shifter_drive`) | at least 2 |  | 5.51 | 3.91 | 6.89 | schematic | shifter | met |
 | Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (`shifter_keeper`) | at least 0.5 | V | 1.24 | 1.14 | 1.32 | schematic | shifter | met |
-| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (`powerup_sense`) | at most 2 | nA | 0.000222 | 3.82e-06 | 0.115 | extracted core | powerup | met |
-| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.00617 | 0.0032 | 0.229 | extracted core | powerup | met |
-| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.00906 | 0.00552 |  | extracted core | powerdown | met |
-| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.229 | extracted core | powerdown | met |
-| Real-number model against the transistors, 0.1% settling time of pair entry, each pad within 0.1% of its own final value (`model_pair_settling`) | within ±20 | % | -0.199 | -0.88 | 4.62 | model | model | met |
-| Static pair read of each receiver current on fixed selects, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\| (`pair_static`) | at most 12 | mV | 0.0206 | 0.0155 | 0.0486 | extracted core | isense_pair | met |
-| Static reads of every channel alone on fixed selects, both pads, worst \|pad - node\| (`read_static`) | at most 12 | mV | 0.0975 | 0.0803 | 0.166 | extracted core | isense_pair | met |
+| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (`powerup_sense`) | at most 2 | nA | 0.000221 | 3.98e-06 | 0.113 | extracted core | powerup | met |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.0164 | 0.00356 | 0.235 | extracted core | powerup | met |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.015 | 0.00712 |  | extracted core | powerdown | met |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.234 | extracted core | powerdown | met |
+| Real-number model against the transistors, 0.1% settling time of pair entry, each pad within 0.1% of its own final value (`model_pair_settling`) | within ±20 | % | -8.63 | -2.99 | -9.91 | model | model | met |
+| Static pair read of each receiver current on fixed selects, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\| (`pair_static`) | at most 12 | mV | 0.0136 | 0.0142 | 0.0191 | extracted core | isense_pair | met |
+| Static reads of every channel alone on fixed selects, both pads, worst \|pad - node\| (`read_static`) | at most 12 | mV | 0.034 | 0.032 | 0.044 | extracted core | isense_pair | met |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (`register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | system | met |
 | Whole circuit, test register B read back after each of its nine writes, wrong codes (`pair_register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | pair | met |
+| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (`ugf_spread`) | at most 1.4 |  | 1.33 | 1.35 | 1.36 | extracted core | ugf_spread | met |
+| Output stage idle current at 10% and 90% inputs over that at mid-supply, 10 pF alone (`idle_ratio`) | 0.7 to 1.4 |  | 1.17 | 1.2 | 0.948 | extracted core | idle | met |
 
 The following table gives the planted faults of the same run.
 
 | Check | Item | Status | Result |
 |---|---|---|---|
 | faults | startup_kick_wrong_node | pass | caught by spec:startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
-| faults | bias_resistor_short | pass | caught by spec:phase_margin: 30.3505 deg (at least 55) at slow cload=10p vin_frac=0.5; 18 values from 30.351 to 106.74, 3 outside |
+| faults | bias_resistor_short | pass | caught by spec:gain_error: 10.8761 % (at most 0.1) at slow; 3 values from 0.16776 to 10.876, 3 outside |
 | faults | break_one_cycle | pass | caught by spec:logic_bench: 75 checks (at most 0) at tt |
 | faults | ret_held_on_release | pass | caught by spec:logic_bench: 12 checks (at most 0) at tt |
-| faults | pair_channel_wrong_node | pass | caught by spec:read_static: 54.5362 mV (at most 12) at slow; 3 values from 46.086 to 54.536, 3 outside |
-| faults | sense_channels_swapped | pass | caught by spec:read_static: 726.008 mV (at most 12) at fast; 3 values from 594.01 to 726.01, 3 outside |
+| faults | sense_channels_swapped | pass | caught by spec:read_static: 726.027 mV (at most 12) at fast; 3 values from 594.03 to 726.03, 3 outside |
+| faults | pair_channel_wrong_node | pass | caught by spec:read_static: 54.5197 mV (at most 12) at slow; 3 values from 46.097 to 54.52, 3 outside |
 
 The following table gives the rows of `signoff run signoff/goats_core.toml --release` (signoff 1.6c, verdict PASS).
 
 | Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 77 | 80.4 | 71.1 | extracted core | core_loop | met |
+| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 78.8 | 80.3 | 75.1 | extracted core | core_loop | met |
 | LU.b, 20 um less the farthest distance from N+ outside a well to a substrate tie (`tie_distance`) | at least 0 | um | 15.3 |  |  | drawn core, own script | rules | met |
 | Wide-metal spacing on Metal1 to Metal5 and TopMetal2, least space less the rule's, capped at 2 um (`wide_metal_space`) | at least 0 | um | 2 |  |  | drawn core, own script | rules | met |
 
@@ -208,9 +230,9 @@ The following table gives the layout checks and planted faults of the same run.
 | Check | Item | Status | Result |
 |---|---|---|---|
 | drc | goats_amp_core | pass | no violation |
-| lvs | goats_amp_core | pass | 94 devices and 11 ports match |
-| pex | goats_amp_core | pass | 1988 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
-| faults | core_pair_drain_crossed | pass | caught by lvs:goats_amp_core: unmatched nets of the layout: net@(3.41,57.87) (2 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), net@(3.25,120.57) (2 sg13_hv_pmos source/drain); unmatched nets of the schematic: fold_p2 (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), fold_p1 (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain), left_top (1 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain) |
+| lvs | goats_amp_core | pass | 134 devices and 11 ports match |
+| pex | goats_amp_core | pass | 2708 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
+| faults | core_pair_drain_crossed | pass | caught by lvs:goats_amp_core: unmatched nets of the layout: net@(3.41,66.67) (2 sg13_hv_nmos source/drain, 3 sg13_hv_pmos source/drain), net@(3.25,117.37) (3 sg13_hv_pmos source/drain); unmatched nets of the schematic: fold_p2 (1 sg13_hv_nmos source/drain, 3 sg13_hv_pmos source/drain), fold_p1 (1 sg13_hv_nmos source/drain, 3 sg13_hv_pmos source/drain) |
 <!-- end of the block generated by doc/characteristics.py -->
 
 The loop gain and phase of the buffer at the three input levels are plotted below. The curves
@@ -218,8 +240,10 @@ come from the extracted core at tt into 10 pF parallel 1 kOhm, written by the de
 `plots/loop_curve.spice` (the loop bench's circuit) through `signoff sim plots/plots.toml
 loop_curve --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out build/plots/loop`, which `make
 plots` runs. The phase margins in the legend are those of the phase_margin row at tt with
-10 pF. Both input pairs conduct at mid-supply, so the unity-gain frequency there is about twice
-that at 10% and 90%.
+10 pF. Both input pairs conducted at mid-supply in that core, so the unity-gain frequency there
+was about twice that at 10% and 90%. The plot was drawn on the former core with two fixed tails
+and was not drawn again on the steered-tail core, whose unity-gain frequency at 10%, 50% and 90%
+is 15.2, 20.1 and 15.6 MHz at tt (section 10.2).
 
 ![Loop gain and phase at 10%, 50% and 90% of VDD](goats_loop.png)
 
@@ -537,7 +561,9 @@ times within 438 ns, and was not timed on its own.
 ### 9.4 Read error
 
 The table below gives the error of each method against V(t0) - V(ret), as |mean| + 3 sigma over
-30 mismatch samples of the extracted cores at each corner, in mV, from the first run of section
+30 mismatch samples of the extracted cores at each corner, taken on the former core with two
+fixed tails and not run again on the steered-tail core, whose pair_offset row reads 5.34 to 5.47
+mV against 4.84 to 5.41 mV before, in mV, from the first run of section
 9.1 (`make pair-mismatch`, deck `mismatch/pair_read.spice`). Each sample reads t0 by both
 methods at DC while t1 to t3 carry 20, 50 and 100 uA, and the table was printed by
 `plots/pair_plots.py` from that run's values.
@@ -568,7 +594,8 @@ The plot below shows both pads through the four pair reads of the pair bench at 
 draws it from the bench's curves with `plots/pair_plots.py`. Register A holds sense0 at 90% of VDD until
 register B enters the pair mode at 7 us, and pad B reads 1.5 V until then, with its bus open. The lower panel gives pad B
 less pad A against V(t_k) - V(ret), which the bench holds within 0.098 mV at the end of each
-read (pair_function_tt).
+read (pair_function_tt). The run was made on the former core with two fixed tails; the
+steered-tail core's pair bench gives 0.029 mV at tt (section 4).
 
 ![Both pads through the pair reads of 5, 20, 50 and 100 uA at tt](goats_pair_read.png)
 
@@ -651,31 +678,31 @@ built-in defaults, which are the tt column below.
 The model bench `model` of the sign-off configuration writes the file `parameters.txt` into its
 run folder at each corner, from block simulations of that corner with the extracted core and
 every other block as schematic, buffer B on the bias block's second output pair beside buffer A.
-The table below gives the parameters of `signoff sim signoff/goats.toml model --corner
-tt,slow,fast -j 2`, with the circuit each comes from. Where path
+The table below gives the parameters of the model bench in `signoff run signoff/goats.toml
+--release` of 2026-12-26, on the steered-tail core, with the circuit each comes from. Where path
 B's value differs from path A's in the fourth digit, the cell gives path A's, then path B's. The
 design note Real-number model gives the decks and measures in section 3.
 
 | Parameter | Unit | Source | tt | slow | fast |
 |---|---|---|---|---|---|
-| t_on_ns, t_off_ns | ns | whole macro, tap step (A) and pair entry (B) | 0.827, 4.087; 0.806, 3.967 | 1.169, 4.429; 1.148, 4.309 | 0.720, 4.401; 0.702, 4.272 |
-| t_on_ret_ns, t_off_ret_ns | ns | whole macro, pair entry | 0.810, 4.084 | 1.149, 4.408 | 0.710, 4.404 |
+| t_on_ns, t_off_ns | ns | whole macro, tap step (A) and pair entry (B) | 0.827, 4.087; 0.806, 3.968 | 1.169, 4.430; 1.148, 4.308 | 0.720, 4.401; 0.702, 4.272 |
+| t_on_ret_ns, t_off_ret_ns | ns | whole macro, pair entry | 0.810, 4.086 | 1.149, 4.408 | 0.709, 4.404 |
 | r_tap10_ohm, r_tap50_ohm, r_tap90_ohm | Ohm | ladder, tap impedance at 1 kHz | 9012, 24980, 9017 | 9812, 27212, 9826 | 8285, 22945, 8282 |
 | r_tg_10_ohm, r_tg_50_ohm, r_tg_90_ohm | Ohm | one transmission gate at 10%, 50% and 90% of VDD | 529, 1263, 12922 | 449, 1260, 13417 | 655, 1433, 13766 |
 | r_top_ohm, r_return_ohm | Ohm | goats_isense in the macro, 5 to 100 uA, impedance at 1 kHz | 10389, 404 | 11241, 363 | 9657, 487 |
-| c_bus_pf | pF | whole macro, bus pole (A, then B) | 0.509, 0.551 | 0.512, 0.481 | 0.509, 0.616 |
-| offset_mv | mV | each buffer, DC sweep | -0.0081 | -0.0078 | -0.0114 |
-| gain | | each buffer, DC sweep | 1.00003 | 1.00003 | 1.00004 |
-| swing_low_v, headroom_high_v | V | each buffer, DC sweep | 0.00017, 0.0868 | 0.00012, 0.0866 | 0.00209, 0.0889 |
-| ugf_10_mhz, ugf_50_mhz, ugf_90_mhz | MHz | loop bench circuit, 10 pF | 10.9, 30.4, 12.1 | 9.5, 27.3, 10.8 | 13.7, 33.2, 13.7 |
-| pm_10_deg, pm_50_deg, pm_90_deg | deg | loop bench circuit, 10 pF | 78.9, 77.2, 77.1 | 80.8, 81.6, 80.4 | 73.5, 71.1, 71.2 |
-| sr_rise_vus, sr_rise_single_vus | V/us | each buffer, 10% to 90% step | 26.6, 20.9 | 18.2, 10.9 | 43.6, 35.7 |
-| split_rise_v | V | each buffer, 10% to 90% step | 1.964 | 2.091 | 2.454 |
-| sr_fall_vus, sr_fall_single_vus | V/us | each buffer, 90% to 10% step | 17.5, 15.7 | 12.0, 10.8 | 28.0, 25.1 |
-| split_fall_v | V | each buffer, 90% to 10% step | 1.773 | 1.605 | 1.863 |
-| tail_ns | ns | each buffer, fit to the rising step's tail | 120.9 | 119.5 | 121.9 |
-| tail_fraction | | fitted so that the model's large step settles with the transistors' | 0 | 0.00099 | 0.00609, 0.00606 |
-| tail_fall_fraction | | fit to the falling step's tail, as measured | 0.00124 | 0.00151 | 0.00097 |
+| c_bus_pf | pF | whole macro, bus pole (A, then B) | 0.493; 0.482 | 0.500; 0.417 | 0.483; 0.542 |
+| offset_mv | mV | each buffer, DC sweep | -0.0147 | -0.0135 | -0.0205 |
+| gain |  | each buffer, DC sweep | 0.999998 | 1.000000 | 0.999990 |
+| swing_low_v, headroom_high_v | V | each buffer, DC sweep | 0.000431, 0.0868 | 0.000312, 0.0866 | 0.000784, 0.0889 |
+| ugf_10_mhz, ugf_50_mhz, ugf_90_mhz | MHz | loop bench circuit, 10 pF | 15.2, 20.1, 15.6 | 13.1, 17.3, 13.6 | 17.6, 22.9, 16.8 |
+| pm_10_deg, pm_50_deg, pm_90_deg | deg | loop bench circuit, 10 pF | 78.8, 86.6, 79.9 | 80.3, 89.4, 83.1 | 75.8, 79.8, 75.1 |
+| sr_rise_vus, sr_rise_single_vus | V/us | each buffer, 10% to 90% step | 15.4, 20.0 | 11.7, 13.9 | 25.2, 29.4 |
+| split_rise_v | V | each buffer, 10% to 90% step | 1.705 | 1.354 | 1.996 |
+| sr_fall_vus, sr_fall_single_vus | V/us | each buffer, 90% to 10% step | 12.8, 12.1 | 8.5, 8.1 | 21.6, 19.5 |
+| split_fall_v | V | each buffer, 90% to 10% step | 0.869 | 0.833 | 1.947 |
+| tail_ns | ns | each buffer, fit to the rising step's tail, or to the falling step's where the rise leaves none | 50.1 | 88.5 | 67.9 |
+| tail_fraction |  | fitted so that the model's large step settles with the transistors' | 0.0202 | 0.00816; 0.00821 | 0.00742; 0.00739 |
+| tail_fall_fraction |  | fit to the falling step's tail, as measured | 0.00357 | 0.00553 | 0.0021 |
 
 r_sense_ohm (1000), r_load_ohm (1000) and c_load_pf (10.34, with 0.3 pF of pad metal and 40 fF of
 route) are the bench's constants at every corner, on both paths.
@@ -703,16 +730,19 @@ read, on the whole macro with fixed selects and on the model with the same selec
 the pair is held within 0.1% of its own final value, as in the pair_settling row. It compares the
 0.1% settling times from the select clock edge. settle_error_pct and pair_settle_error_pct are
 100 x (model - transistors) / transistors, and the limit is 20% either way. The table below gives
-the figures of `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2`.
+the figures of `signoff run signoff/goats.toml --release` of 2026-12-26, on the steered-tail core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Tap step, transistors (ns) | 379.3 | 386.1 | 437.3 |
-| Tap step, model (ns) | 339.5 | 391.1 | 437.8 |
-| settle_error_pct | -10.49 | +1.30 | +0.12 |
-| Pair entry, transistors (ns) | 388.0 | 408.1 | 380.0 |
-| Pair entry, model (ns) | 387.2 | 404.5 | 397.6 |
-| pair_settle_error_pct | -0.20 | -0.88 | +4.63 |
+| Tap step, transistors (ns) | 405.4 | 456.0 | 356.6 |
+| Tap step, model (ns) | 387.6 | 432.4 | 351.9 |
+| settle_error_pct | -4.38 | -5.18 | -1.32 |
+| Pair entry, transistors (ns) | 451.7 | 484.3 | 411.4 |
+| Pair entry, model (ns) | 412.7 | 469.8 | 370.6 |
+| pair_settle_error_pct | -8.63 | -2.99 | -9.91 |
+
+The text and plot below describe the former core with two fixed tails, on which the settling
+times were 379.3 ns (tap step) and 388.0 ns (pair entry) at tt, and they were not taken again.
 
 The plot below shows the tap step at the three corners, drawn by `make plots` from the
 transistor waveform (tap.txt) and the model's trace (model_trace.txt) in each corner's run
@@ -754,7 +784,8 @@ curve stays within 0.7 uV of the line at tt and slow. At fast the first 2 mV til
 the curve lies between -4.5 and +1.9 uV there, while a line fitted from 10 mV up leaves under
 1 uV (the INL from 10 mV). What remains is the residue of each step's settling on a straight
 transfer. Above the high clip the pad holds at VDD - headroom_high_v, 87 to 89 mV under VDD.
-These are figures of the model, from the sweeps of `make plots` of 2026-12-25. The gain error
+These are figures of the model, from the sweeps of `make plots` of 2026-12-25, with the former
+core's parameters, and the sweeps were not run again with the steered-tail core's. The gain error
 agrees within 0.00001% with the gain_error row of section 4 (0.00349%, 0.00313% and 0.00551%),
 which the gain bench measures on the transistors.
 
@@ -885,17 +916,18 @@ sign-off configuration, so the amplifier core is simulated from its extraction a
 block from its schematic at the three corners of section 3, outside CI. Sources are 1 kOhm and
 the pad carries 10 pF parallel 1 kOhm plus 0.3 pF of pad metal unless a subsection says
 otherwise. The design note Characterisation gives the decks, the measures and the causes. That
-configuration holds three rows whose limits the plan sets for parts not built yet, the
-constant-gm input stage, the guarded channel and a later supply rejection mode. All three are
-missed today and stand in `signoff/pending`, and since the parts that they guard are not built
-they are not part of the sign-off configuration yet. The table below gives them, each as the
+configuration holds three rows whose limits the plan sets for parts not built yet, the guarded
+channel and a later supply rejection mode. All three are missed today and stand in
+`signoff/pending`, and since the parts that they guard are not built they are not part of the
+sign-off configuration yet. The figures of this section come from the macro with the steered-tail
+core, `make characterisation` of 2026-12-26. The table below gives the three rows, each as the
 worst of its input levels at each corner.
 
 | Row | Limit | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|
-| Rejection of VDD at pad A at 100 kHz, mid-supply input (`supply_rejection`) | at least 60 dB | 55.0 | 53.8 | 56.1 | missed |
-| -3 dB bandwidth at 10%, 30%, 50%, 70% and 90% inputs (`bandwidth_levels`) | at least 15 MHz | 11.5 | 10.0 | 13.2 | missed |
-| Stretch: the same (`bandwidth_levels_stretch`) | at least 25 MHz | 11.5 | 10.0 | 13.2 | missed (stretch) |
+| Rejection of VDD at pad A at 100 kHz, mid-supply input (`supply_rejection`) | at least 60 dB | 53.1 | 51.8 | 54.5 | missed |
+| -3 dB bandwidth at 10%, 30%, 50%, 70% and 90% inputs (`bandwidth_levels`) | at least 15 MHz | 10.8 | 8.9 | 13.8 | missed |
+| Stretch: the same (`bandwidth_levels_stretch`) | at least 25 MHz | 10.8 | 8.9 | 13.8 | missed (stretch) |
 
 ### 12.1 Supply rejection
 
@@ -905,12 +937,13 @@ crosstalk --corner tt,slow,fast -j 2`. The figure is -20 log10 |v(pad) / v(vdd)|
 
 | Frequency | tt (dB) | slow (dB) | fast (dB) |
 |---|---|---|---|
-| 10 kHz | 75.0 | 73.8 | 76.1 |
-| 100 kHz | 55.0 | 53.8 | 56.1 |
-| 1 MHz | 35.0 | 33.9 | 36.1 |
+| 10 kHz | 73.1 | 71.8 | 74.4 |
+| 100 kHz | 53.1 | 51.8 | 54.5 |
+| 1 MHz | 33.2 | 31.9 | 34.5 |
 
-The rejection falls 20 dB a decade and stands about 6 dB above the buffer's loop gain, so it
-misses 60 dB at 100 kHz by about 5 dB at every corner.
+The rejection falls 20 dB a decade, so it misses 60 dB at 100 kHz by 5.5 to 8.2 dB. The
+steered-tail core's lower unity-gain frequency at mid-supply takes about 2 dB from the former
+core's figures.
 
 ### 12.2 Bandwidth against input level
 
@@ -920,19 +953,20 @@ below gives in MHz, from `signoff sim characterisation/characterisation.toml ban
 
 | Input (% of VDD) | tt | slow | fast |
 |---|---|---|---|
-| 10 | 13.7 | 11.5 | 20.8 |
-| 20 | 44.6 | 13.4 | 59.7 |
-| 30 | 54.4 | 61.6 | 58.2 |
-| 40 | 44.8 | 34.4 | 54.6 |
-| 50 | 40.1 | 31.8 | 49.4 |
-| 60 | 33.5 | 24.7 | 41.4 |
-| 70 | 12.7 | 10.2 | 24.6 |
-| 80 | 13.1 | 9.8 | 14.8 |
-| 90 | 11.5 | 10.0 | 13.2 |
+| 10 | 18.4 | 15.5 | 22.4 |
+| 20 | 19.3 | 16.4 | 23.3 |
+| 30 | 19.9 | 16.9 | 24.0 |
+| 40 | 40.8 | 17.3 | 47.0 |
+| 50 | 20.8 | 17.7 | 27.4 |
+| 60 | 19.9 | 15.4 | 24.8 |
+| 70 | 10.8 | 8.9 | 18.7 |
+| 80 | 11.9 | 10.4 | 12.8 |
+| 90 | 12.8 | 11.1 | 13.8 |
 
-Near VSS only the PMOS input pair conducts and the buffer's own bandwidth falls, and from about
-60% of VDD up only the transmission gate's PMOS conducts and the channel's pole falls to 11 to
-18 MHz. The mid-supply row of section 4 (`bandwidth`) is met at every corner. The plot below was
+The steered tail holds the buffer's own bandwidth within 15 to 28 MHz from 10% to 90% at every
+corner, but for a peak near the hand-over at 40% at tt and fast. From about 60% of VDD up only the
+transmission gate's PMOS conducts, and the channel's pole falls to 11.5 to 28.5 MHz, which sets
+the figure there until the guarded channel is built. The mid-supply row of section 4 (`bandwidth`) is met at every corner. The plot below was
 drawn by `python3 plots/bandwidth_levels.py` from the curves that the same run wrote, with
 15 MHz and the 25 MHz stretch marked.
 
@@ -952,15 +986,15 @@ from the select's crossing of VDDL / 2 until the node stays within 0.1 mV of its
 
 | Source | Corner | Closing, peak (mV) | Closing, charge (fC) | Closing, recovery (ns) | Opening, peak (mV) | Opening, charge (fC) | Opening, recovery (ns) |
 |---|---|---|---|---|---|---|---|
-| 1 kOhm | tt | 23.1 | -4.35 | 11.3 | 7.9 | 4.18 | 4.9 |
-| 1 kOhm | slow | 13.4 | -3.86 | 11.2 | 7.4 | 3.73 | 4.6 |
-| 1 kOhm | fast | 30.7 | -4.89 | 11.8 | 9.5 | 4.65 | 5.6 |
-| 100 kOhm | tt | 259 | -4.43 | 200 | 246 | 4.03 | 11.6 |
-| 100 kOhm | slow | 228 | -3.93 | 194 | 226 | 3.61 | 11.6 |
-| 100 kOhm | fast | 287 | -4.99 | 204 | 256 | 4.43 | 12.4 |
+| 1 kOhm | tt | 23.3 | -4.38 | 9.4 | 8.0 | 4.21 | 4.9 |
+| 1 kOhm | slow | 13.7 | -3.87 | 8.9 | 7.4 | 3.75 | 4.6 |
+| 1 kOhm | fast | 30.9 | -4.96 | 9.4 | 9.5 | 4.71 | 5.6 |
+| 100 kOhm | tt | 259 | -4.46 | 205 | 246 | 4.04 | 11.6 |
+| 100 kOhm | slow | 228 | -3.94 | 205 | 226 | 3.62 | 11.6 |
+| 100 kOhm | fast | 287 | -5.04 | 213 | 257 | 4.44 | 12.4 |
 
 Closing lifts the node and opening drops it. The charge on closing includes the bus's return from
-the break-before-make gap, 13 to 21 mV below the node. A node with capacitance of its own takes
+the break-before-make gap, 12 to 19 mV below the node. A node with capacitance of its own takes
 the same charge with a smaller peak.
 
 ### 12.4 Pad shorted while enabled
@@ -971,10 +1005,10 @@ run of section 12.1. The recovery runs from the release of the short until the p
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Current out of the pad, shorted to VSS (mA) | 109.4 | 87.8 | 128.7 |
-| Current into the pad, shorted to VDD (mA) | 69.5 | 61.7 | 72.1 |
-| Recovery to 0.1% after the short to VSS (ns) | 248 | 302 | 190 |
-| Recovery to 0.1% after the short to VDD (ns) | 118 | 159 | 81 |
+| Current out of the pad, shorted to VSS (mA) | 107.7 | 86.6 | 125.0 |
+| Current into the pad, shorted to VDD (mA) | 68.9 | 61.2 | 71.0 |
+| Recovery to 0.1% after the short to VSS (ns) | 223 | 242 | 177 |
+| Recovery to 0.1% after the short to VDD (ns) | 212 | 266 | 166 |
 
 The macro has no pad current limit, so a short draws the output devices' full current through the
 series resistor for as long as it lasts. A limit near 10 mA is planned as a later mode.
@@ -994,16 +1028,16 @@ capacitance doubles.
 | 0.5 fF, estimate | 102.9 | 102.9 | 102.3 |
 
 The table below gives the crosstalk between the two paths at 1 MHz, from the run of section
-11.1, on the whole analog macro with static selects. The first two cases read as attenuation, the
+12.1, on the whole analog macro with static selects. The first two cases read as attenuation, the
 last three as pad A's response against pad B's.
 
 | Case | tt (dB) | slow (dB) | fast (dB) |
 |---|---|---|---|
-| Pad A reads a sense node carrying the signal, pad B below it | 161.6 | 160.6 | 161.3 |
+| Pad A reads a sense node carrying the signal, pad B below it | 166.7 | 167.0 | 166.5 |
 | Pair mode, signal on an off sense node, pad B below it | 205.0 | 206.9 | 202.0 |
 | Pair mode, ripple on the t0 current, pad A against pad B | -28.2 | -29.8 | -26.0 |
 | Pair mode, the same, ret against pad B | -28.2 | -29.8 | -26.0 |
-| Pair mode, the same, pad A less ret against pad B | -56.9 | -57.7 | -55.0 |
+| Pair mode, the same, pad A less ret against pad B | -52.5 | -53.0 | -51.4 |
 
 The schematic couples the two paths only through the shared reference and enable, with ideal
 supplies, so the first two figures bound what the netlist holds and not the crosstalk of the

@@ -509,3 +509,239 @@ The p2 rule of the plan was not evaluated by hand; the loop bench at the fast co
 degrees at 10 pF after section 10) stands for it. Every figure in sections 4 to 8 comes from the
 schematic, and every figure in section 10 from the extracted core. The figures of the drawn core, from its extraction, are in the layout note (Amplifier
 core layout, section 5).
+
+## 12 Constant-gm input stage
+
+The core now carries the input stage of Architecture, section 11, with the fixes of findings G1
+and G3 (GOATS plan review, review of the constant-gm input stage and the guarded channel). Every
+figure in this section comes from the schematic core before it was drawn, and every signoff run
+below carries `--schematic`. The drawn core's figures stand in the README's results and in the
+datasheet, section 4.
+
+### 12.1 Design
+
+**Tail and current switch.** One PMOS tail of nine reference units, 84 uA at tt, feeds the PMOS
+pair. The current switch xsw, eight units of the PMOS pair's own 32/1 um, sits beside the pair on
+the tail node with its gate at vsw. It is twice one pair half at the same length, so it reaches
+the pair's current density, and half the tail, at an input equal to vsw. Its current feeds a 1:1
+NMOS mirror, xsteer to xtail_n, whose output is the NMOS pair's tail. Both pairs keep their units,
+W and L (finding G3).
+
+**Sink at the mirror.** The pairs run in moderate inversion, so their gm over current is highest
+where each carries half the tail, and the sum of their gm peaks at the hand-over. A sink of one
+reference current, xdead, takes 9.3 uA of the switch current ahead of the mirror, so from the
+hand-over up the NMOS pair carries the tail less 11%. That lowers the peak against the ends and,
+with the Miller networks below, holds the phase margin into 10 pF alone at the hand-over (section
+12.3). Below the hand-over the sink holds steer at VSS.
+
+**Top sources.** Each top source is a fixed part of five reference units, 46 uA at tt, and a
+tracking part. A one-eighth NMOS copy of the mirror, xcopy_n, feeds the PMOS diode xtrack, which
+xtrk1 and xtrk2 mirror 1:4, so each top source gains about half the NMOS tail. The branches then
+carry 48 to 50 uA at tt at every input level (finding G1). A trickle of 0.5 uA, xtkeep, holds the
+tracking mirror near its threshold while the NMOS tail is off. The fixed part is above the plan's
+30 uA because it sets the slew wherever one side of the summing stage cuts off (section 12.3).
+
+**Hand-over level.** vsw is an NMOS diode near the NMOS pair's density at the hand-over, on a 59
+kOhm rppd resistor and fed with the reference current. The stack is referred to VSS, so the level
+follows the NMOS threshold, and the drop across the resistor follows the reference, which an rppd
+resistor sets as well. The following table gives the hand-over level and the margin of each tail
+above its saturation voltage there, from operating points of the closed buffer into 10 pF parallel
+1 kOhm. The window runs from the hand-over less the NMOS tail's margin to the hand-over plus the
+PMOS tail's margin. The figures come from scratch decks in plain ngspice, outside the
+configuration. At every corner the switch carries half the tail within 1 mV of vsw.
+
+| Corner | MOS, VDD, temperature | Tail (uA) | vsw (V) | NMOS tail margin (V) | PMOS tail margin (V) | Window (V) |
+|---|---|---|---|---|---|---|
+| tt | tt, 3.3 V, 27 C | 83.7 | 1.356 | 0.42 | 0.69 | 0.93 to 2.05 |
+| slow | ss, 2.97 V, -40 C | 62.9 | 1.310 | 0.35 | 0.45 | 0.96 to 1.76 |
+| fast | ff, 3.63 V, 125 C | 121.1 | 1.483 | 0.56 | 0.87 | 0.92 to 2.35 |
+| ss_hot | ss, 2.97 V, 125 C | 88.0 | 1.459 | 0.49 | 0.35 | 0.97 to 1.81 |
+| ff_hot_low | ff, 2.97 V, 125 C | 115.6 | 1.438 | 0.53 | 0.42 | 0.91 to 1.86 |
+| tt_cold | tt, 3.3 V, -40 C | 74.1 | 1.308 | 0.38 | 0.72 | 0.93 to 2.03 |
+| tt_hot | tt, 3.3 V, 125 C | 102.4 | 1.467 | 0.52 | 0.61 | 0.95 to 2.08 |
+
+The window at slow reaches down to 0.96 V, against the plan's estimate of 1.27 V, as the NMOS
+pair's gate-source voltage at the hand-over is 0.84 V there. The hand-over stays 0.35 V or more
+inside both edges in every case. It rises by about 0.15 V from -40 C to 125 C, as the resistor's
+drop grows with the reference faster than the diode's voltage falls.
+
+**Class-AB control and left source.** xab_p at 12 um and xab_n at 4.8 um put the output stage's
+idle at 0.37 mA at tt with a mid-supply input and no load, below the former 0.43 mA, to pay for
+the steered tail. In the left branch xfl_p, 50/1 um, carries the branch and xfl_n, 1/2 um, under a
+tenth of it, so left_top stays within 0.1 V of gp at idle and stays a low-impedance node at every
+input level (section 12.3).
+
+**Compensation.** The gp network is 1.35 pF with 3.5 kOhm, zero near 34 MHz, and the gn network
+2.28 pF with 2.7 kOhm, zero near 26 MHz, against 1.5 pF with 3.2 kOhm and 2.0 pF with 4.8 kOhm
+before. Into 10 pF parallel 1 kOhm the output stage has the most gain near mid-supply, and there
+the zeros now lift the crossover less than before, which holds its spread over the input range.
+
+**Current.** The following table gives the supply current at tt. The buffer figures come from a
+scratch transient in plain ngspice of goats_bias and one buffer with a mid-supply input and no
+load, averaged from 8 to 10 us over the core's and the output stage's own supplies, with each core
+in turn, outside the configuration. The macro figure is `signoff sim signoff/goats.toml quiescent --corner
+tt --schematic -j 2`.
+
+| Figure | Former core | This core |
+|---|---|---|
+| Core (mA) | 0.239 | 0.333 |
+| Output stage idle (mA) | 0.429 | 0.369 |
+| One buffer, core and output stage (mA) | 0.668 | 0.702 |
+| Whole macro with both buffers, iq_ma (mA) | 1.405 | 1.472 |
+
+At a mid-supply input the tail's 84 uA runs through the switch to VSS, and the top sources carry
+the fixed 92 uA and about 83 uA of tracking current, which flows on through the NMOS pair. The
+copy branch takes 10.5 uA, the hand-over stack 9.3 uA, the cascode gate branches 4.7 uA each and
+the class-AB reference stacks 36 uA. The cascode gate branches run at half the reference to save
+current.
+
+### 12.2 Figures at each corner
+
+The following table gives every row through the buffer on the schematic core. The runs are
+`signoff sim signoff/goats.toml gain bandwidth rails quiescent startup loop ugf_spread idle
+--corner tt,slow,fast --schematic -j 2`, `offset --corner tt,slow,fast --schematic --samples 30
+--at vin_frac=0.1,0.5,0.9 -j 2`, `powerdown powerup leakage --corner tt,slow,fast --schematic -j
+2`, `isense_pair --corner tt,slow,fast --schematic -j 2`, and `system`, `pair` and `model` each
+with `--corner tt --schematic -j 1`. The loop figures
+are the worst of the six cases of vin_frac and cload, or the value named.
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| gain_error_pct | 0.00017 | 0.00001 | 0.0010 | gain |
+| offset_mv at 10%, 50%, 90% | 3.38, 4.32, 4.30 | 3.28, 4.18, 4.29 | 3.49, 4.33, 4.38 | offset |
+| offset_mv sigma at 10%, 50%, 90% | 1.11, 1.42, 1.41 | 1.08, 1.37, 1.41 | 1.14, 1.42, 1.43 | offset |
+| f3db_mhz | 20.6 | 17.6 | 27.2 | bandwidth |
+| f3db_mhz at 125 C | | 29.1 | | bandwidth |
+| pm_deg, worst of six | 80.2 | 81.7 | 76.9 | loop |
+| pm_deg into 10 pF alone, worst of three | 70.6 | 74.0 | 65.6 | loop |
+| loop_gain_db at 10%, 90% | 89.3, 94.6 | 89.6, 96.5 | 84.3, 87.9 | loop |
+| ugf_mhz at 10%, 50%, 90% and the hand-over | 15.3, 20.5, 16.0, 20.6 | 13.3, 17.6, 13.9, 18.1 | 17.8, 23.3, 17.2, 23.4 | ugf_spread |
+| ugf_spread | 1.343 | 1.368 | 1.359 | ugf_spread |
+| handover_v | 1.356 | 1.310 | 1.483 | ugf_spread |
+| idle_mid_ma | 0.369 | 0.256 | 0.560 | idle |
+| idle_ratio at 10%, 90% | 0.94, 1.17 | 0.94, 1.20 | 0.95, 1.14 | idle |
+| rail_low_error_mv | 0.43 | 0.31 | 0.78 | rails |
+| rail_high_error_mv | 0.026 | 0.020 | 0.052 | rails |
+| rail_top_error_mv | 0.90 | 0.90 | 0.97 | rails |
+| iq_ma | 1.472 | | | quiescent |
+| start_us | 1.020 | 1.027 | 1.010 | startup |
+| idd_ua in power-down, worst of three pad levels | 0.0075 | 0.0049 | 0.238 | powerdown |
+| sense_na and idd_ua with VDDL off | 0.0002, 0.0043 | 0.0000, 0.0026 | 0.118, 0.235 | powerup |
+| leak_na | | | 1.78 | leakage |
+| pair_error_mv and read_error_mv, static | 0.014, 0.034 | 0.014, 0.032 | 0.019, 0.044 | isense_pair |
+| settle_ns and read_error_mv | 399, 0.033 | | | system |
+| pair settle_ns and pair_error_mv | 438, 0.029 | | | pair |
+| settle_error_pct and pair_settle_error_pct | -5.5, -4.5 | | | model |
+
+Every row listed is met at every corner it ran at, and the stretch offset row (6 mV) as well. The
+locked stretch bandwidth row (25 MHz) is met at fast alone (section 12.4).
+
+The following table gives the same benches at the crossings, from `signoff sim
+crossings/crossings.toml loop ugf_spread idle gain bandwidth --corner
+ss_hot,ff_hot_low,tt_cold,tt_hot --schematic -j 2`.
+
+| Figure | ss_hot | ff_hot_low | tt_cold | tt_hot |
+|---|---|---|---|---|
+| pm_deg into 10 pF alone, worst of three | 69.8 | 58.2 | 70.2 | 66.1 |
+| loop_gain_db at 10%, 90% | 84.4, 84.9 | 83.7, 85.7 | 91.3, 99.1 | 85.1, 87.3 |
+| ugf_mhz at 10%, 50%, 90% and the hand-over | 11.6, 16.0, 10.5, 15.6 | 17.0, 22.7, 15.0, 22.1 | 16.4, 21.5, 17.6, 22.1 | 14.3, 19.4, 13.5, 19.0 |
+| ugf_spread | 1.524 | 1.513 | 1.348 | 1.441 |
+| idle_ratio at 10%, 90% | 0.93, 1.10 | 0.93, 1.09 | 0.94, 1.21 | 0.94, 1.12 |
+| f3db_mhz | 29.1 | 44.5 | 21.0 | 29.9 |
+
+The phase margin into 1 kOhm is 65.5 degrees or more and the gain error 0.00092% or less at the
+four crossings. The loop gain at 10% at ff, 125 C and 2.97 V is 83.7 dB, against 69.5 dB on the
+former extracted core.
+
+The phase-margin rows take 10%, 50% and 90% alone. Into 10 pF alone at the hand-over input the
+margin is 61.5 degrees at fast and 60.2 degrees at ff_hot_low, from the loop bench's deck in plain
+ngspice with vin_frac at the hand-over, outside the configuration.
+
+The following table gives the slew at slow for a step from 10% to 90% of VDD through one channel
+into 10 pF parallel 1 kOhm, and back, in V/us over each span of the pad voltage, from a scratch
+deck in plain ngspice with each core in turn, outside the configuration.
+
+| Span (V) | 0.4 to 0.8 | 0.8 to 1.2 | 1.2 to 1.6 | 1.6 to 2.0 | 2.0 to 2.4 | 2.4 to 2.6 |
+|---|---|---|---|---|---|---|
+| Rising, this core | 12.3 | 12.3 | 10.3 | 12.1 | 13.7 | 10.2 |
+| Falling, this core | 8.1 | 8.9 | 11.4 | 9.2 | 8.7 | 11.9 |
+| Rising, former core | 22.7 | 18.9 | 16.7 | 16.3 | 11.6 | 8.3 |
+| Falling, former core | 10.7 | 11.1 | 11.4 | 11.6 | 12.3 | 14.9 |
+
+From 20% to 80% of the step the average is 11.8 V/us rising and 9.5 V/us falling, and the pad is
+within 2.4 mV of its final value 229 ns and 272 ns after the input step, against 193 ns and 245 ns
+for the former core in the same deck.
+
+### 12.3 Design failures
+
+**Current of the plan's sizing.** The plan's tail of 100 to 110 uA with fixed parts of 30 uA gave
+1.80 mA for the macro at tt (112 uA tail, 32 uA fixed parts, scratch run of the quiescent deck),
+over the 1.6 mA row. Above the hand-over the tail's current runs to VSS through the switch while
+the NMOS pair draws the same current again from the top sources, so the input stage takes about
+twice the tail plus both fixed parts. The plan's budget compared this with the former currents at
+a 10 uA reference and counted the NMOS tail twice. The fix is a tail of nine reference units,
+cascode gate branches at half the reference and the output idle re-centred to 0.37 mA, which gives
+1.472 mA.
+
+**Operating point at low inputs.** At slow and 10% the loop deck's operating point failed to
+converge and its figures came out empty, because with the switch off steer carried only leakage
+and sat at an undefined level near 0.46 V. A 0.5 uA trickle into steer fixed it first. The sink
+xdead now holds steer at VSS below the hand-over.
+
+**Hand-over stack at half current.** With the stack at half the reference (103 kOhm) the loop
+deck's operating point failed at slow and -40 C with 90% and 95% inputs. The stack now runs at the
+full reference with 59 kOhm.
+
+**Left floating source.** With xfl_n at the former 4/1 um, left_top fell from 2.43 V to 0.91 V
+above the hand-over at tt and xfl_p turned off, because the mirror node sits near gn and xfl_n
+took the whole branch in triode. With xfl_n at 2.5/1 um left_top followed gp, but xfl_p at 15 um
+then carried under 1 uA at 90%, left_top became a slow node in the mirror's signal path, and the
+crossover at slow and 90% fell from 14.4 to 11.9 MHz (scratch runs of the ugf_spread deck). With xfl_n at 1/2 um and xfl_p at 50 um, xfl_p now carries
+the branch at every level.
+
+**Phase margin into 10 pF alone at the hand-over.** With no sink and the gn network at 2.1 pF with
+1.9 kOhm, chosen for the spread, the margin into 10 pF alone was 54.5 degrees at fast with the
+hand-over input and 51.7 degrees at ff_hot_low with 50% (which lies at that crossing's hand-over),
+and the spread was 1.36 (scratch runs of the loop deck), since the
+pairs' gm peaks at the hand-over. The sink xdead now lowers the peak by taking one reference
+current, and the gn network went to 2.28 pF with 2.7 kOhm and the gp network to 1.35 pF, which
+gives 61.5 and 58.2 degrees with the spread held at 1.37 or less.
+
+**Slew stall at the hand-over.** With the sink in place the rising step slowed to 4 V/us between
+1.6 V and 2.0 V at slow. With the NMOS tail off, the tracking mirror's diode drifted to VDD and
+took about 0.1 us to come down once the NMOS tail started, and the NMOS pair starved both branches
+meanwhile. The trickle xtkeep and the tracking mirror at L = 1.5 um give 12.1 V/us over that span.
+
+**Slew with the plan's fixed part.** With fixed parts of 3.5 reference units the slew at slow was
+8.9 V/us rising from 2.0 V to 2.5 V. The NMOS pair, fully steered, draws its tail from one top
+source, which carries only the fixed part and half the tail, so that branch cuts off and the other
+slews at about twice the fixed part. Below the hand-over the falling step is limited by the fixed
+part in the same way. The fixed parts are now 5 reference units, paid for by the idle. The falling
+step stays under 10 V/us in parts (section 12.2).
+
+### 12.4 Not met and not run
+
+The spread of the crossover frequency is 1.44 to 1.52 at tt_hot, ff_hot_low and ss_hot, over the
+plan's 1.4. At those crossings the 90% input's crossover is the lowest, because the output PMOS
+sources 2.7 to 3.0 mA there with under 0.3 V across it and loses gain into 1 kOhm. The ratio of
+the 50% to the 90% crossover alone, where the NMOS pair carries the same tail, is 1.52 at ss_hot,
+so the input stage's steering alone cannot hold 1.4 there.
+
+The bandwidth at mid-supply is 20.6, 17.6 and 27.2 MHz against 40.1, 31.8 and 49.4 MHz for the
+former extracted core. At the sign-off corners mid-supply lies 0.17 V or more above the hand-over,
+so one pair carries the tail less the sink there, where both pairs conducted before. The locked
+stretch row of 25 MHz is missed at tt and slow, and the own stretch row at ss, 125 C holds at 29.1
+MHz.
+
+The falling slew at slow is 8.1 to 9.2 V/us over three spans, under the plan's 10 V/us. Settling
+at tt is 399 ns against the 1000 ns row. The offset is 4.4 mV at most over 30 samples, against 3.4
+mV for the former extracted core, within the 6 mV stretch row.
+
+With the planted fault bias_resistor_short applied to a copy of goats_bias, the phase margin of
+the six cases is 84.7 to 111 degrees at tt, slow and fast, so the phase_margin row no longer
+catches it, while the gain error is 2.56%, 10.9% and 0.17% (`signoff sim signoff/goats.toml gain
+--corner tt,slow,fast --schematic -j 2` on a patched copy of the tree). The fault therefore aims at
+the gain_error row.
+
+Not run on this core are system, pair and the model bench at slow and fast, pair_offset, shifter,
+the extraction with every row on the drawn core, and a whole `signoff run`.

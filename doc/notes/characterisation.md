@@ -9,6 +9,11 @@ the drawn core's extraction and every other block from its schematic, at the sig
 slow and fast, while CI never runs it. Sources are 1 kOhm and pads carry 10 pF parallel 1 kOhm plus
 0.3 pF of pad metal unless a section says otherwise.
 
+The figures and causes of this note were taken on the former core with two fixed tails, before
+the steered tail of the constant-gm input stage (Amplifier, section 12), and were not taken again
+on that core. The datasheet, section 12, gives the figures of the built core from `make
+characterisation` of 2026-12-26.
+
 Three own rows stand in the same configuration, from limits that the architecture sets for later
 work (Architecture, sections 12 and 14). All three are missed today, as sections 1 and 2 give.
 

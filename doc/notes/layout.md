@@ -4,59 +4,80 @@
 
 The core goats_amp_core is drawn by one Magic script, `layout/goats_amp_core.tcl`, from the
 kit's device generators. The device sizes, unit counts and fingers stand in one table at the
-top of the script, beside the row plan and the Miller branches. Every transistor is split into
-units, and every unit is a generated sg13_hv_nmos or sg13_hv_pmos with its own guard ring (a p+
-ring on VSS for NMOS, an n+ ring in the n-well on VDD for PMOS). The rings of neighbouring
-units share their vertical strips, so each row is one ladder of tap rings. A ring separates
-every NMOS unit from every PMOS unit. The widest NMOS unit ring is 10.8 um across, so no N+
-diffusion outside a well lies more than 5.4 um from a substrate tie (LU.b allows 20 um).
+top of the script, beside the row plan, the Miller branches and the hand-over resistor. Every
+transistor is split into units, and every unit is a generated sg13_hv_nmos or sg13_hv_pmos
+with its own guard ring (a p+ ring on VSS for NMOS, an n+ ring in the n-well on VDD for PMOS).
+The rings of neighbouring units share their vertical strips, so each row is one ladder of tap
+rings. A ring separates every NMOS unit from every PMOS unit. The widest NMOS unit ring is
+10.8 um across, so no N+ diffusion outside a well lies more than 5.4 um from a substrate tie
+(LU.b allows 20 um).
 
 Seven rows are stacked from the bottom, three NMOS rows and then four PMOS rows. Source and
 drain stripes rise on Metal2 to horizontal Metal3 tracks in the channel above their row, and
-gates fall on Metal2 to tracks in the channel below. Every net on more than one track, and
-every port, has a vertical Metal4 spine right of the rows, and the ports are labelled on the
-spines (out on its Metal2 rail). The two Miller capacitors and their rppd resistors sit right
-of the spines, each beside the cascode row whose drains are its output gate. The gn network
-(2.0 pF, 4.8 kOhm) is larger than the gp network (1.5 pF, 3.2 kOhm), and the column and both
-resistors are placed by the wider capacitor, so the top-plate tabs clear the spines and both
-resistors end on one output rail.
+gates fall on Metal2 to tracks in the channel below. Every net on more than one track, every
+port and the probed net vsw has a vertical Metal4 spine right of the rows. The ports are
+labelled on their spines (out on its Metal2 rail), and vsw is labelled on its spine without a
+port, so that the extraction keeps the name a bench probes. The two Miller capacitors and their
+rppd resistors sit right of the spines, each beside the cascode row whose drains are its output
+gate. The gn capacitor (39 um square) is wider than the gp capacitor (30 um square), and the
+column and both resistors (10 um and 13 um long, 1 um wide) are placed by the wider one, so the
+top-plate tabs clear the spines and both resistors end on one output rail.
+
+The hand-over resistor xvsw_r (rppd, 1 um by 230 um, no bend) stands upright left of the rows,
+on the substrate without a ring like the Miller resistors. Its upper end lands on a VSS track
+added to the channel above the top row, and its lower end, below the bottom row, rises on
+Metal2 beside the resistor to the vsw_low track above row 2, where the source of xvsw_dio
+ends. The resistor is longer than the rows are high, so it sets the height of the cell.
 
 The rows are listed below, bottom to top, with the height of their tallest unit.
 
 | Row | Units | Finger width (um) | Height (um) |
 |---|---|---|---|
 | 1 | bottom mirror xbot1, xbot2 | 18 | 21.1 |
-| 2 | NMOS cascodes xcasn1, xcasn2, then the tail xtail_n | 12 | 15.1 |
-| 3 | NMOS input pair, then the small NMOS devices | 1 to 12 | 15.1 |
-| 4 | PMOS input pair, then the small PMOS devices | 1 to 16 | 19.8 |
-| 5 | PMOS cascodes xcasp1, xcasp2 | 12.5 | 16.3 |
-| 6 | top sources xtop1, xtop2 | 35 | 38.8 |
-| 7 | tail xtail_p, reference xbp, sources xcn_src and xsn_src | 20 | 23.8 |
+| 2 | NMOS cascodes xcasn1, xcasn2, then the NMOS bias, keeper, class-AB, hand-over and power-down devices | 1 to 12 | 15.1 |
+| 3 | NMOS input pair, then the NMOS tail mirror xsteer, xtail_n and its copy xcopy_n | 12 | 15.1 |
+| 4 | PMOS input pair between the halves of the current switch xsw | 16 | 19.8 |
+| 5 | PMOS cascodes xcasp1, xcasp2, then the small PMOS devices | 1 to 12.5 | 16.3 |
+| 6 | fixed top sources xtop1, xtop2, tracking top sources xtrk1, xtrk2, then xtrack and xfl_p | 15 to 25 | 28.8 |
+| 7 | tail xtail_p, reference xbp, sources xcn_src, xsn_src and xvsw_src | 20 | 23.8 |
 
-The cell measures 172 um by 210 um, and `signoff run signoff/goats_core.toml -j 3` of
-2026-12-25 gives goats_amp_core.area_um2 = 36020.
+Row 6 is the widest, 127.5 um. The cell measures 216.9 um by 231.2 um, and `signoff run
+signoff/goats_core.toml --release` of 2026-12-26 gives
+goats_amp_core.area_um2 = 50149.
+
+The hand-over diode xvsw_dio, 42 um in all, is one unit of four 10.5 um fingers in the schematic
+and the drawing, which keeps row 2 at the 12 um fingers of its cascodes.
 
 ## 2 Matched groups
 
 Each matched pair is split into four equal units per device, placed in one row as
-A B B A B A A B, so both devices have their centroid at the middle of the row. A one-finger
-dummy of the same finger width and length stands at each end of the row, with gate, drain and
-source on the rail. The table below gives the split of each matched group.
+A B B A B A A B, so both devices have their centroid at the middle of the group. A one-finger
+dummy of the same finger width and length stands at each end of the group, with gate, drain
+and source on the rail. The table below gives the split of each matched group.
 
 | Group | A | B | Unit W/L (um) | Fingers a unit | Row |
 |---|---|---|---|---|---|
 | NMOS input pair | xin_np | xin_nn | 24/1.5 | 2 | 3 |
+| NMOS tail mirror | xsteer | xtail_n | 24/2 | 2 | 3 |
 | PMOS input pair | xin_pp | xin_pn | 32/1 | 2 | 4 |
 | bottom mirror | xbot1 | xbot2 | 36/4 | 2 | 1 |
 | NMOS cascodes | xcasn1 | xcasn2 | 24/0.6 | 2 | 2 |
 | PMOS cascodes | xcasp1 | xcasp2 | 50/0.5 | 4 | 5 |
-| top sources | xtop1 | xtop2 | 70/3 | 2 | 6 |
+| fixed top sources | xtop1 | xtop2 | 50/3 | 2 | 6 |
+| tracking top sources | xtrk1 | xtrk2 | 30/1.5 | 2 | 6 |
 
-The schematic of the core lists the same units as separate instances, and the twelve dummies
-as instances with every terminal on the rail, so LVS compares unit with unit and each unit
-has its own mismatch draw. The total W of every device is the sized one. The tails xtail_n
-(two units) and xtail_p (five units) and the second class-AB source xsn_src (two units) stand
-beside their rows' pairs without interdigitation.
+The NMOS tail mirror is interleaved as a pair, so the 1:1 ratio between the steered current
+and the NMOS tail holds under a linear gradient, and its one-finger copy xcopy_n (12/2 um)
+stands at its end. The current switch xsw has eight units of the PMOS pair's unit, four on each
+side of the pair inside the row's two dummies, so the switch and the pair share one centroid
+and the pair's outer units see switch units of the same size as neighbours. The tracking
+diode xtrack stands beside the tracking group.
+
+The schematic of the core lists the same units as separate instances, and the sixteen dummies,
+named xdummy1 to xdummy8 by group as the script names them, as instances with every terminal
+on the rail, so LVS compares unit with unit and each unit has its own mismatch draw. The total
+W of every device is the sized one. The tail xtail_p (nine units) and the second class-AB
+source xsn_src (two units) stand in the top row without interdigitation.
 
 ## 3 Commands
 
@@ -76,23 +97,25 @@ The following commands gave the figures of this note.
 
 ## 4 Sign-off of the drawn core
 
-`signoff run signoff/goats_core.toml -j 3` of 2026-12-25 ends SIGNOFF PASS. The kit's KLayout
-deck finds no error (antenna and density rules are not run), LVS matches, and Magic's extraction
-holds 1988 fF of wiring capacitance
+`signoff run signoff/goats_core.toml --release` of 2026-12-26
+ends SIGNOFF PASS. The kit's KLayout deck finds no error (antenna and density rules are not
+run), LVS matches, and Magic's extraction holds 2708 fF of wiring capacitance
 (goats_amp_core.wiring_fF). The planted fault `tests/faults/core_pair_drain_crossed.patch`,
-which puts the inn half of the NMOS pair on its partner's drain, is caught by LVS.
+which puts the inn half of the NMOS pair on its partner's drain, is caught by LVS. The rule
+script gives a tie distance of 4.74 um (margin 15.26 um) and a spacing margin of 2.00 um, the
+cap of its search.
 
 The locked row core_phase_margin, the loop around the extracted core with the output stage,
 bias, mux and channel as schematics, gives the phase margins below in degrees.
 
 | Load, input | tt | slow | fast |
 |---|---|---|---|
-| 1 pF, 10% | 86.1 | 87.1 | 83.0 |
-| 1 pF, 50% | 89.0 | 92.0 | 84.7 |
-| 1 pF, 90% | 80.1 | 83.1 | 74.8 |
-| 10 pF, 10% | 78.9 | 80.8 | 73.5 |
-| 10 pF, 50% | 77.2 | 81.6 | 71.1 |
-| 10 pF, 90% | 77.0 | 80.4 | 71.2 |
+| 1 pF, 10% | 86.4 | 87.1 | 84.4 |
+| 1 pF, 50% | 93.1 | 94.7 | 88.0 |
+| 1 pF, 90% | 83.6 | 86.4 | 79.4 |
+| 10 pF, 10% | 78.8 | 80.3 | 75.8 |
+| 10 pF, 50% | 86.6 | 89.4 | 79.8 |
+| 10 pF, 90% | 79.9 | 83.1 | 75.1 |
 
 ## 5 Extracted figures against the schematic
 

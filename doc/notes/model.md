@@ -126,8 +126,10 @@ from 55% to 25% falling. Where the rising slope stays above that mean up to 75%,
 between the pairs merges with the approach to the final value, and the split is the end of the
 search band.
 
-tail_ns is an exponential fitted to the log of the rising step's error, from 100 ns after the
-last time the error exceeds half of the 0.1% band until it falls under a hundredth of the band.
+tail_ns is an exponential fitted to the log of the rising step's error, from 50 ns after the
+last time the error exceeds half of the 0.1% band until it falls under a hundredth of the band or
+changes sign. Where the rising step leaves too few points for the fit, its tail is too small to
+matter, and the falling step's time constant stands in (section 9).
 tail_fraction is then bisected until the model, run on the same step by `model/large_step.sv`
 (path B on t0 with the deck's 1 kOhm as its source), settles to 0.1% at the same time as the
 transistors. The rising amplitude is fitted this way because the error that the exponential
@@ -365,6 +367,18 @@ compared with `==` in an if-else chain.
 **Split level at the fast corner.** The first split measure required the local slope to fall to
 the mean of the two rates inside its band, and stopped at the fast corner, where it does not
 (section 3).
+
+### 9.1 Tail fit on the steered-tail core
+
+On the steered-tail core the model bench stopped at every corner with "tail too short to fit"
+(`signoff run signoff/goats.toml --release` of 2026-12-26, before the fix). The rise leaves its
+linear settling within 50 ns, so 100 ns after the last large error the tail was already under a
+hundredth of the band at tt and fast, and at slow the rise rings through the band and its tail
+changes sign there. The fit now starts 50 ns after the last large error, and where the rise still
+leaves too few points the falling step's time constant stands in. The model then agrees within
+5.2% on the tap step and 9.9% on pair entry at every corner. tests/model_bench_test.py holds a
+short tail that the former start missed, a step with no tail, and a flat line, which must fail as
+a missing step.
 
 ## 10 Open items
 
