@@ -229,8 +229,9 @@ class Slew(unittest.TestCase):
 
 class Tail(unittest.TestCase):
 
-    def test_amplitude_and_time_constant(self):
-        # 2 V step with a fast part (5 ns) and a slow tail of -2 mV, 120 ns
+    @staticmethod
+    def step(tail, tail_tau):
+        """2 V step at 100 ns with a fast part (5 ns) and a slow tail."""
         times, values = [], []
         for index in range(30000):
             when = index * 0.1e-9
@@ -238,38 +239,29 @@ class Tail(unittest.TestCase):
                 value = 0.0
             else:
                 age = when - 100e-9
-                value = 2.0 - 2.0 * math.exp(-age / 5e-9) - 2e-3 * math.exp(-age / 120e-9)
+                value = 2.0 - 2.0 * math.exp(-age / 5e-9) + tail * math.exp(-age / tail_tau)
             times.append(when)
             values.append(value)
+        return times, values
+
+    def test_amplitude_and_time_constant(self):
+        # slow tail of -2 mV, 120 ns
+        times, values = self.step(-2e-3, 120e-9)
         amplitude, tau = measure.tail_fit(times, values, 100e-9, 2.9e-6, 2e-3)
         self.assertAlmostEqual(amplitude * 1e3, -2.0, delta=0.02)
         self.assertAlmostEqual(tau * 1e9, 120.0, delta=1.0)
 
     def test_short_tail(self):
-        # 2 V step, slow tail of -0.2 mV and 80 ns, under a hundredth of the
-        # 2 mV band 184 ns after the step
-        times, values = [], []
-        for index in range(30000):
-            when = index * 0.1e-9
-            if when < 100e-9:
-                value = 0.0
-            else:
-                age = when - 100e-9
-                value = 2.0 - 2.0 * math.exp(-age / 5e-9) - 0.2e-3 * math.exp(-age / 80e-9)
-            times.append(when)
-            values.append(value)
+        # slow tail of -0.2 mV and 80 ns, under a hundredth of the 2 mV band
+        # 184 ns after the step
+        times, values = self.step(-0.2e-3, 80e-9)
         amplitude, tau = measure.tail_fit(times, values, 100e-9, 2.9e-6, 2e-3)
         self.assertAlmostEqual(amplitude * 1e3, -0.2, delta=0.01)
         self.assertAlmostEqual(tau * 1e9, 80.0, delta=2.0)
 
     def test_no_tail(self):
         # a single 5 ns pole leaves nothing to fit
-        times, values = [], []
-        for index in range(30000):
-            when = index * 0.1e-9
-            value = 0.0 if when < 100e-9 else 2.0 - 2.0 * math.exp(-(when - 100e-9) / 5e-9)
-            times.append(when)
-            values.append(value)
+        times, values = self.step(0.0, 120e-9)
         with self.assertRaises(measure.ShortTail):
             measure.tail_fit(times, values, 100e-9, 2.9e-6, 2e-3)
 
