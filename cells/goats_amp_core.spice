@@ -25,7 +25,7 @@ xcp_dio   casc_p  casc_p  vdd      vdd  sg13_hv_pmos w=8u    l=3u             ; 
 * class-AB reference stacks
 xsp_snk   class_p ibn     vss      vss  sg13_hv_nmos w=16u   l=4u   ng=2      ; twice the reference
 xsp_ab    class_p class_p rep_p    vdd  sg13_hv_pmos w=10u   l=1u             ; copy of ab_p
-xsp_out   rep_p   rep_p   vdd      vdd  sg13_hv_pmos w=50u   l=0.5u ng=5      ; output PMOS / 17
+xsp_out   rep_p   rep_p   vdd      vdd  sg13_hv_pmos w=100u  l=0.5u ng=10     ; output PMOS / 17
 xsn_src_1 class_n ibp     vdd      vdd  sg13_hv_pmos w=40u   l=3u   ng=2      ; twice the reference in two units
 xsn_src_2 class_n ibp     vdd      vdd  sg13_hv_pmos w=40u   l=3u   ng=2
 xsn_ab    class_n class_n rep_n    vss  sg13_hv_nmos w=4u    l=1u             ; copy of ab_n
@@ -76,12 +76,12 @@ xsw_7     steer   vsw     tail_p   vdd  sg13_hv_pmos w=32u   l=1u   ng=2
 xsw_8     steer   vsw     tail_p   vdd  sg13_hv_pmos w=32u   l=1u   ng=2
 
 * NMOS tail mirror, 1:1, with a one-eighth copy for the top sources
-* A fixed sink takes one reference current from the switch, so from the
-* hand-over up the NMOS pair carries the tail less 11%. At the hand-over, where
+* A fixed sink takes two reference currents from the switch, so from the
+* hand-over up the NMOS pair carries the tail less 22%. At the hand-over, where
 * both pairs run at their highest gm over current, that lowers the peak of the
 * crossover frequency and raises the light-load phase margin. At low inputs
 * the sink holds steer at VSS.
-xdead     steer   ibn     vss      vss  sg13_hv_nmos w=8u    l=4u             ; the reference, 11% of the tail
+xdead     steer   ibn     vss      vss  sg13_hv_nmos w=16u   l=4u   ng=2      ; twice the reference, 22% of the tail
 xsteer_1  steer   steer   vss      vss  sg13_hv_nmos w=24u   l=2u   ng=2      ; 192 um2 in four units, 0.19 V saturation at tt
 xsteer_2  steer   steer   vss      vss  sg13_hv_nmos w=24u   l=2u   ng=2
 xsteer_3  steer   steer   vss      vss  sg13_hv_nmos w=24u   l=2u   ng=2
@@ -178,7 +178,7 @@ xab_n     gp      class_n gn       vss  sg13_hv_nmos w=4.8u  l=1u             ; 
 xcm_p     gp      miller_p  cap_cmim w=30u   l=30u                            ; 1.35 pF
 xrm_p     miller_p out vss  rppd w=1u l=13u b=0                               ; 3.5 kOhm, zero near 34 MHz
 xcm_n     gn      miller_n  cap_cmim w=39u   l=39u                            ; 2.28 pF
-xrm_n     miller_n out vss  rppd w=1u l=10u b=0                               ; 2.7 kOhm, zero near 26 MHz
+xrm_n     miller_n out vss  rppd w=1u l=12u b=0                               ; 3.2 kOhm, zero near 22 MHz
 
 * power-down
 xoff_bn   ibn     enb     vss      vss  sg13_hv_nmos w=1u    l=0.6u

@@ -4,12 +4,12 @@
 .subckt goats_out gp gn out pad vdd vss
 
 * push-pull pair
-* The core's replicas (50 um PMOS, 6 um NMOS, each at twice the reference
+* The core's replicas (100 um PMOS, 6 um NMOS, each at twice the reference
 * current) set the idle current, and with no load both devices carry the
 * same current. The NMOS takes the larger ratio because light-load phase
 * margin gains more from NMOS width than from PMOS width at the same idle
 * current.
-xout_p   out gp vdd vdd sg13_hv_pmos w=850u l=0.5u ng=85    ; 17 x replica, 0.43 mA idle at tt
+xout_p   out gp vdd vdd sg13_hv_pmos w=1700u l=0.5u ng=170  ; 17 x replica, 2.7 mA into 1 kOhm with 0.3 V across
 xout_n   out gn vss vss sg13_hv_nmos w=162u l=0.6u ng=18    ; 27 x replica, lifts gn for the cascodes
 
 * series resistor to the pad

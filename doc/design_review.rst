@@ -326,10 +326,10 @@ marks the cases whose parts are not built yet.
        input level. The build's fixed part is 46 uA, not the plan's 30 uA,
        since it sets the slew, and the tail is 84 uA, since the plan's 100 to
        110 uA drew 1.80 mA.
-     - own row idle_ratio at 10% and 90% (0.94 to 1.20 over the three corners);
-       quiescent row (1.472 mA at tt); phase_margin_light at 10%, 50% and 90%
-       (63.5 degrees at worst, fast), signoff run signoff/goats.toml --release
-       of 2026-12-26
+     - own row idle_ratio at 10% and 90% (0.93 to 1.21 over the three corners);
+       quiescent row (1.470 mA at tt); phase_margin_light at 10%, 50% and 90%
+       (63.2 degrees at worst, fast), signoff run signoff/goats.toml --release
+       of 2026-12-26 after the crossing changes (Amplifier, section 12.5)
    * - G2
      - The guarded channel's T2 leaks at its bus-side diffusions, and the
        nominal leakage bench misses the channel current at a 3-sigma offset,
@@ -345,9 +345,10 @@ marks the cases whose parts are not built yet.
      - moderate
      - The gate area stays as built, and the spread is held at 1.4 over 10%,
        50%, 90% and the hand-over input.
-     - own row ugf_spread (1.33 to 1.36 over the three corners, signoff run
-       signoff/goats.toml --release of 2026-12-26); at three hot crossings it
-       reads 1.44 to 1.53, which stands in signoff/pending
+     - own row ugf_spread (1.24 to 1.25 over the three corners, signoff run
+       signoff/goats.toml --release of 2026-12-26); 1.23 to 1.36 at the four
+       core crossings (GOATS crossings, section 4), after a larger sink, a
+       larger output PMOS and a retuned gn network (Amplifier, section 12.5)
    * - G4
      - goats_out's proposed row is set by the core's loop, and a
        capacitance-only extraction gives a resistor block's DC figures as its

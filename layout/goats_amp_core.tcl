@@ -19,7 +19,7 @@ set device_table {
     xcn_dio   n     casc_n    casc_n   vss         2    4      1     1
     xcp_snk   n     casc_p    ibn      vss         4    4      1     1
     xsp_snk   n     class_p   ibn      vss        16    4      1     2
-    xdead     n     steer     ibn      vss         8    4      1     1
+    xdead     n     steer     ibn      vss        16    4      1     2
     xtkeep    n     track     ibn      vss         1    8      1     1
     xsn_ab    n     class_n   class_n  rep_n       4    1      1     1
     xsn_out   n     rep_n     rep_n    vss         6    0.6    1     1
@@ -48,7 +48,7 @@ set device_table {
     xvsw_src  p     vsw       ibp      vdd        40    3      1     2
     xcp_dio   p     casc_p    casc_p   vdd         8    3      1     1
     xsp_ab    p     class_p   class_p  rep_p      10    1      1     1
-    xsp_out   p     rep_p     rep_p    vdd        50    0.5    1     5
+    xsp_out   p     rep_p     rep_p    vdd       100    0.5    1    10
     xfl_p     p     mirror    class_p  left_top   50    1      1     2
     xab_p     p     gn        class_p  gp         12    1      1     1
     xoff_bp   p     ibp       en       vdd         1    0.5    1     1
@@ -61,7 +61,7 @@ set device_table {
 #        branch  top   cap_w  cap_l  res_w  res_l
 set miller_table {
     p       gp    30     30     1      13
-    n       gn    39     39     1      10
+    n       gn    39     39     1      12
 }
 
 # hand-over stack resistor, left of the rows, low end on its net's track and
@@ -109,13 +109,13 @@ set channel_gap   0.8
 set guard_margin  0.8
 
 # ---------------------------------------------------------------- helpers
-proc snap {value} {
+proc grid_snap {value} {
     global grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [grid_snap $x1]um [grid_snap $y1]um [grid_snap $x2]um [grid_snap $y2]um
     paint $layer
 }
 
@@ -211,6 +211,21 @@ proc generate_rppd {name width length} {
     generate $name sg13g2::rppd_draw $parameters
 }
 
+# rppd cell, with its R1 end and bbox
+proc resistor_cell {name width length} {
+    generate_rppd $name $width $length
+    return [list [label_position $name R1] [fixed_bbox $name]]
+}
+
+# instance in the core, its origin at x y
+proc place {cell x y instance} {
+    load goats_amp_core -silent
+    box values 0 0 0 0
+    units microns
+    getcell $cell child 0 0 parent $x $y
+    identify $instance
+}
+
 proc mos_generator {type} {
     if {$type eq "n"} {return sg13g2::sg13_hv_nmos_draw}
     return sg13g2::sg13_hv_pmos_draw
@@ -278,7 +293,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         }
         set core_height [expr {max($core_height, $probed($probe))}]
     }
-    set ring_height($row) [snap [expr {$core_height + 2 * $guard_margin}]]
+    set ring_height($row) [grid_snap [expr {$core_height + 2 * $guard_margin}]]
     foreach entry $row_entries($row) {
         lassign $entry - type - - - finger_width length fingers
         set probe [cell_name probe_${type}_${finger_width}_${length}_$fingers]
@@ -335,7 +350,7 @@ for {set row 0} {$row <= $row_count} {incr row} {
     set channel_bottom($row) $y
     set y [expr {$y + $channel_gap + $tracks * $track_pitch + $channel_gap}]
     if {$row < $row_count} {
-        set row_center($row) [snap [expr {$y + $ring_height($row) / 2.0}]]
+        set row_center($row) [grid_snap [expr {$y + $ring_height($row) / 2.0}]]
         set y [expr {$y + $ring_height($row)}]
     }
 }
@@ -349,7 +364,7 @@ proc track_y {channel net part} {
         set index [lsearch -exact [lrange $tracks $channel_split($channel) end] $net]
         incr index $channel_split($channel)
     }
-    return [snap [expr {$channel_bottom($channel) + $channel_gap + ($index + 0.5) * $track_pitch}]]
+    return [grid_snap [expr {$channel_bottom($channel) + $channel_gap + ($index + 0.5) * $track_pitch}]]
 }
 
 # units side by side, guard rings sharing their vertical strips
@@ -360,7 +375,7 @@ for {set row 0} {$row < $row_count} {incr row} {
     foreach entry $row_entries($row) unit $row_units($row) {
         lassign $entry instance type drain gate source finger_width length fingers
         lassign $unit_geometry($unit) ring_width unit_height gate_y
-        set center [snap [expr {$x + $ring_width / 2.0}]]
+        set center [grid_snap [expr {$x + $ring_width / 2.0}]]
         box values 0 0 0 0
         getcell $unit child 0 0 parent $center $row_center($row)
         identify $instance
@@ -431,18 +446,11 @@ for {set row 0} {$row < $row_count} {incr row} {
 # Metal2 to its net's track, which runs out to it.
 lassign $bias_resistor name low_net high_net res_w res_l
 set resistor [cell_name res_${res_w}_$res_l]
-generate_rppd $resistor $res_w $res_l
-set res_end [label_position $resistor R1]
-set res_bbox [fixed_bbox $resistor]
-
-load goats_amp_core -silent
-box values 0 0 0 0
-units microns
+lassign [resistor_cell $resistor $res_w $res_l] res_end res_bbox
 set high_y [track_y $row_count $high_net below]
-set res_center_y [snap [expr {$high_y - [lindex $res_end 1]}]]
-set res_x [snap [expr {-4.0 - [lindex $res_bbox 2]}]]
-getcell $resistor child 0 0 parent $res_x $res_center_y
-identify $name
+set res_center_y [grid_snap [expr {$high_y - [lindex $res_end 1]}]]
+set res_x [grid_snap [expr {-4.0 - [lindex $res_bbox 2]}]]
+place $resistor $res_x $res_center_y $name
 via via2 $res_x $high_y $via_size
 track_reach $row_count below $high_net $res_x
 
@@ -453,7 +461,7 @@ for {set channel 1} {$channel <= $row_count} {incr channel} {
 }
 if {$channel > $row_count} {error "$low_net: no track for the resistor's low end"}
 set low_y [expr {$res_center_y - [lindex $res_end 1]}]
-set jog_x [snap [expr {$res_x + [lindex $res_bbox 2] + 1.5}]]
+set jog_x [grid_snap [expr {$res_x + [lindex $res_bbox 2] + 1.5}]]
 set track [track_y $channel $low_net below]
 hwire metal2 $low_y $res_x [expr {$jog_x + $via_size / 2.0}] $via_size
 vwire metal2 $jog_x [expr {$low_y - $via_size / 2.0}] [expr {$track + $via_size / 2.0}] $via_size
@@ -470,7 +478,7 @@ foreach key [array names track_left] {
 set spine_x [expr {$array_right + 2.0}]
 foreach net [lsort [array names net_tracks]] {
     if {[llength $net_tracks($net)] > 1 || [lsearch -exact [concat $ports $probes] $net] >= 0} {
-        set spine($net) [snap $spine_x]
+        set spine($net) [grid_snap $spine_x]
         set spine_x [expr {$spine_x + $spine_pitch}]
     }
 }
@@ -511,19 +519,12 @@ foreach {branch top cap_w cap_l res_w res_l} $miller_table {
     dict set parameters l $cap_l
     generate $capacitor sg13g2::cap_cmim_draw $parameters
     set resistor [cell_name res_${res_w}_$res_l]
-    generate_rppd $resistor $res_w $res_l
-    set res_end [label_position $resistor R1]
-    set res_bbox [fixed_bbox $resistor]
+    lassign [resistor_cell $resistor $res_w $res_l] res_end res_bbox
 
-    load goats_amp_core -silent
-    box values 0 0 0 0
-    units microns
-    getcell $capacitor child 0 0 parent $miller_x $center_y
-    identify xcm_$branch
+    place $capacitor $miller_x $center_y xcm_$branch
     set plate_half [expr {$cap_w / 2.0 + 0.8}]
     set resistor_x [expr {$miller_x + $cap_widest / 2.0 + 6.8}]
-    getcell $resistor child 0 0 parent $resistor_x $center_y
-    identify xrm_$branch
+    place $resistor $resistor_x $center_y xrm_$branch
 
     # top plate tab and stack to Metal3, then to the spine
     set tab_x [expr {$miller_x - $plate_half - 2.5}]
@@ -568,14 +569,14 @@ foreach net $ports {
         set y [expr {$spine_low($net) + 0.3}]
         set layer metal4
     }
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    box values [grid_snap [expr {$x - 0.1}]]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$x + 0.1}]]um [grid_snap [expr {$y + 0.1}]]um
     label $net center $layer
     port make
 }
 foreach net $probes {
     set x $spine($net)
     set y [expr {$spine_low($net) + 0.3}]
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    box values [grid_snap [expr {$x - 0.1}]]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$x + 0.1}]]um [grid_snap [expr {$y + 0.1}]]um
     label $net center metal4
 }
 

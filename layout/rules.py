@@ -124,9 +124,11 @@ def space_margins_um(layout, top):
             if wide.is_empty():
                 continue
             found_wide = True
+            # Shielding is off, since a wide line's own edges coincide with its
+            # metal edges and would hide it from a wide neighbour.
             pairs = metal.separation_check(
                 wide, round((space + SEARCH_UM) / dbu), False, db.Metrics.Projection,
-                None, round(run / dbu) + 1, None)
+                None, round(run / dbu) + 1, None, False)
             for pair in pairs.each():
                 margin = pair.distance() * dbu - space
                 if worst is None or margin < worst:

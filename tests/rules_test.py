@@ -22,6 +22,8 @@ KNOWN = [
     ("metal2_space_021", "space_margin_um",               -0.03),
     ("metal1_space_023", "metal1_wide_space_margin_um",    0.01),
     ("metal1_space_021", "metal1_wide_space_margin_um",   -0.01),
+    ("wide_wide_025",    "space_margin_um",                0.01),
+    ("wide_wide_023",    "space_margin_um",               -0.01),
     ("space_023_020",    "space_margin_um",               -0.04),
     ("space_020_023",    "space_margin_um",               -0.04),
     ("short_run",        "space_margin_um",                2.0),

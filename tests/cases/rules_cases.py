@@ -84,6 +84,14 @@ def space_at(layer, space):
     return layout
 
 
+def wide_wide(space):
+    # Two wide lines face each other, so each is the other's wide neighbour.
+    layout, cell = tied()
+    box(cell, layout, METAL2, 0, 0, 1, 5)
+    box(cell, layout, METAL2, 1 + space, 0, 2 + space, 5)
+    return layout
+
+
 def space_two(first, second):
     layout, cell = tied()
     wide_pair(cell, layout, METAL2, 0, first)
@@ -125,6 +133,8 @@ CASES = {
     "metal2_space_021": lambda: space_at(METAL2, 0.21),
     "metal1_space_023": lambda: space_at(METAL1, 0.23),
     "metal1_space_021": lambda: space_at(METAL1, 0.21),
+    "wide_wide_025":    lambda: wide_wide(0.25),
+    "wide_wide_023":    lambda: wide_wide(0.23),
     "space_023_020":    lambda: space_two(0.23, 0.20),
     "space_020_023":    lambda: space_two(0.20, 0.23),
     "short_run":        short_run,

@@ -86,24 +86,24 @@ margin is the worst of its six cases.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 0.1 | 0.00017 | 0.00001 | 0.0010 | extracted core |
-| Offset (mV) | within 12 | 3.27 | 3.23 | 3.27 | extracted core, mismatch |
-| Offset, stretch (mV) | within 6 | 3.27 | 3.23 | 3.27 | extracted core, mismatch |
-| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 20.8 | 17.7 | 27.4 | extracted core |
-| Phase margin (deg) | at least 55 | 78.8 | 80.3 | 75.1 | extracted core |
-| Settling to 0.1% (ns) | at most 1000 | 406 | 457 | 357 | whole circuit, extracted core |
-| Read error, function_tt and function (mV) | at most 12 | 0.033 | 0.032 | 0.045 | whole circuit, extracted core |
+| Gain error (%) | at most 0.1 | 0.00003 | 0.00010 | 0.0012 | extracted core |
+| Offset (mV) | within 12 | 3.09 | 3.10 | 3.05 | extracted core, mismatch |
+| Offset, stretch (mV) | within 6 | 3.09 | 3.10 | 3.05 | extracted core, mismatch |
+| -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 20.5 | 17.3 | 27.4 | extracted core |
+| Phase margin (deg) | at least 55 | 80.4 | 83.1 | 75.7 | extracted core |
+| Settling to 0.1% (ns) | at most 1000 | 422 | 451 | 369 | whole circuit, extracted core |
+| Read error, function_tt and function (mV) | at most 12 | 0.029 | 0.029 | 0.033 | whole circuit, extracted core |
 | 10% tap ratio error (% of VDD) | within 0.4 | +0.024 | +0.018 | +0.033 | whole circuit, extracted core |
-| 50% tap ratio error (% of VDD) | within 0.4 | -0.004 | -0.008 | +0.001 | whole circuit, extracted core |
-| 90% tap ratio error (% of VDD) | within 0.4 | -0.031 | -0.035 | -0.031 | whole circuit, extracted core |
+| 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.001 | whole circuit, extracted core |
+| 90% tap ratio error (% of VDD) | within 0.4 | -0.031 | -0.034 | -0.031 | whole circuit, extracted core |
 | Off-channel leakage (nA) | at most 2, fast only | | | 1.78 | schematic |
-| Quiescent current, both paths biased (mA) | at most 1.6, tt only | 1.472 | | | extracted core, rest schematic |
+| Quiescent current, both paths biased (mA) | at most 1.6, tt only | 1.470 | | | extracted core, rest schematic |
 | Reference start-up (us) | at most 5 | 1.020 | 1.027 | 1.010 | schematic |
-| Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.029 | 0.029 | 0.043 | whole circuit, extracted core |
-| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 452 | 484 | 411 | whole circuit, extracted core |
-| Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.44 | 5.47 | 5.34 | extracted core, mismatch |
-| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 78.8 | 80.3 | 75.1 | extracted core |
-| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -4.38 | -5.18 | -1.32 | model against the whole macro, extracted core |
+| Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.025 | 0.026 | 0.033 | whole circuit, extracted core |
+| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 454 | 469 | 405 | whole circuit, extracted core |
+| Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.18 | 5.17 | 5.17 | extracted core, mismatch |
+| Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 80.4 | 83.1 | 75.7 | extracted core |
+| Model against transistors, 0.1% settling of the tap step (%) | within 20 | -3.84 | +1.63 | -1.86 | model against the whole macro, extracted core |
 | Controller testbench, failed checks | 0 | 0 | | | Icarus, model at its typical parameters |
 | Controller reset test, unknown output bits | 0 | 0 | | | Icarus |
 | Controller flow, routing and antenna violations | 0 | 0 | | | OpenROAD, routed block |
@@ -118,36 +118,36 @@ the locked stretch row of 25 MHz is missed at tt and slow (Amplifier, section 12
 
 | Own row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.43 | 0.31 | 0.78 | extracted core |
-| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.026 | 0.020 | 0.052 | extracted core |
-| Read at VDD into 100 kOhm (mV) | at most 12 | 0.91 | 0.90 | 0.97 | extracted core |
-| Loop gain at 10% and 90% into 1 kOhm (dB), loop_gain_ends | at least 70 | 89.3 | 89.6 | 84.3 | extracted core |
-| Phase margin into 10 pF alone (deg), phase_margin_light | at least 55 | 68.4 | 71.8 | 63.5 | extracted core |
-| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 30.3 | | extracted core |
+| Read at 0 V into 1 kOhm (mV) | at most 12 | 0.37 | 0.26 | 1.15 | extracted core |
+| Read at VDD - 0.25 V into 1 kOhm (mV) | at most 12 | 0.019 | 0.015 | 0.039 | extracted core |
+| Read at VDD into 100 kOhm (mV) | at most 12 | 0.78 | 0.77 | 0.83 | extracted core |
+| Loop gain at 10% and 90% into 1 kOhm (dB), loop_gain_ends | at least 70 | 90.6 | 91.0 | 83.7 | extracted core |
+| Phase margin into 10 pF alone (deg), phase_margin_light | at least 55 | 68.4 | 72.0 | 63.2 | extracted core |
+| -3 dB bandwidth at 125 C (MHz), stretch | at least 25 | | 28.2 | | extracted core |
 | Shifter pull-down over pull-up | at least 2 | 5.5 | 3.9 | 6.9 | schematic |
 | Shifter keeper hand-over margin (V) | at least 0.5 | 1.24 | 1.14 | 1.32 | schematic |
 | Sense-node current, VDD up with VDDL off (nA) | at most 2 | 0.0002 | 0.000004 | 0.113 | extracted core, rest schematic |
-| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.016 | 0.004 | 0.235 | extracted core, rest schematic |
-| VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.015 | 0.007 | 0.234 | extracted core, rest schematic |
+| VDD current, VDD up with VDDL off (uA) | at most 5 | 0.017 | 0.004 | 0.400 | extracted core, rest schematic |
+| VDD current in power-down, pads at 0, VDD/2, VDD (uA) | at most 1 (tt, slow), 5 (fast) | 0.015 | 0.007 | 0.399 | extracted core, rest schematic |
 | Test register A read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
 | Test register B read back, wrong codes | 0 | 0 | 0 | 0 | whole circuit, extracted core |
 | Static pair read on fixed selects (mV), pair_static | at most 12 | 0.014 | 0.014 | 0.019 | whole macro without the controller, extracted core |
-| Static single reads on fixed selects, both pads (mV), read_static | at most 12 | 0.034 | 0.032 | 0.044 | whole macro without the controller, extracted core |
-| Unity-gain frequency, largest over smallest of 10%, 50%, 90% and the hand-over, ugf_spread | at most 1.4 | 1.33 | 1.35 | 1.36 | extracted core |
-| Output stage idle at 10% and 90% over mid-supply, idle_ratio | 0.7 to 1.4 | 0.94 to 1.17 | 0.94 to 1.20 | 0.95 to 1.14 | extracted core |
-| Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -8.63 | -2.99 | -9.91 | model against the whole macro, extracted core |
+| Static single reads on fixed selects, both pads (mV), read_static | at most 12 | 0.029 | 0.029 | 0.034 | whole macro without the controller, extracted core |
+| Unity-gain frequency, largest over smallest of 10%, 50%, 90% and the hand-over, ugf_spread | at most 1.4 | 1.25 | 1.24 | 1.25 | extracted core |
+| Output stage idle at 10% and 90% over mid-supply, idle_ratio | 0.7 to 1.4 | 0.93 to 1.18 | 0.93 to 1.21 | 0.94 to 1.15 | extracted core |
+| Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -4.50 | -3.33 | -8.24 | model against the whole macro, extracted core |
 | LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
-| Wide-metal spacing margin, own script (um) | at least 0 | 2.00 (cap) | | | drawn core |
+| Wide-metal spacing margin, own script (um) | at least 0 | 0.46 | | | drawn core |
 
 The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS. It
-covers 50,149 um2 (goats_amp_core.area_um2) and carries 2,708 fF of extracted wiring. The
+covers 50,149 um2 (goats_amp_core.area_um2) and carries 2,724 fF of extracted wiring. The
 whole circuit is every analog block in transistors with the controller's source running in
 ngspice through d_cosim. The readable range into 1 kOhm is 0 V to VDD - 0.25 V. The second pad,
 its benches and its two read methods are described in the note [Second pad](doc/notes/pair.md).
 
 The real-number model `model/goats_model.sv` carries both paths and takes each path's
 parameters from block simulations that the model bench makes at each corner. Its 0.1% settling
-time lies within 6% of the transistors' on the tap step and within 10% on pair entry at every
+time lies within 4% of the transistors' on the tap step and within 9% on pair entry at every
 corner. `make linearity` sweeps path A over the full range in 1 mV steps and the pair over the
 full range of one receiver current, and writes `doc/linearity.md`. The controller passes its
 self-checking testbench around the model and its reset test in Icarus, and routes through the
@@ -159,7 +159,7 @@ The sign-off run catches each of the seven planted faults. The following table l
 |---|---|---|
 | startup_kick_wrong_node | the reference's start-up device on the wrong node | startup, 20 us at tt |
 | sense_channels_swapped | sense channels 2 and 3 crossed in mux A of the macro netlist | read_static, 594 to 726 mV |
-| bias_resistor_short | the reference resistor drawn at half its length, so every current of the macro runs high | gain_error, 0.17% to 10.9% |
+| bias_resistor_short | the reference resistor drawn at half its length, so every current of the macro runs high | gain_error, 2.14% at tt and 10.5% at slow (0.097% at fast) |
 | break_one_cycle | one clock cycle of break-before-make on bus A in the controller | logic_bench, 75 failed checks |
 | ret_held_on_release | sel_ret opened one edge late on release from the pair mode in the controller | logic_bench, 12 failed checks |
 | pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | read_static, 46.1 to 54.5 mV |
@@ -167,26 +167,27 @@ The sign-off run catches each of the seven planted faults. The following table l
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
 outside CI, and `doc/crossings.md` records every figure with the command that made it, from
-`make crossings` of 2026-12-25 on the former core, and the amplifier core's shortest benches on
-the steered-tail core from `make crossings-core` of 2026-12-26 at ss, ff and tt at 125 C and tt at
--40 C. On the steered-tail core the loop gain at 10% at ff, 125 C and 2.97 V reads 83.7 dB. The
-unity-gain frequency's spread reads 1.53, 1.52 and 1.44 at the three hot crossings against the
-1.4 of ugf_spread, and the phase margin into 10 pF alone 54.8 degrees at ff, 125 C and 2.97 V
-against 55, and both stand in `signoff/pending`. The quiescent current, which the specification
-takes at the typical corner alone, is largest at the fast corner, 2.17 mA, which the datasheet
-gives as the macro's maximum supply current (section 3).
+`make crossings` of 2026-12-26, and the amplifier core's shortest benches from the commands of
+`make crossings-core` of 2026-12-26 at ss, ff and tt at 125 C and tt at -40 C. At those four the
+unity-gain frequency's spread reads 1.23 to 1.36 against the 1.4 of ugf_spread and the phase
+margin into 10 pF alone 57.8 degrees or more against 55. Both had missed on the core as first
+drawn (1.53 and 54.8 degrees), and a larger sink at the NMOS tail mirror, an output PMOS of twice
+the width with its replica, and a gn zero resistor of 3.2 kOhm met them, at the cost of slew
+(Amplifier, section 12.5). The quiescent current, which the specification takes at the typical
+corner alone, is largest at the fast corner, 2.17 mA, which the datasheet gives as the macro's
+maximum supply current (section 3).
 
 The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
 conditions, electrical characteristics, test register timing, power-up order, the tester's
 procedures for a receiver current read (the pair and two reads of pad B, with their errors at 5,
 20, 50 and 100 uA over mismatch) and its self-test with the ladder taps on either pad.
 
-The two runs above ended with the following last lines. `signoff/pending` still holds five
-rows of the project's own, each with its reason and figure, and CI prints that list. Two are the
-crossing misses above. Two are limits that the plan sets for parts not built yet, the bandwidth
-at 10% to 90% inputs and a supply rejection of 60 dB at 100 kHz, whose figures stand in the
-datasheet, section 12, from benches outside CI. The fifth is a find in the plan's current budget
-for the steered tail, which the project can't edit.
+The two runs above ended with the following last lines. `signoff/pending` still holds three
+rows of the project's own, each with its reason and figure, and CI prints that list. Two are
+limits that the plan sets for parts not built yet, the bandwidth at 10% to 90% inputs and a
+supply rejection of 60 dB at 100 kHz, whose figures stand in the datasheet, section 12, from
+benches outside CI. The third is a find in the plan's current budget for the steered tail, which
+the project can't edit.
 
 ```
 SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals

@@ -37,36 +37,36 @@ abs(mean) + 3 sigma of 5 samples, which spreads more than the 30 samples of sign
 
 | Row | Limit | Unit | View named | slow | ss_hot | ff_hot_low | sf_cold | fs_cold | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain error, slope between inputs at 10% and 90% of VDD (extracted amplifier, nominal devices) | at most 0.1 | % | schematic | 0.0031324 | 0.0078743 | 0.0081261 | 0.0022461 | 0.0022658 | 0.0030578 | 0.0042416 |
-| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 31.8 | 25.047 | 43.255 | 53.499 | 52.441 | 55.629 | 29.37 |
-| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 31.8 | 25.047 | 43.255 | 53.499 | 52.441 | 55.629 | 29.37 |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 80.385 | 78.155 | 69.745 | 77.932 | 78.229 | 70.657 | 75.782 |
+| Gain error, slope between inputs at 10% and 90% of VDD (extracted amplifier, nominal devices) | at most 0.1 | % | schematic | 9.8578e-05 | 0.00067421 | 0.00088232 | 8.3582e-06 | 1.13e-05 | 0.00012349 | 0.00131 |
+| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 17.349 | 28.21 | 41.492 | 21.599 | 22.046 | 47.944 | 16.077 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 17.349 (missed) | 28.21 | 41.492 | 21.599 (missed) | 22.046 (missed) | 47.944 | 16.077 (missed) |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 83.115 | 72.322 | 63.351 | 82.044 | 81.75 | 68.698 | 82.464 |
 | Off-channel leakage into a sensed node, 125 C, fast corner (schematic) | at most 2 | nA | schematic | 6.5543e-05 | 0.23904 | 1.4736 | 0.0033848 | 0.00011545 | 6.5543e-05 | 1.784 |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 1.0217 | 1.4541 | 1.9311 (missed) | 1.3128 | 1.296 | 1.3676 | 1.5574 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 1.06 | 1.4544 | 1.9416 (missed) | 1.3698 | 1.3565 | 1.397 | 1.6437 (missed) |
 | Reference start-up from a 1 us supply ramp, to within 2% of its final current (schematic) | at most 5 | us | schematic | 1.0272 | 1.0194 | 1.009 | 1.0223 | 1.0228 | 1.0164 | 1.0207 |
-| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.11623 | 0.52479 | 1.9327 | 0.10134 | 0.096469 | 0.093579 | 1.5109 |
-| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.0066216 | 0.043319 | 0.0042474 | 0.0096637 | 0.011753 | 0.0070784 | 0.0010501 |
-| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.89904 | 1.0137 | 0.83599 | 0.9173 | 0.96499 | 0.79441 | 1.0696 |
-| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | at least 70 | dB | schematic | 82.835 | 73.723 | 69.469 (missed) | 84.75 | 84.473 | 83.418 | 72.96 |
-| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (extracted core) | at least 55 | deg | schematic | 63.829 | 68.275 | 58.318 | 58.254 | 58.492 | 55.324 | 66.996 |
-| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 25.047 | 25.047 | 43.255 | 36.125 | 36.209 | 38.551 | 29.37 |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.26166 | 0.51931 | 1.0426 | 0.26196 | 0.24916 | 0.24038 | 0.80349 |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.01485 | 0.029207 | 0.03527 | 0.014853 | 0.01615 | 0.014744 | 0.036564 |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (extracted core) | at most 12 | mV | schematic | 0.77207 | 0.83748 | 0.70996 | 0.81991 | 0.84375 | 0.66645 | 0.94063 |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | at least 70 | dB | schematic | 91.014 | 85.208 | 82.956 | 93.173 | 93.059 | 92.142 | 84.128 |
+| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (extracted core) | at least 55 | deg | schematic | 72.037 | 70.065 | 57.822 | 68.569 | 68.085 | 56.293 | 72.275 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 28.21 | 28.21 | 41.492 | 21.528 (missed) | 20.283 (missed) | 27.805 | 16.077 (missed) |
 | Level shifter latch pull-down current over pull-up current at mid-rail (schematic) | at least 2 |  | schematic | 3.9075 | 3.9554 | 5.3872 | 2.6858 | 3.8408 | 3.9075 | 6.8911 |
 | Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (schematic) | at least 0.5 | V | schematic | 1.1376 | 1.127 | 1.1049 | 1.3362 | 1.2793 | 1.1376 | 1.3241 |
-| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (extracted core) | at most 2 | nA | schematic | 3.8214e-06 | 0.015722 | 0.0962 | 0.00037179 | 8.3691e-06 | 3.8214e-06 | 0.11471 |
-| VDD up with VDDL off, VDD current averaged from 6 to 8 us (extracted core) | at most 5 | uA | schematic | 0.0032024 | 0.042886 | 0.19107 | 0.0063285 | 0.0010455 | 0.0032031 | 0.22898 |
-| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 1 | uA | schematic | 0.0055218 | 0.047669 | 0.19107 | 0.0060097 | 0.0055186 | 0.0055465 | 0.22948 |
-| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 5 | uA | schematic | 0.0055218 | 0.047669 | 0.19107 | 0.0060097 | 0.0055186 | 0.0055465 | 0.22948 |
+| VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (extracted core) | at most 2 | nA | schematic | 3.98e-06 | 0.015544 | 0.094725 | 0.00037162 | 8.1809e-06 | 3.98e-06 | 0.11275 |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (extracted core) | at most 5 | uA | schematic | 0.0035278 | 0.078334 | 0.33466 | 0.0089705 | 0.007117 | 0.0035347 | 0.39974 |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 1 | uA | schematic | 0.0071775 | 0.084827 | 0.33525 | 0.0081738 | 0.0069207 | 0.0072054 | 0.39894 |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (extracted core) | at most 5 | uA | schematic | 0.0071775 | 0.084827 | 0.33525 | 0.0081738 | 0.0069207 | 0.0072054 | 0.39894 |
 | Sense return with 5 uA on each input, 20 uA in all (schematic) | at least 0.3 | V | schematic | 0.69007 | 0.52417 | 0.433 | 0.66717 | 0.62042 | 0.69007 | 0.433 |
 | Sense return with 100 uA on each input, 400 uA in all (schematic) | at most 1 | V | schematic | 0.85103 | 0.75474 | 0.65662 | 0.82665 | 0.77695 | 0.85103 | 0.65662 |
 | VDD less the top of a sense resistor at 100 uA, 400 uA in all, left to the receiver's mirror (schematic) | at least 0.7 | V | schematic | 1.0312 | 1.0951 | 1.3963 | 1.8141 | 1.8638 | 1.2283 | 1.8532 |
-| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (schematic, mismatch) | at least -12, at most 12 | mV | schematic | 5.733 | 5.7605 | 5.5383 | 5.7253 | 5.8306 | 5.7093 | 5.1475 |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | at least -6, at most 6 | mV | schematic | 5.733 | 5.7605 | 5.5383 | 5.7253 | 5.8306 | 5.7093 | 5.1475 |
-| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (whole circuit, transistors) | at most 1000 | ns | schematic | 386.19 | 410.17 | 428.84 | 354.62 | 377.66 | 344.11 | 424.12 |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (transistors) | at most 12 | mV | schematic | 0.0893 | 0.1422 | 0.1954 | 0.0732 | 0.0756 | 0.0889 | 0.1258 |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (transistors) | at most 12 | mV | schematic | 0.0893 | 0.1422 | 0.1954 | 0.0732 | 0.0756 | 0.0889 | 0.1258 |
-| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | 0.015394 | 0.029913 | 0.031148 | 0.01711 | 0.01465 | 0.019448 | 0.023818 |
-| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.0082492 | -0.0044108 | 0.0006734 | -0.0019559 | -0.0065014 | -0.01 | 0.00090909 |
-| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.034175 | -0.041885 | -0.035791 | -0.022617 | -0.029284 | -0.04165 | -0.024931 |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (schematic, mismatch) | at least -12, at most 12 | mV | schematic | 3.6274 | 3.4969 | 3.4652 | 3.7155 | 3.6449 | 3.6123 | 3.542 |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (schematic, mismatch) | at least -6, at most 6 | mV | schematic | 3.6274 | 3.4969 | 3.4652 | 3.7155 | 3.6449 | 3.6123 | 3.542 |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (whole circuit, transistors) | at most 1000 | ns | schematic | 451.38 | 426.29 | 355.42 | 438.75 | 445.85 | 389.6 | 438.8 |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (transistors) | at most 12 | mV | schematic | 0.029 | 0.039 | 0.047 | 0.024 | 0.025 | 0.03 | 0.031 |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (transistors) | at most 12 | mV | schematic | 0.029 | 0.039 | 0.047 | 0.024 | 0.025 | 0.03 | 0.031 |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | 0.017535 | 0.034316 | 0.037259 | 0.018741 | 0.016311 | 0.021529 | 0.027438 |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.0083502 | -0.0048148 | 0.00026936 | -0.0019559 | -0.0064738 | -0.010067 | 0.00099174 |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (whole circuit, transistors) | at least -0.4, at most 0.4 | % of VDD | schematic | -0.034411 | -0.043939 | -0.036801 | -0.022755 | -0.029421 | -0.041919 | -0.025537 |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (controller in d_cosim) | at most 0 | reads | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## 3 Misses
@@ -76,8 +76,15 @@ signoff found its worst figure.
 
 | Row | Crossing | Where | Figure | Limit |
 |---|---|---|---|---|
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | ff_hot_low | ff_hot_low | 1.9311 | at most 1.6 |
-| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | ff_hot_low | ff_hot_low vin_frac=0.1 | 69.469 | at least 70 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | slow | slow | 17.349 | at least 25 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | sf_cold | sf_cold | 21.599 | at least 25 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | fs_cold | fs_cold | 22.046 | at least 25 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | ff_passive_wcs | ff_passive_wcs | 16.077 | at least 25 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | ff_hot_low | ff_hot_low | 1.9416 | at most 1.6 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | ff_passive_wcs | ff_passive_wcs | 1.6437 | at most 1.6 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | sf_cold | sf_cold temp=125 | 21.528 | at least 25 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | fs_cold | fs_cold temp=125 | 20.283 | at least 25 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | ff_passive_wcs | ff_passive_wcs temp=125 | 16.077 | at least 25 |
 
 ## 4 Amplifier core benches
 
@@ -111,15 +118,15 @@ Magic"). A row marked missed fails its limit there.
 
 | Row | Limit | Unit | View named | ss_hot | ff_hot_low | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 30.267 | 44.671 | 21.242 | 30.455 |
-| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 30.267 | 44.671 | 21.242 (missed) | 30.455 |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 71.995 | 62.709 | 78.424 | 76.931 |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 1.4572 | 1.9438 (missed) | 1.2933 | 1.7952 (missed) |
-| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | at least 70 | dB | schematic | 84.391 | 83.717 | 91.338 | 85.119 |
-| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (extracted core) | at least 55 | deg | schematic | 66.46 | 54.821 (missed) | 68.034 | 63.557 |
-| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 30.267 | 44.671 | 30.455 | 30.455 |
-| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (extracted core) | at most 1.4 |  | schematic | 1.5339 (missed) | 1.5193 (missed) | 1.3313 | 1.4449 (missed) |
-| Output stage idle current at 10% and 90% inputs over that at mid-supply, 10 pF alone (extracted core) | at least 0.7, at most 1.4 |  | schematic | 0.93319 | 0.93519 | 1.2099 | 0.94375 |
+| -3 dB bandwidth at mid-supply (extracted) | at least 15 | MHz | schematic | 28.21 | 41.492 | 21.018 | 30.524 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | at least 25 | MHz | schematic | 28.21 | 41.492 | 21.018 (missed) | 30.524 |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (extracted) | at least 55 | deg | schematic | 72.322 | 63.351 | 81.327 | 75.543 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | at most 1.6 | mA | schematic | 1.4544 | 1.9416 (missed) | 1.2914 | 1.792 (missed) |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (extracted core) | at least 70 | dB | schematic | 85.208 | 82.956 | 92.738 | 85.506 |
+| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (extracted core) | at least 55 | deg | schematic | 70.065 | 57.822 | 67.955 | 64.186 |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (extracted core) | at least 25 | MHz | schematic | 28.21 | 41.492 | 30.524 | 30.524 |
+| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (extracted core) | at most 1.4 |  | schematic | 1.326 | 1.3546 | 1.2272 | 1.3116 |
+| Output stage idle current at 10% and 90% inputs over that at mid-supply, 10 pF alone (extracted core) | at least 0.7, at most 1.4 |  | schematic | 0.92375 | 0.92602 | 1.2198 | 0.937 |
 
 ### 4.3 Misses
 
@@ -128,10 +135,6 @@ signoff found its worst figure.
 
 | Row | Crossing | Where | Figure | Limit |
 |---|---|---|---|---|
-| Stretch: -3 dB bandwidth at mid-supply (extracted) | tt_cold | tt_cold | 21.242 | at least 25 |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | ff_hot_low | ff_hot_low | 1.9438 | at most 1.6 |
-| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | tt_hot | tt_hot | 1.7952 | at most 1.6 |
-| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (extracted core) | ff_hot_low | ff_hot_low cload=10p rload=1T vin_frac=0.5 | 54.821 | at least 55 |
-| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (extracted core) | ss_hot | ss_hot | 1.5339 | at most 1.4 |
-| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (extracted core) | ff_hot_low | ff_hot_low | 1.5193 | at most 1.4 |
-| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (extracted core) | tt_hot | tt_hot | 1.4449 | at most 1.4 |
+| Stretch: -3 dB bandwidth at mid-supply (extracted) | tt_cold | tt_cold | 21.018 | at least 25 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | ff_hot_low | ff_hot_low | 1.9416 | at most 1.6 |
+| Quiescent current from the 3.3 V supply, no load, typical, 27 C (schematic) | tt_hot | tt_hot | 1.792 | at most 1.6 |

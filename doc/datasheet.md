@@ -135,11 +135,11 @@ fast,ff_passive_wcs,sf_cold,fs_cold,slow,ss_passive_bcs -j 2` and `make crossing
 | tt | tt, 3.3 V, 27 C | 1.47 |
 | slow | ss, 2.97 V, -40 C | 1.06 |
 | fast | ff, 3.63 V, 125 C | 2.17 |
-| ss_hot | ss, 2.97 V, 125 C | 1.46 |
+| ss_hot | ss, 2.97 V, 125 C | 1.45 |
 | ff_hot_low | ff, 2.97 V, 125 C | 1.94 |
 | ff_passive_wcs | ff, 3.63 V, 125 C, passives wcs | 1.64 |
 | tt_cold | tt, 3.3 V, -40 C | 1.29 |
-| tt_hot | tt, 3.3 V, 125 C | 1.80 |
+| tt_hot | tt, 3.3 V, 125 C | 1.79 |
 
 ## 4 Electrical characteristics
 
@@ -161,69 +161,69 @@ The following table gives the rows of `signoff run signoff/goats.toml --release`
 
 | Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 0.000168 | 9.76e-06 | 0.00105 | extracted core | gain | met |
-| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | -3.27 | -3.23 | -3.27 | extracted core, mismatch, 30 samples | offset | met |
-| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | -3.27 | -3.23 | -3.27 | extracted core, mismatch, 30 samples | offset | met (stretch) |
-| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 20.8 | 17.7 | 27.4 | extracted core | bandwidth | met |
-| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 20.8 | 17.7 | 27.4 | extracted core | bandwidth | missed (stretch) |
-| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 78.8 | 80.3 | 75.1 | extracted core | loop | met |
-| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 406 | 457 | 357 | extracted core | system | met |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.0334 |  |  | extracted core | system | met |
-| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.0334 | 0.032 | 0.045 | extracted core | system | met |
-| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0236 | 0.0175 | 0.0329 | extracted core | system | met |
-| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.00352 | -0.00845 | 0.000964 | extracted core | system | met |
-| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0309 | -0.0346 | -0.0313 | extracted core | system | met |
+| Gain error, slope between inputs at 10% and 90% of VDD (`gain_error`) | at most 0.1 | % | 3.38e-05 | 9.86e-05 | 0.00117 | extracted core | gain | met |
+| Untrimmed input offset, \|mean\| + 3 sigma, at 10%, 50% and 90% of VDD (`offset`) | within ±12 | mV | -3.09 | -3.1 | -3.05 | extracted core, mismatch, 30 samples | offset | met |
+| Stretch: untrimmed input offset, \|mean\| + 3 sigma (`offset_stretch`) | within ±6 | mV | -3.09 | -3.1 | -3.05 | extracted core, mismatch, 30 samples | offset | met (stretch) |
+| -3 dB bandwidth at mid-supply (`bandwidth`) | at least 15 | MHz | 20.5 | 17.3 | 27.4 | extracted core | bandwidth | met |
+| Stretch: -3 dB bandwidth at mid-supply (`bandwidth_stretch`) | at least 25 | MHz | 20.5 | 17.3 | 27.4 | extracted core | bandwidth | missed (stretch) |
+| Phase margin at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`phase_margin`) | at least 55 | deg | 80.4 | 83.1 | 75.7 | extracted core | loop | met |
+| Settling to 0.1% from the 10% tap to the 90% tap, from the select clock edge, break-before-make included (`settling`) | at most 1000 | ns | 422 | 451 | 369 | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read, typical (`function_tt`) | at most 12 | mV | 0.0291 |  |  | extracted core | system | met |
+| Whole circuit reads every selected node, worst \|pad - node\| at the end of each read (`function`) | at most 12 | mV | 0.0291 | 0.029 | 0.033 | extracted core | system | met |
+| Self-test read of the 10% ladder tap, pad / VDD - 0.1 (`tap_ratio_10`) | within ±0.4 | % of VDD | 0.0237 | 0.0175 | 0.0333 | extracted core | system | met |
+| Self-test read of the 50% ladder tap, pad / VDD - 0.5 (`tap_ratio_50`) | within ±0.4 | % of VDD | -0.00339 | -0.00835 | 0.00124 | extracted core | system | met |
+| Self-test read of the 90% ladder tap, pad / VDD - 0.9 (`tap_ratio_90`) | within ±0.4 | % of VDD | -0.0307 | -0.0344 | -0.031 | extracted core | system | met |
 | Off-channel leakage into a sensed node, 125 C, fast corner (`leakage`) | at most 2 | nA |  |  | 1.78 | schematic | leakage | met |
 | Quiescent current from the 3.3 V supply, no load, typical, 27 C (`quiescent`) | at most 1.6 | mA | 1.47 |  |  | extracted core | quiescent | met |
 | Reference start-up from a 1 us supply ramp, to within 2% of its final current (`startup`) | at most 5 | us | 1.02 | 1.03 | 1.01 | schematic | startup | met |
-| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes, typical (`pair_function_tt`) | at most 12 | mV | 0.0287 |  |  | extracted core | pair | met |
-| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes (`pair_function`) | at most 12 | mV | 0.0287 | 0.0293 | 0.043 | extracted core | pair | met |
-| Pair settling, both pads within 0.1% of their final values, from the write's clock edge, break-before-make included (`pair_settling`) | at most 1000 | ns | 452 | 484 | 411 | extracted core | pair | met |
-| Pair offset, \|mean\| + 3 sigma of pad_b - pad_a with both paths on one ladder tap (`pair_offset`) | within ±12 | mV | -5.44 | -5.47 | -5.34 | extracted core, mismatch, 30 samples | pair_offset | met |
-| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | -4.38 | -5.18 | -1.32 | model | model | met |
+| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes, typical (`pair_function_tt`) | at most 12 | mV | 0.0249 |  |  | extracted core | pair | met |
+| Pair reads each receiver current, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\|, and pad B alone its other nodes (`pair_function`) | at most 12 | mV | 0.0249 | 0.0259 | 0.033 | extracted core | pair | met |
+| Pair settling, both pads within 0.1% of their final values, from the write's clock edge, break-before-make included (`pair_settling`) | at most 1000 | ns | 454 | 469 | 405 | extracted core | pair | met |
+| Pair offset, \|mean\| + 3 sigma of pad_b - pad_a with both paths on one ladder tap (`pair_offset`) | within ±12 | mV | 5.18 | 5.17 | 5.17 | extracted core, mismatch, 30 samples | pair_offset | met |
+| Real-number model against the transistors, 0.1% settling time of the 10% to 90% tap step (`model_settling`) | within ±20 | % | -3.84 | 1.63 | -1.86 | model | model | met |
 | Self-checking controller bench around the model: failed checks (`logic_bench`) | at most 0 | checks | 0 |  |  | Icarus | logic | met |
 | Reset test: controller output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | Icarus | logic | met |
 | Controller through the stock OpenROAD flow: routing and antenna violations (`flow_violations`) | at most 0 | violations | 0 |  |  | OpenROAD | flow | met |
 | Controller worst setup slack at the slow and fast library corners, 5% derate, 10 MHz (`flow_setup`) | at least 0 | ns | 77.3 |  |  | OpenROAD | flow | met |
 | Controller worst hold slack at the slow and fast library corners, 5% derate (`flow_hold`) | at least 0 | ns | 0.109 |  |  | OpenROAD | flow | met |
-| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.431 | 0.312 | 0.784 | extracted core | rails | met |
-| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.0259 | 0.0199 | 0.0521 | extracted core | rails | met |
-| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.905 | 0.9 | 0.97 | extracted core | rails | met |
-| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (`loop_gain_ends`) | at least 70 | dB | 89.3 | 89.6 | 84.3 | extracted core | loop | met |
-| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (`phase_margin_light`) | at least 55 | deg | 68.4 | 71.8 | 63.5 | extracted core | loop | met |
-| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 30.3 |  | extracted core | bandwidth | met (stretch) |
+| Read of a node at 0 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_low`) | at most 12 | mV | 0.366 | 0.262 | 1.15 | extracted core | rails | met |
+| Read of a node at VDD - 0.25 V into 10 pF parallel 1 kOhm, \|pad - node\| (`rail_high`) | at most 12 | mV | 0.0186 | 0.0148 | 0.0392 | extracted core | rails | met |
+| Read of a node at VDD into 10 pF parallel 100 kOhm, \|pad - node\| (`rail_top`) | at most 12 | mV | 0.782 | 0.772 | 0.829 | extracted core | rails | met |
+| Low-frequency loop gain at 10% and 90% inputs into 10 pF parallel 1 kOhm (`loop_gain_ends`) | at least 70 | dB | 90.6 | 91 | 83.7 | extracted core | loop | met |
+| Phase margin at 10%, 50% and 90% inputs into 10 pF alone, a high-impedance tester input (`phase_margin_light`) | at least 55 | deg | 68.4 | 72 | 63.2 | extracted core | loop | met |
+| Stretch: -3 dB bandwidth at mid-supply at ss, 125 C, 2.97 V (`bandwidth_slow_hot`) | at least 25 | MHz |  | 28.2 |  | extracted core | bandwidth | met (stretch) |
 | Level shifter latch pull-down current over pull-up current at mid-rail (`shifter_drive`) | at least 2 |  | 5.51 | 3.91 | 6.89 | schematic | shifter | met |
 | Level shifter keeper hand-over level above the pulled-down side's level, so the latch flips (`shifter_keeper`) | at least 0.5 | V | 1.24 | 1.14 | 1.32 | schematic | shifter | met |
 | VDD up with VDDL off, largest sense-node current, neighbours at opposite rails (`powerup_sense`) | at most 2 | nA | 0.000221 | 3.98e-06 | 0.113 | extracted core | powerup | met |
-| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.0164 | 0.00356 | 0.235 | extracted core | powerup | met |
-| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.015 | 0.00712 |  | extracted core | powerdown | met |
-| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.234 | extracted core | powerdown | met |
-| Real-number model against the transistors, 0.1% settling time of pair entry, each pad within 0.1% of its own final value (`model_pair_settling`) | within ±20 | % | -8.63 | -2.99 | -9.91 | model | model | met |
-| Static pair read of each receiver current on fixed selects, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\| (`pair_static`) | at most 12 | mV | 0.0136 | 0.0142 | 0.0191 | extracted core | isense_pair | met |
-| Static reads of every channel alone on fixed selects, both pads, worst \|pad - node\| (`read_static`) | at most 12 | mV | 0.034 | 0.032 | 0.044 | extracted core | isense_pair | met |
+| VDD up with VDDL off, VDD current averaged from 6 to 8 us (`powerup_supply`) | at most 5 | uA | 0.0172 | 0.00353 | 0.4 | extracted core | powerup | met |
+| VDD current in power-down, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply`) | at most 1 | uA | 0.0148 | 0.00718 |  | extracted core | powerdown | met |
+| VDD current in power-down at the fast corner, pad held at 0, VDD/2 and VDD through 1 kOhm (`powerdown_supply_fast`) | at most 5 | uA |  |  | 0.399 | extracted core | powerdown | met |
+| Real-number model against the transistors, 0.1% settling time of pair entry, each pad within 0.1% of its own final value (`model_pair_settling`) | within ±20 | % | -4.5 | -3.33 | -8.24 | model | model | met |
+| Static pair read of each receiver current on fixed selects, worst \|(pad_b - pad_a) - (V(t_k) - V(ret))\| (`pair_static`) | at most 12 | mV | 0.0139 | 0.014 | 0.0193 | extracted core | isense_pair | met |
+| Static reads of every channel alone on fixed selects, both pads, worst \|pad - node\| (`read_static`) | at most 12 | mV | 0.029 | 0.029 | 0.034 | extracted core | isense_pair | met |
 | Whole circuit, test register read back after each of its eight writes, wrong codes (`register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | system | met |
 | Whole circuit, test register B read back after each of its nine writes, wrong codes (`pair_register_readback`) | at most 0 | reads | 0 | 0 | 0 | extracted core | pair | met |
-| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (`ugf_spread`) | at most 1.4 |  | 1.33 | 1.35 | 1.36 | extracted core | ugf_spread | met |
-| Output stage idle current at 10% and 90% inputs over that at mid-supply, 10 pF alone (`idle_ratio`) | 0.7 to 1.4 |  | 1.17 | 1.2 | 0.948 | extracted core | idle | met |
+| Loop unity-gain frequency at 10%, 50% and 90% inputs and at the hand-over input into 10 pF parallel 1 kOhm, largest over smallest (`ugf_spread`) | at most 1.4 |  | 1.25 | 1.24 | 1.25 | extracted core | ugf_spread | met |
+| Output stage idle current at 10% and 90% inputs over that at mid-supply, 10 pF alone (`idle_ratio`) | 0.7 to 1.4 |  | 1.18 | 1.21 | 0.942 | extracted core | idle | met |
 
 The following table gives the planted faults of the same run.
 
 | Check | Item | Status | Result |
 |---|---|---|---|
 | faults | startup_kick_wrong_node | pass | caught by spec:startup: 20 us (at most 5) at tt; 3 values from 20 to 20, 3 outside |
-| faults | bias_resistor_short | pass | caught by spec:gain_error: 10.8761 % (at most 0.1) at slow; 3 values from 0.16776 to 10.876, 3 outside |
-| faults | break_one_cycle | pass | caught by spec:logic_bench: 75 checks (at most 0) at tt |
+| faults | bias_resistor_short | pass | caught by spec:gain_error: 10.4931 % (at most 0.1) at slow; 3 values from 0.097322 to 10.493, 2 outside |
 | faults | ret_held_on_release | pass | caught by spec:logic_bench: 12 checks (at most 0) at tt |
-| faults | sense_channels_swapped | pass | caught by spec:read_static: 726.027 mV (at most 12) at fast; 3 values from 594.03 to 726.03, 3 outside |
-| faults | pair_channel_wrong_node | pass | caught by spec:read_static: 54.5197 mV (at most 12) at slow; 3 values from 46.097 to 54.52, 3 outside |
+| faults | break_one_cycle | pass | caught by spec:logic_bench: 75 checks (at most 0) at tt |
+| faults | sense_channels_swapped | pass | caught by spec:read_static: 726.018 mV (at most 12) at fast; 3 values from 594.03 to 726.02, 3 outside |
+| faults | pair_channel_wrong_node | pass | caught by spec:read_static: 54.5231 mV (at most 12) at slow; 3 values from 46.107 to 54.523, 3 outside |
 
 The following table gives the rows of `signoff run signoff/goats_core.toml --release` (signoff 1.6c, verdict PASS).
 
 | Row | Limit | Unit | tt | slow | fast | View | Bench | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 78.8 | 80.3 | 75.1 | extracted core | core_loop | met |
+| Phase margin around the drawn core at 10%, 50% and 90% inputs, 1 pF and 10 pF loads, each parallel 1 kOhm (`core_phase_margin`) | at least 55 | deg | 80.4 | 83.1 | 75.7 | extracted core | core_loop | met |
 | LU.b, 20 um less the farthest distance from N+ outside a well to a substrate tie (`tie_distance`) | at least 0 | um | 15.3 |  |  | drawn core, own script | rules | met |
-| Wide-metal spacing on Metal1 to Metal5 and TopMetal2, least space less the rule's, capped at 2 um (`wide_metal_space`) | at least 0 | um | 2 |  |  | drawn core, own script | rules | met |
+| Wide-metal spacing on Metal1 to Metal5 and TopMetal2, least space less the rule's, capped at 2 um (`wide_metal_space`) | at least 0 | um | 0.46 |  |  | drawn core, own script | rules | met |
 
 The following table gives the layout checks and planted faults of the same run.
 
@@ -231,7 +231,7 @@ The following table gives the layout checks and planted faults of the same run.
 |---|---|---|---|
 | drc | goats_amp_core | pass | no violation |
 | lvs | goats_amp_core | pass | 134 devices and 11 ports match |
-| pex | goats_amp_core | pass | 2708 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
+| pex | goats_amp_core | pass | 2724 fF and 0 resistors of wiring in build/signoff/goats_core/netlists/goats_amp_core.spice |
 | faults | core_pair_drain_crossed | pass | caught by lvs:goats_amp_core: unmatched nets of the layout: net@(3.41,66.67) (2 sg13_hv_nmos source/drain, 3 sg13_hv_pmos source/drain), net@(3.25,117.37) (3 sg13_hv_pmos source/drain); unmatched nets of the schematic: fold_p2 (1 sg13_hv_nmos source/drain, 3 sg13_hv_pmos source/drain), fold_p1 (1 sg13_hv_nmos source/drain, 3 sg13_hv_pmos source/drain) |
 <!-- end of the block generated by doc/characteristics.py -->
 
@@ -239,11 +239,10 @@ The loop gain and phase of the buffer at the three input levels are plotted belo
 come from the extracted core at tt into 10 pF parallel 1 kOhm, written by the deck
 `plots/loop_curve.spice` (the loop bench's circuit) through `signoff sim plots/plots.toml
 loop_curve --corner tt --at vin_frac=0.1,0.5,0.9 -j 2 --out build/plots/loop`, which `make
-plots` runs. The phase margins in the legend are those of the phase_margin row at tt with
-10 pF. Both input pairs conducted at mid-supply in that core, so the unity-gain frequency there
-was about twice that at 10% and 90%. The plot was drawn on the former core with two fixed tails
-and was not drawn again on the steered-tail core, whose unity-gain frequency at 10%, 50% and 90%
-is 15.2, 20.1 and 15.6 MHz at tt (section 10.2).
+plots` of 2026-12-26 runs. The phase margins in the legend are those of the phase_margin row at
+tt with 10 pF. The steered tail holds the unity-gain frequency at 15.0, 18.6 and 15.6 MHz at 10%,
+50% and 90%, where the former core with two fixed tails crossed at about twice the ends' frequency
+at mid-supply.
 
 ![Loop gain and phase at 10%, 50% and 90% of VDD](goats_loop.png)
 
@@ -554,48 +553,50 @@ The two reads of pad B go as follows, after steps 1 and 2 above.
 The first select after wake closes one edge after ready, 34 edges after the edge that samples pd
 low, so the first read comes no earlier than 1 us after that. The pair_settling row of section 4
 times pair entry from pad A on sense0 at 90% of VDD to both pads within 0.1% of their final
-values, at most 407 ns over the corners. The step of pad B from t_k to ret is at most the
+values, at most 469 ns over the corners. The step of pad B from t_k to ret is at most the
 1.09 V of the 100 uA read at the slow corner, smaller than the 10% to 90% step that the settling row
-times within 438 ns, and was not timed on its own.
+times within 451 ns, and was not timed on its own.
 
 ### 9.4 Read error
 
 The table below gives the error of each method against V(t0) - V(ret), as |mean| + 3 sigma over
-30 mismatch samples of the extracted cores at each corner, taken on the former core with two
-fixed tails and not run again on the steered-tail core, whose pair_offset row reads 5.34 to 5.47
-mV against 4.84 to 5.41 mV before, in mV, from the first run of section
-9.1 (`make pair-mismatch`, deck `mismatch/pair_read.spice`). Each sample reads t0 by both
-methods at DC while t1 to t3 carry 20, 50 and 100 uA, and the table was printed by
-`plots/pair_plots.py` from that run's values.
+30 mismatch samples of the extracted cores at each corner, in mV, from the first run of section
+9.1 (`make pair-mismatch` of 2026-12-26, deck `mismatch/pair_read.spice`), on the core of section
+4. Each sample reads t0 by both methods at DC while t1 to t3 carry 20, 50 and 100 uA, and the
+table was printed by `plots/pair_plots.py` from that run's values, with the two reads' figures
+under 0.1 mV given to the third decimal from the same values.
 
 | Current (uA) | Method | tt | slow | fast |
 |---|---|---|---|---|
-| 5 | pair, pad B less pad A | 3.39 | 3.25 | 3.59 |
-| 5 | two reads of pad B | 0.22 | 0.23 | 0.21 |
-| 20 | pair, pad B less pad A | 3.34 | 3.23 | 3.52 |
-| 20 | two reads of pad B | 0.52 | 0.43 | 0.58 |
-| 50 | pair, pad B less pad A | 3.31 | 3.20 | 3.48 |
-| 50 | two reads of pad B | 0.53 | 0.42 | 0.72 |
-| 100 | pair, pad B less pad A | 3.27 | 3.17 | 3.42 |
-| 100 | two reads of pad B | 0.48 | 0.38 | 0.66 |
+| 5 | pair, pad B less pad A | 2.60 | 2.50 | 2.67 |
+| 5 | two reads of pad B | 0.003 | 0.003 | 0.004 |
+| 20 | pair, pad B less pad A | 2.60 | 2.50 | 2.67 |
+| 20 | two reads of pad B | 0.009 | 0.018 | 0.012 |
+| 50 | pair, pad B less pad A | 2.62 | 2.63 | 2.68 |
+| 50 | two reads of pad B | 0.13 | 1.70 | 0.036 |
+| 100 | pair, pad B less pad A | 3.40 | 3.45 | 2.56 |
+| 100 | two reads of pad B | 2.92 | 2.94 | 1.68 |
 
-The pair's error is the difference of the two buffers' offsets and barely moves with the current,
-so it is 6.0 to 7.8% of the 46 to 54 mV read at 5 uA and 0.29 to 0.37% of the read at 100 uA.
-The two reads of pad B lose only the change of pad B's offset between t_k and ret, 0.42 to 0.46%
-of the read at 5 uA, where the same PMOS input pair reads both levels, and 0.035 to 0.072% at
-100 uA. From 20 uA up the two levels lie far enough apart that pad B's offset differs between
-them, so the two reads' error rises to about 0.5 mV and then holds. Both methods lie within the
-12 mV that the run's rows hold them to at every point. The plot below shows the table.
+The pair's error is the difference of the two buffers' offsets. While t_k lies below the hand-over
+of the input stage (Amplifier, section 12), both buffers read on their PMOS pairs alone and the
+error holds at 2.5 to 2.7 mV, 4.6 to 5.8% of the 46 to 54 mV read at 5 uA. At 100 uA t_k lies
+about 1 V above ret, past the hand-over at tt and slow, so pad B reads on its NMOS pair while pad
+A stays on its PMOS pair, and the error rises to 3.4 to 3.5 mV, 0.31 to 0.35% of the read. The two
+reads of pad B lose only the change of pad B's offset between t_k and ret. Below the hand-over the
+same PMOS pair reads both levels with the NMOS pair's tail held off, and the error stays under
+0.02 mV. Where t_k reaches the hand-over, at 50 uA at slow and at 100 uA at every corner, pad B
+reads the two levels on different pairs and the error rises to 1.7 to 2.9 mV, still under the
+pair's. Both methods lie within the 12 mV that the run's rows hold them to at every point. The
+plot below shows the table.
 
 ![Receiver current read error against current, both methods](goats_pair_error.png)
 
 The plot below shows both pads through the four pair reads of the pair bench at tt, from
-`signoff sim signoff/goats.toml pair --corner tt -j 1` of 2026-12-26, drawn as `make pair-plots`
-draws it from the bench's curves with `plots/pair_plots.py`. Register A holds sense0 at 90% of VDD until
-register B enters the pair mode at 7 us, and pad B reads 1.5 V until then, with its bus open. The lower panel gives pad B
-less pad A against V(t_k) - V(ret), which the bench holds within 0.098 mV at the end of each
-read (pair_function_tt). The run was made on the former core with two fixed tails; the
-steered-tail core's pair bench gives 0.029 mV at tt (section 4).
+`signoff sim signoff/goats.toml pair --corner tt -j 1` of 2026-12-26 on the core of section 4,
+drawn by `make pair-plots` from the bench's curves with `plots/pair_plots.py`. Register A holds sense0 at 90% of VDD until
+register B enters the pair mode at 7 us, and pad B reads about 1.45 V until then, with its bus
+open. The lower panel gives pad B less pad A against V(t_k) - V(ret), which the bench holds within
+0.025 mV at the end of each read (pair_function_tt).
 
 ![Both pads through the pair reads of 5, 20, 50 and 100 uA at tt](goats_pair_read.png)
 
@@ -685,24 +686,24 @@ design note Real-number model gives the decks and measures in section 3.
 
 | Parameter | Unit | Source | tt | slow | fast |
 |---|---|---|---|---|---|
-| t_on_ns, t_off_ns | ns | whole macro, tap step (A) and pair entry (B) | 0.827, 4.087; 0.806, 3.968 | 1.169, 4.430; 1.148, 4.308 | 0.720, 4.401; 0.702, 4.272 |
-| t_on_ret_ns, t_off_ret_ns | ns | whole macro, pair entry | 0.810, 4.086 | 1.149, 4.408 | 0.709, 4.404 |
+| t_on_ns, t_off_ns | ns | whole macro, tap step (A) and pair entry (B) | 0.827, 4.085; 0.806, 3.969 | 1.169, 4.429; 1.148, 4.310 | 0.720, 4.401; 0.702, 4.272 |
+| t_on_ret_ns, t_off_ret_ns | ns | whole macro, pair entry | 0.810, 4.086 | 1.149, 4.408 | 0.710, 4.404 |
 | r_tap10_ohm, r_tap50_ohm, r_tap90_ohm | Ohm | ladder, tap impedance at 1 kHz | 9012, 24980, 9017 | 9812, 27212, 9826 | 8285, 22945, 8282 |
 | r_tg_10_ohm, r_tg_50_ohm, r_tg_90_ohm | Ohm | one transmission gate at 10%, 50% and 90% of VDD | 529, 1263, 12922 | 449, 1260, 13417 | 655, 1433, 13766 |
 | r_top_ohm, r_return_ohm | Ohm | goats_isense in the macro, 5 to 100 uA, impedance at 1 kHz | 10389, 404 | 11241, 363 | 9657, 487 |
-| c_bus_pf | pF | whole macro, bus pole (A, then B) | 0.493; 0.482 | 0.500; 0.417 | 0.483; 0.542 |
-| offset_mv | mV | each buffer, DC sweep | -0.0147 | -0.0135 | -0.0205 |
-| gain |  | each buffer, DC sweep | 0.999998 | 1.000000 | 0.999990 |
-| swing_low_v, headroom_high_v | V | each buffer, DC sweep | 0.000431, 0.0868 | 0.000312, 0.0866 | 0.000784, 0.0889 |
-| ugf_10_mhz, ugf_50_mhz, ugf_90_mhz | MHz | loop bench circuit, 10 pF | 15.2, 20.1, 15.6 | 13.1, 17.3, 13.6 | 17.6, 22.9, 16.8 |
-| pm_10_deg, pm_50_deg, pm_90_deg | deg | loop bench circuit, 10 pF | 78.8, 86.6, 79.9 | 80.3, 89.4, 83.1 | 75.8, 79.8, 75.1 |
-| sr_rise_vus, sr_rise_single_vus | V/us | each buffer, 10% to 90% step | 15.4, 20.0 | 11.7, 13.9 | 25.2, 29.4 |
-| split_rise_v | V | each buffer, 10% to 90% step | 1.705 | 1.354 | 1.996 |
-| sr_fall_vus, sr_fall_single_vus | V/us | each buffer, 90% to 10% step | 12.8, 12.1 | 8.5, 8.1 | 21.6, 19.5 |
-| split_fall_v | V | each buffer, 90% to 10% step | 0.869 | 0.833 | 1.947 |
-| tail_ns | ns | each buffer, fit to the rising step's tail, or to the falling step's where the rise leaves none | 50.1 | 88.5 | 67.9 |
-| tail_fraction |  | fitted so that the model's large step settles with the transistors' | 0.0202 | 0.00816; 0.00821 | 0.00742; 0.00739 |
-| tail_fall_fraction |  | fit to the falling step's tail, as measured | 0.00357 | 0.00553 | 0.0021 |
+| c_bus_pf | pF | whole macro, bus pole (A, then B) | 0.490; 0.482 | 0.496; 0.417 | 0.480; 0.542 |
+| offset_mv | mV | each buffer, DC sweep | -0.0105 | -0.0104 | -0.0103 |
+| gain |  | each buffer, DC sweep | 1.000000 | 1.000001 | 0.999988 |
+| swing_low_v, headroom_high_v | V | each buffer, DC sweep | 0.000366, 0.0757 | 0.000262, 0.0749 | 0.00115, 0.0771 |
+| ugf_10_mhz, ugf_50_mhz, ugf_90_mhz | MHz | loop bench circuit, 10 pF | 15.0, 18.6, 15.6 | 13.0, 16.1, 13.7 | 17.3, 21.1, 16.9 |
+| pm_10_deg, pm_50_deg, pm_90_deg | deg | loop bench circuit, 10 pF | 81.9, 84.3, 80.4 | 83.1, 87.3, 83.9 | 79.2, 77.6, 75.7 |
+| sr_rise_vus, sr_rise_single_vus | V/us | each buffer, 10% to 90% step | 14.5, 14.6 | 11.3, 10.4 | 23.9, 26.8 |
+| split_rise_v | V | each buffer, 10% to 90% step | 1.501 | 1.353 | 1.666 |
+| sr_fall_vus, sr_fall_single_vus | V/us | each buffer, 90% to 10% step | 12.1, 11.2 | 8.1, 7.7 | 20.2, 17.9 |
+| split_fall_v | V | each buffer, 90% to 10% step | 1.787 | 1.614 | 1.950 |
+| tail_ns | ns | each buffer, fit to the rising step's tail, or to the falling step's where the rise leaves none | 91.4 | 92.9 | 52.8 |
+| tail_fraction |  | fitted so that the model's large step settles with the transistors' | 0 | 0.00699; 0.00702 | 0.0156; 0.0155 |
+| tail_fall_fraction |  | fit to the falling step's tail, as measured | 0.00234 | 0.00423 | 0.00131 |
 
 r_sense_ohm (1000), r_load_ohm (1000) and c_load_pf (10.34, with 0.3 pF of pad metal and 40 fF of
 route) are the bench's constants at every corner, on both paths.
@@ -730,30 +731,29 @@ read, on the whole macro with fixed selects and on the model with the same selec
 the pair is held within 0.1% of its own final value, as in the pair_settling row. It compares the
 0.1% settling times from the select clock edge. settle_error_pct and pair_settle_error_pct are
 100 x (model - transistors) / transistors, and the limit is 20% either way. The table below gives
-the figures of `signoff run signoff/goats.toml --release` of 2026-12-26, on the steered-tail core.
+the figures of `signoff run signoff/goats.toml --release` of 2026-12-26, on the steered-tail core
+after the crossing changes of the amplifier note.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Tap step, transistors (ns) | 405.4 | 456.0 | 356.6 |
-| Tap step, model (ns) | 387.6 | 432.4 | 351.9 |
-| settle_error_pct | -4.38 | -5.18 | -1.32 |
-| Pair entry, transistors (ns) | 451.7 | 484.3 | 411.4 |
-| Pair entry, model (ns) | 412.7 | 469.8 | 370.6 |
-| pair_settle_error_pct | -8.63 | -2.99 | -9.91 |
+| Tap step, transistors (ns) | 421.0 | 451.9 | 368.2 |
+| Tap step, model (ns) | 404.8 | 459.3 | 361.3 |
+| settle_error_pct | -3.84 | +1.63 | -1.86 |
+| Pair entry, transistors (ns) | 458.6 | 500.4 | 408.6 |
+| Pair entry, model (ns) | 438.0 | 483.8 | 374.9 |
+| pair_settle_error_pct | -4.50 | -3.33 | -8.24 |
 
-The text and plot below describe the former core with two fixed tails, on which the settling
-times were 379.3 ns (tap step) and 388.0 ns (pair entry) at tt, and they were not taken again.
-
-The plot below shows the tap step at the three corners, drawn by `make plots` from the
-transistor waveform (tap.txt) and the model's trace (model_trace.txt) in each corner's run
-folder of the model bench run of 2026-12-25, before path B was in the model. Its settling times
-are those of the table but the model's at fast, 438.0 ns there. The upper row gives the pad, the lower row the pad less its final value with the 0.1%
-band shaded, and the dotted lines mark both settling times. The transistor curves come from the
-whole macro with the extracted core and every other block as schematic, the dashed curves from
-the model. The model settles 40 ns early on the tap step at tt, inside the limit, and the cause
-was not isolated (Real-number model, section 5). Pair entry agreed only once the tail after a
-fall was taken as measured: with the rising step's fitted amplitude the model settled 63% late at
-fast (Real-number model, section 6).
+The plot below shows the tap step at the three corners, drawn by `make plots` of 2026-12-26 from
+the transistor waveform (tap.txt) and the model's trace (model_trace.txt) in each corner's run
+folder of `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out build/model`,
+whose settling times are those of the table. The upper row gives the pad, the lower row the pad
+less its final value with the 0.1% band shaded, and the dotted lines mark both settling times.
+The transistor curves come from the whole macro with the extracted core and every other block as
+schematic, the dashed curves from the model. The transistors overshoot the band at tt and fast
+and come back into it after the model, which approaches from below, so the model settles 16 ns
+early at tt and 7 ns early at fast, inside the limit. Pair entry agreed only once the tail after
+a fall was taken as measured: with the rising step's fitted amplitude the model settled 63% late
+at fast on an earlier core (Real-number model, section 6).
 
 ![10% to 90% tap step, transistors and model, at tt, slow and fast](goats_tap_step.png)
 
@@ -762,32 +762,30 @@ fast (Real-number model, section 6).
 `make linearity` runs the model bench at the three corners as in section 10.2, then sweeps
 path A of the model from 0 V to VDD in 1 mV steps with each corner's parameters, holding each
 step for 100 ns before the pad is read, sweeps the pair over one receiver current, and writes
-the generated table Model DC linearity. Its sweeps were last run on the model runs of
-`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2` of 2026-12-26 and took
-9 min 14 s with six sweeps side by side. The table below repeats path A's figures. The integral
+the generated table Model DC linearity. Its sweeps were last run by `make plots` of 2026-12-26,
+on the model runs of `signoff sim signoff/goats.toml model --corner tt,slow,fast -j 3 --out
+build/model` with the core of section 4. The table below repeats path A's figures. The integral
 nonlinearity (INL) is the largest departure from the least-squares line over the readable
 range, 0 V to VDD - 0.25 V, and again from 10 mV up. A clipping input is the one beyond which the
 pad leaves that line by more than 1 mV.
 
 | Corner | INL, 0 V to VDD - 0.25 V (uV) | INL from 10 mV (uV) | Gain error (%) | Offset (mV) | Low clip, input (V) | High clip, input (V) | Highest pad (V) |
 |---|---|---|---|---|---|---|---|
-| tt | +232.9 | -0.07 | 0.00350 | -0.0081 | none | 3.215 | 3.2132 |
-| slow | +171.4 | -0.67 | 0.00314 | -0.0086 | none | 2.885 | 2.8834 |
-| fast | +2202.8 | -0.28 | 0.00550 | -0.0164 | 0.001 | 3.543 | 3.5411 |
+| tt | +375.0 | -0.02 | 0.00003 | -0.0105 | none | 3.226 | 3.2243 |
+| slow | +277.2 | -0.24 | 0.00008 | -0.0145 | none | 2.897 | 2.8951 |
+| fast | +1143.1 | -0.20 | 0.00119 | -0.0136 | 0.000 | 3.554 | 3.5529 |
 
 The plot below shows the pad less the least-squares line over the full sweep, from 0 V to VDD,
 at the three corners, drawn by `make plots` from the sweep data that `make linearity` leaves in
 build/model. The scale is logarithmic above 1 uV either side of zero, and the right panel
 enlarges the first 20 mV. The INL over the readable range is set by the low clip, since the pad
-cannot fall below swing_low_v (0.17 mV at tt, 2.09 mV at fast). From 10 mV to VDD - 0.25 V the
-curve stays within 0.7 uV of the line at tt and slow. At fast the first 2 mV tilt the line, so
-the curve lies between -4.5 and +1.9 uV there, while a line fitted from 10 mV up leaves under
-1 uV (the INL from 10 mV). What remains is the residue of each step's settling on a straight
-transfer. Above the high clip the pad holds at VDD - headroom_high_v, 87 to 89 mV under VDD.
-These are figures of the model, from the sweeps of `make plots` of 2026-12-25, with the former
-core's parameters, and the sweeps were not run again with the steered-tail core's. The gain error
-agrees within 0.00001% with the gain_error row of section 4 (0.00349%, 0.00313% and 0.00551%),
-which the gain bench measures on the transistors.
+cannot fall below swing_low_v (0.37 mV at tt, 1.15 mV at fast). From 10 mV to VDD - 0.25 V the
+curve stays within 0.6 uV of the line at tt and slow. At fast the first 2 mV tilt the line, so
+the curve lies between -1.7 and +0.6 uV there, while a line fitted from 10 mV up leaves under
+0.25 uV (the INL from 10 mV). What remains is the residue of each step's settling on a straight
+transfer. Above the high clip the pad holds at VDD - headroom_high_v, 75 to 77 mV under VDD.
+These are figures of the model. The gain error agrees within 0.00002% with the gain_error row of
+section 4 (0.00003%, 0.00010% and 0.00117%), which the gain bench measures on the transistors.
 
 ![Model DC linearity error from 0 V to VDD at tt, slow and fast](goats_linearity.png)
 
@@ -799,9 +797,9 @@ least-squares line against t0 - ret. The table below repeats its figures from th
 
 | Corner | Last current (uA) | t0 there (V) | ret there (V) | Worst error (uV) | INL (uV) | Error at 5, 20, 50 and 100 uA (uV) |
 |---|---|---|---|---|---|---|
-| tt | 233 | 3.049 | 0.722 | +81.3 | -0.00 | +1.75, +6.98, +17.45, +34.90 |
-| slow | 177 | 2.716 | 0.790 | +60.1 | -0.45 | +1.51, +6.63, +16.86, +33.89 |
-| fast | 300 | 3.377 | 0.626 | +150.4 | -1.45 | +1.40, +9.03, +24.21, +49.48 |
+| tt | 233 | 3.049 | 0.722 | -0.8 | +0.00 | -0.02, -0.07, -0.17, -0.34 |
+| slow | 177 | 2.716 | 0.790 | -1.6 | -1.21 | -0.38, -0.21, +0.12, +0.65 |
+| fast | 300 | 3.377 | 0.626 | -32.3 | -0.04 | -0.55, -2.17, -5.40, -10.78 |
 
 Both buffers of the model carry nominal offsets that nearly cancel, so the pair's error here is
 the gain error times t0 - ret, far below the pair's error with mismatch in section 9.4.
@@ -920,14 +918,15 @@ configuration holds three rows whose limits the plan sets for parts not built ye
 channel and a later supply rejection mode. All three are missed today and stand in
 `signoff/pending`, and since the parts that they guard are not built they are not part of the
 sign-off configuration yet. The figures of this section come from the macro with the steered-tail
-core, `make characterisation` of 2026-12-26. The table below gives the three rows, each as the
+core after the crossing changes of the amplifier note (Amplifier, section 12.5), `make
+characterisation` of 2026-12-26. The table below gives the three rows, each as the
 worst of its input levels at each corner.
 
 | Row | Limit | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|
-| Rejection of VDD at pad A at 100 kHz, mid-supply input (`supply_rejection`) | at least 60 dB | 53.1 | 51.8 | 54.5 | missed |
-| -3 dB bandwidth at 10%, 30%, 50%, 70% and 90% inputs (`bandwidth_levels`) | at least 15 MHz | 10.8 | 8.9 | 13.8 | missed |
-| Stretch: the same (`bandwidth_levels_stretch`) | at least 25 MHz | 10.8 | 8.9 | 13.8 | missed (stretch) |
+| Rejection of VDD at pad A at 100 kHz, mid-supply input (`supply_rejection`) | at least 60 dB | 51.9 | 50.6 | 53.2 | missed |
+| -3 dB bandwidth at 10%, 30%, 50%, 70% and 90% inputs (`bandwidth_levels`) | at least 15 MHz | 10.5 | 8.6 | 13.6 | missed |
+| Stretch: the same (`bandwidth_levels_stretch`) | at least 25 MHz | 10.5 | 8.6 | 13.6 | missed (stretch) |
 
 ### 12.1 Supply rejection
 
@@ -937,13 +936,14 @@ crosstalk --corner tt,slow,fast -j 2`. The figure is -20 log10 |v(pad) / v(vdd)|
 
 | Frequency | tt (dB) | slow (dB) | fast (dB) |
 |---|---|---|---|
-| 10 kHz | 73.1 | 71.8 | 74.4 |
-| 100 kHz | 53.1 | 51.8 | 54.5 |
-| 1 MHz | 33.2 | 31.9 | 34.5 |
+| 10 kHz | 71.9 | 70.6 | 72.9 |
+| 100 kHz | 51.9 | 50.6 | 53.2 |
+| 1 MHz | 31.9 | 30.7 | 33.2 |
 
-The rejection falls 20 dB a decade, so it misses 60 dB at 100 kHz by 5.5 to 8.2 dB. The
-steered-tail core's lower unity-gain frequency at mid-supply takes about 2 dB from the former
-core's figures.
+The rejection falls 20 dB a decade, so it misses 60 dB at 100 kHz by 6.8 to 9.4 dB. The
+steered-tail core's lower unity-gain frequency at mid-supply takes about 3 dB from the former
+core's figures, 1.2 dB of it from the crossing changes (53.1, 51.8 and 54.5 dB at 100 kHz before
+them, `make characterisation` of 2026-12-26 on the core as first drawn).
 
 ### 12.2 Bandwidth against input level
 
@@ -953,19 +953,22 @@ below gives in MHz, from `signoff sim characterisation/characterisation.toml ban
 
 | Input (% of VDD) | tt | slow | fast |
 |---|---|---|---|
-| 10 | 18.4 | 15.5 | 22.4 |
-| 20 | 19.3 | 16.4 | 23.3 |
-| 30 | 19.9 | 16.9 | 24.0 |
-| 40 | 40.8 | 17.3 | 47.0 |
-| 50 | 20.8 | 17.7 | 27.4 |
-| 60 | 19.9 | 15.4 | 24.8 |
-| 70 | 10.8 | 8.9 | 18.7 |
-| 80 | 11.9 | 10.4 | 12.8 |
-| 90 | 12.8 | 11.1 | 13.8 |
+| 10 | 17.1 | 14.5 | 20.7 |
+| 20 | 18.1 | 15.5 | 21.6 |
+| 30 | 18.8 | 16.1 | 22.3 |
+| 40 | 34.0 | 16.8 | 40.5 |
+| 50 | 20.5 | 17.3 | 27.4 |
+| 60 | 19.5 | 14.9 | 24.6 |
+| 70 | 10.5 | 8.6 | 18.3 |
+| 80 | 11.5 | 10.1 | 12.5 |
+| 90 | 12.5 | 10.9 | 13.6 |
 
-The steered tail holds the buffer's own bandwidth within 15 to 28 MHz from 10% to 90% at every
-corner, but for a peak near the hand-over at 40% at tt and fast. From about 60% of VDD up only the
-transmission gate's PMOS conducts, and the channel's pole falls to 11.5 to 28.5 MHz, which sets
+From 10% to 60% the bandwidth lies within 14.5 to 27.4 MHz at every corner, but for a peak near
+the hand-over at 40% at tt and fast. It falls under 15 MHz there only at slow, 14.5 MHz at 10%,
+where the PMOS pair carries the whole tail, and 14.9 MHz at 60%. Before the crossing changes of
+the amplifier note the same levels read 15.5 and 15.4 MHz at slow (`make characterisation` of
+2026-12-26 on the core as first drawn). From about 60% of VDD up only the
+transmission gate's PMOS conducts, and the channel's pole falls to 11.5 to 28.4 MHz, which sets
 the figure there until the guarded channel is built. The mid-supply row of section 4 (`bandwidth`) is met at every corner. The plot below was
 drawn by `python3 plots/bandwidth_levels.py` from the curves that the same run wrote, with
 15 MHz and the 25 MHz stretch marked.
@@ -986,12 +989,12 @@ from the select's crossing of VDDL / 2 until the node stays within 0.1 mV of its
 
 | Source | Corner | Closing, peak (mV) | Closing, charge (fC) | Closing, recovery (ns) | Opening, peak (mV) | Opening, charge (fC) | Opening, recovery (ns) |
 |---|---|---|---|---|---|---|---|
-| 1 kOhm | tt | 23.3 | -4.38 | 9.4 | 8.0 | 4.21 | 4.9 |
-| 1 kOhm | slow | 13.7 | -3.87 | 8.9 | 7.4 | 3.75 | 4.6 |
-| 1 kOhm | fast | 30.9 | -4.96 | 9.4 | 9.5 | 4.71 | 5.6 |
-| 100 kOhm | tt | 259 | -4.46 | 205 | 246 | 4.04 | 11.6 |
+| 1 kOhm | tt | 23.3 | -4.40 | 11.4 | 8.0 | 4.21 | 4.9 |
+| 1 kOhm | slow | 13.7 | -3.88 | 10.3 | 7.4 | 3.75 | 4.6 |
+| 1 kOhm | fast | 30.9 | -4.98 | 12.6 | 9.5 | 4.72 | 5.6 |
+| 100 kOhm | tt | 260 | -4.47 | 205 | 246 | 4.04 | 11.6 |
 | 100 kOhm | slow | 228 | -3.94 | 205 | 226 | 3.62 | 11.6 |
-| 100 kOhm | fast | 287 | -5.04 | 213 | 257 | 4.44 | 12.4 |
+| 100 kOhm | fast | 287 | -5.06 | 213 | 257 | 4.44 | 12.4 |
 
 Closing lifts the node and opening drops it. The charge on closing includes the bus's return from
 the break-before-make gap, 12 to 19 mV below the node. A node with capacitance of its own takes
@@ -1005,10 +1008,10 @@ run of section 12.1. The recovery runs from the release of the short until the p
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Current out of the pad, shorted to VSS (mA) | 107.7 | 86.6 | 125.0 |
-| Current into the pad, shorted to VDD (mA) | 68.9 | 61.2 | 71.0 |
-| Recovery to 0.1% after the short to VSS (ns) | 223 | 242 | 177 |
-| Recovery to 0.1% after the short to VDD (ns) | 212 | 266 | 166 |
+| Current out of the pad, shorted to VSS (mA) | 136.1 | 111.3 | 161.0 |
+| Current into the pad, shorted to VDD (mA) | 68.5 | 60.9 | 70.3 |
+| Recovery to 0.1% after the short to VSS (ns) | 333 | 410 | 268 |
+| Recovery to 0.1% after the short to VDD (ns) | 224 | 283 | 174 |
 
 The macro has no pad current limit, so a short draws the output devices' full current through the
 series resistor for as long as it lasts. A limit near 10 mA is planned as a later mode.
@@ -1024,7 +1027,7 @@ capacitance doubles.
 
 | Coupling | tt (dB) | slow (dB) | fast (dB) |
 |---|---|---|---|
-| none, devices alone | 190.7 | 191.4 | 188.9 |
+| none, devices alone | 190.7 | 191.5 | 188.9 |
 | 0.5 fF, estimate | 102.9 | 102.9 | 102.3 |
 
 The table below gives the crosstalk between the two paths at 1 MHz, from the run of section
@@ -1033,11 +1036,11 @@ last three as pad A's response against pad B's.
 
 | Case | tt (dB) | slow (dB) | fast (dB) |
 |---|---|---|---|
-| Pad A reads a sense node carrying the signal, pad B below it | 166.7 | 167.0 | 166.5 |
+| Pad A reads a sense node carrying the signal, pad B below it | 166.8 | 167.2 | 166.5 |
 | Pair mode, signal on an off sense node, pad B below it | 205.0 | 206.9 | 202.0 |
 | Pair mode, ripple on the t0 current, pad A against pad B | -28.2 | -29.8 | -26.0 |
 | Pair mode, the same, ret against pad B | -28.2 | -29.8 | -26.0 |
-| Pair mode, the same, pad A less ret against pad B | -52.5 | -53.0 | -51.4 |
+| Pair mode, the same, pad A less ret against pad B | -52.1 | -52.7 | -51.0 |
 
 The schematic couples the two paths only through the shared reference and enable, with ideal
 supplies, so the first two figures bound what the netlist holds and not the crosstalk of the

@@ -514,9 +514,12 @@ core layout, section 5).
 
 The core now carries the input stage of Architecture, section 11, with the fixes of findings G1
 and G3 (GOATS plan review, review of the constant-gm input stage and the guarded channel). Every
-figure in this section comes from the schematic core before it was drawn, and every signoff run
-below carries `--schematic`. The drawn core's figures stand in the README's results and in the
-datasheet, section 4.
+figure in sections 12.1 to 12.4 comes from the schematic core before it was drawn, and every
+signoff run there carries `--schematic`. Those figures are of the core as first built, with a sink
+of one reference current, a gn zero resistor of 2.7 kOhm and an output PMOS of 850 um. Section
+12.5 gives the three changes made for the crossings, the attempts before them and the figures
+after them, and the device descriptions of section 12.1 are of the core as it now stands. The
+drawn core's figures stand in the README's results and in the datasheet, section 4.
 
 ### 12.1 Design
 
@@ -528,11 +531,11 @@ NMOS mirror, xsteer to xtail_n, whose output is the NMOS pair's tail. Both pairs
 W and L (finding G3).
 
 **Sink at the mirror.** The pairs run in moderate inversion, so their gm over current is highest
-where each carries half the tail, and the sum of their gm peaks at the hand-over. A sink of one
-reference current, xdead, takes 9.3 uA of the switch current ahead of the mirror, so from the
-hand-over up the NMOS pair carries the tail less 11%. That lowers the peak against the ends and,
-with the Miller networks below, holds the phase margin into 10 pF alone at the hand-over (section
-12.3). Below the hand-over the sink holds steer at VSS.
+where each carries half the tail, and the sum of their gm peaks at the hand-over. A sink of two
+reference currents, xdead, takes 18.6 uA of the switch current ahead of the mirror, so from the
+hand-over up the NMOS pair carries the tail less 22%. That lowers the peak against the ends and,
+with the Miller networks below, holds the phase margin into 10 pF alone at the hand-over (sections
+12.3 and 12.5). Below the hand-over the sink holds steer at VSS.
 
 **Top sources.** Each top source is a fixed part of five reference units, 46 uA at tt, and a
 tracking part. A one-eighth NMOS copy of the mirror, xcopy_n, feeds the PMOS diode xtrack, which
@@ -572,9 +575,13 @@ tenth of it, so left_top stays within 0.1 V of gp at idle and stays a low-impeda
 input level (section 12.3).
 
 **Compensation.** The gp network is 1.35 pF with 3.5 kOhm, zero near 34 MHz, and the gn network
-2.28 pF with 2.7 kOhm, zero near 26 MHz, against 1.5 pF with 3.2 kOhm and 2.0 pF with 4.8 kOhm
+2.28 pF with 3.2 kOhm, zero near 22 MHz, against 1.5 pF with 3.2 kOhm and 2.0 pF with 4.8 kOhm
 before. Into 10 pF parallel 1 kOhm the output stage has the most gain near mid-supply, and there
 the zeros now lift the crossover less than before, which holds its spread over the input range.
+
+**Output PMOS.** xout_p in goats_out is 1700/0.5 um, 17 times its replica xsp_out of 100 um, so
+at a 90% input it sources 2.7 mA into 1 kOhm with 0.3 V across it and keeps its gain there
+(section 12.5). The replica doubled with it holds the idle current.
 
 **Current.** The following table gives the supply current at tt. The buffer figures come from a
 scratch transient in plain ngspice of goats_bias and one buffer with a mid-supply input and no
@@ -721,11 +728,9 @@ step stays under 10 V/us in parts (section 12.2).
 
 ### 12.4 Not met and not run
 
-The spread of the crossover frequency is 1.44 to 1.52 at tt_hot, ff_hot_low and ss_hot, over the
-plan's 1.4. At those crossings the 90% input's crossover is the lowest, because the output PMOS
-sources 2.7 to 3.0 mA there with under 0.3 V across it and loses gain into 1 kOhm. The ratio of
-the 50% to the 90% crossover alone, where the NMOS pair carries the same tail, is 1.52 at ss_hot,
-so the input stage's steering alone cannot hold 1.4 there.
+On the core as first built the spread of the crossover frequency was 1.44 to 1.52 at tt_hot,
+ff_hot_low and ss_hot, over the plan's 1.4, and the phase margin into 10 pF alone 54.8 degrees at
+ff_hot_low and 50% on the extracted core. Section 12.5 gives the attempts and the fix.
 
 The bandwidth at mid-supply is 20.6, 17.6 and 27.2 MHz against 40.1, 31.8 and 49.4 MHz for the
 former extracted core. At the sign-off corners mid-supply lies 0.17 V or more above the hand-over,
@@ -743,5 +748,86 @@ catches it, while the gain error is 2.56%, 10.9% and 0.17% (`signoff sim signoff
 --corner tt,slow,fast --schematic -j 2` on a patched copy of the tree). The fault therefore aims at
 the gain_error row.
 
-Not run on this core are system, pair and the model bench at slow and fast, pair_offset, shifter,
-the extraction with every row on the drawn core, and a whole `signoff run`.
+Not run on the core as first built were system, pair and the model bench at slow and fast,
+pair_offset and shifter on the schematic. After the change of section 12.5 every row ran on the
+drawn core in `signoff run signoff/goats.toml --release` of 2026-12-26, which ends SIGNOFF PASS
+(README, section 2).
+
+### 12.5 Crossover spread and light-load margin at the crossings
+
+On the core as first built two rows missed at the core crossings of GOATS crossings, section 4:
+ugf_spread (1.53 at ss_hot, 1.52 at ff_hot_low, 1.44 at tt_hot) and phase_margin_light (54.8
+degrees at ff_hot_low and 50%). The following table gives the crossover frequency against the
+input level at ss_hot on the schematic core, from the ugf_spread deck in plain ngspice with more
+input levels, outside the configuration. The hand-over lies at 1.455 V, 49% of VDD.
+
+| Input (% of VDD) | 10 | 30 | 50 | 70 | 85 | 90 | hand-over |
+|---|---|---|---|---|---|---|---|
+| Crossover (MHz), as first built | 11.6 | 12.0 | 16.0 | 13.6 | 13.3 | 10.5 | 15.6 |
+| Crossover (MHz), after the fix | 11.4 | 11.8 | 14.4 | 12.6 | 12.7 | 10.9 | 13.8 |
+
+Two causes add. Just above the hand-over both pairs still conduct and the sum of their gm peaks
+(16.0 MHz against 13.6 MHz with the NMOS pair alone). From 85% to 90% the crossover falls by a
+fifth, as the output PMOS sources 2.7 mA into 1 kOhm with 0.3 V across it and leaves saturation.
+The section 12.4 reading of the 50% to 90% ratio as the NMOS pair alone was wrong, since 50% at
+ss_hot lies 30 mV above the hand-over.
+
+The following table gives each attempt, with the worst spread over 10%, 50%, 90% and the hand-over
+into 10 pF parallel 1 kOhm and the worst phase margin into 10 pF alone over the same four inputs,
+both over tt, slow, fast and the four core crossings. The figures come from the same deck on the
+schematic core at each of the seven corners, outside the configuration, except where a signoff run
+is named.
+
+| Attempt | Change | Spread, worst | Margin into 10 pF alone, worst (deg) | Outcome |
+|---|---|---|---|---|
+| As first built | | 1.527 (ss_hot) | 58.1 (ff_hot_low) | both rows missed on the extracted core |
+| 1 | sink xdead at two reference currents | 1.476 (ff_hot_low) | 60.3 (ff_hot_low) | the peak falls, but so does 90%, to 9.8 MHz at ss_hot |
+| 2 | output PMOS 1700 um, replica unchanged | 1.382 (ff_hot_low) | 60.0 (ff_hot_low) | idle 0.481 mA and iq_ma 1.696 mA at tt, over the 1.6 mA row (`signoff sim signoff/goats.toml idle quiescent --corner tt,slow,fast --schematic -j 6` on the changed tree) |
+| 3 | output PMOS 1700 um and replica xsp_out 100 um | 1.386 (ss_hot) | 56.8 (ff_hot_low) | idle 0.376 mA at tt; the larger gp capacitance costs margin; with both at 1.5 times, 1.419 and 57.4 |
+| 4 | attempt 3, sink at two reference currents and gn resistor 3.2 kOhm (12 um) | 1.348 (ff_hot_low) | 61.1 (ff_hot_low) | adopted |
+
+A fifth case, attempt 4 with the gn capacitor at 2.62 pF (42 um), gave 1.322 and 63.5 degrees,
+but its crossover at slow and 50% fell to 15.1 MHz, near the 15 MHz bandwidth row, and it was not
+taken.
+
+The following table gives the rows of the drawn core at the core crossings after the fix, from the
+commands of GOATS crossings, section 4, on the extracted core.
+
+| Row | ss_hot | ff_hot_low | tt_cold | tt_hot | Limit |
+|---|---|---|---|---|---|
+| ugf_spread | 1.326 | 1.355 | 1.227 | 1.312 | at most 1.4 |
+| phase_margin_light (deg) | 70.1 | 57.8 | 68.0 | 64.2 | at least 55 |
+| phase_margin (deg) | 72.3 | 63.4 | 81.3 | 75.5 | at least 55 |
+| loop_gain_ends (dB) | 85.2 | 83.0 | 92.7 | 85.5 | at least 70 |
+| bandwidth (MHz) | 28.2 | 41.5 | 21.0 | 30.5 | at least 15 |
+| idle_ratio | 0.92 to 1.10 | 0.93 to 1.10 | 0.93 to 1.22 | 0.94 to 1.13 | 0.7 to 1.4 |
+
+The following table gives the schematic rows at the sign-off corners after the fix, from `signoff
+sim signoff/goats.toml gain bandwidth rails quiescent startup loop ugf_spread idle powerdown
+powerup leakage isense_pair --corner tt,slow,fast --schematic -j 6`. Every row of that run is met
+but the locked stretch bandwidth row at tt and slow.
+
+| Figure | tt | slow | fast | Before the fix |
+|---|---|---|---|---|
+| f3db_mhz | 20.2 | 17.0 | 27.1 | 20.6, 17.6, 27.2 |
+| f3db_mhz at 125 C | 29.6 | 27.1 | | 29.1 at slow |
+| iq_ma | 1.470 | | | 1.472 |
+| idle_mid_ma | 0.378 | 0.261 | | 0.369, 0.256 |
+| ugf_spread | 1.255 | 1.248 | 1.242 | 1.343, 1.368, 1.359 |
+| pm_deg into 10 pF alone, worst of three | 70.5 | 74.1 | 65.3 | 70.6, 74.0, 65.6 |
+
+The fix costs slew. The following table gives the slew at slow for a step from 10% to 90% of VDD
+through one channel into 10 pF parallel 1 kOhm, and back, in V/us over each span of the pad
+voltage, from the scratch deck of section 12.2 with each core in turn, outside the configuration.
+
+| Span (V) | 0.4 to 0.8 | 0.8 to 1.2 | 1.2 to 1.6 | 1.6 to 2.0 | 2.0 to 2.4 | 2.4 to 2.6 |
+|---|---|---|---|---|---|---|
+| Rising, after the fix | 12.1 | 12.0 | 8.9 | 11.1 | 10.1 | 9.6 |
+| Falling, after the fix | 7.7 | 8.1 | 8.6 | 7.9 | 8.3 | 11.2 |
+| Rising, as first built | 12.3 | 12.3 | 10.3 | 12.1 | 13.7 | 10.2 |
+| Falling, as first built | 8.1 | 8.9 | 11.4 | 9.2 | 8.7 | 11.9 |
+
+The larger sink takes most of the loss from 1.2 V to 2.4 V, where the NMOS pair carries the tail
+less the sink, and the larger gate of the output PMOS the rest. The pad is within 2.4 mV of its
+final value 256 ns and 285 ns after the input step, against 228 ns and 255 ns before, inside the
+plan's settling budget (Architecture, section 5).

@@ -20,7 +20,7 @@ labelled on their spines (out on its Metal2 rail), and vsw is labelled on its sp
 port, so that the extraction keeps the name a bench probes. The two Miller capacitors and their
 rppd resistors sit right of the spines, each beside the cascode row whose drains are its output
 gate. The gn capacitor (39 um square) is wider than the gp capacitor (30 um square), and the
-column and both resistors (10 um and 13 um long, 1 um wide) are placed by the wider one, so the
+column and both resistors (12 um and 13 um long, 1 um wide) are placed by the wider one, so the
 top-plate tabs clear the spines and both resistors end on one output rail.
 
 The hand-over resistor xvsw_r (rppd, 1 um by 230 um, no bend) stands upright left of the rows,
@@ -99,23 +99,23 @@ The following commands gave the figures of this note.
 
 `signoff run signoff/goats_core.toml --release` of 2026-12-26
 ends SIGNOFF PASS. The kit's KLayout deck finds no error (antenna and density rules are not
-run), LVS matches, and Magic's extraction holds 2708 fF of wiring capacitance
+run), LVS matches, and Magic's extraction holds 2724 fF of wiring capacitance
 (goats_amp_core.wiring_fF). The planted fault `tests/faults/core_pair_drain_crossed.patch`,
 which puts the inn half of the NMOS pair on its partner's drain, is caught by LVS. The rule
-script gives a tie distance of 4.74 um (margin 15.26 um) and a spacing margin of 2.00 um, the
-cap of its search.
+script gives a tie distance of 4.74 um (margin 15.26 um) and a spacing margin of 0.46 um
+(section 6).
 
 The locked row core_phase_margin, the loop around the extracted core with the output stage,
 bias, mux and channel as schematics, gives the phase margins below in degrees.
 
 | Load, input | tt | slow | fast |
 |---|---|---|---|
-| 1 pF, 10% | 86.4 | 87.1 | 84.4 |
-| 1 pF, 50% | 93.1 | 94.7 | 88.0 |
-| 1 pF, 90% | 83.6 | 86.4 | 79.4 |
-| 10 pF, 10% | 78.8 | 80.3 | 75.8 |
-| 10 pF, 50% | 86.6 | 89.4 | 79.8 |
-| 10 pF, 90% | 79.9 | 83.1 | 75.1 |
+| 1 pF, 10% | 89.5 | 89.9 | 87.8 |
+| 1 pF, 50% | 90.8 | 92.6 | 85.6 |
+| 1 pF, 90% | 84.5 | 87.3 | 80.3 |
+| 10 pF, 10% | 81.9 | 83.1 | 79.2 |
+| 10 pF, 50% | 84.3 | 87.3 | 77.6 |
+| 10 pF, 90% | 80.4 | 83.9 | 75.7 |
 
 ## 5 Extracted figures against the schematic
 
@@ -151,22 +151,21 @@ space to them with a parallel run above the rule's run, up to 2 um beyond the ru
 runs as the command bench rules of `signoff/goats_core.toml`, and refuses a netlist that is
 not Magic's extraction of the cell it measures, so the layout measured is the one simulated.
 `make test` checks it against known cases that `tests/cases/rules_cases.py` writes into
-`build/rules_cases/` (ties at 19 and 21 um, Metal2 spaces of 0.21 to 0.25 um, Metal1 spaces of
-0.21 and 0.23 um, the worse of two cases in both orders, and missing, garbled and mismatched
-inputs, which must fail).
+`build/rules_cases/` (ties at 19 and 21 um, Metal2 spaces of 0.21 to 0.25 um from a narrow line
+and of 0.23 and 0.25 um between two wide lines, Metal1 spaces of 0.21 and 0.23 um, the worse of
+two cases in both orders, and missing, garbled and mismatched inputs, which must fail).
 
 The following table gives its figures on the drawn core from `signoff run
-signoff/goats_core.toml -j 4`.
+signoff/goats_core.toml --release` of 2026-12-26.
 
 | Figure | Value (um) | Row |
 |---|---|---|
 | tie_distance_um | 4.74 | |
 | tie_margin_um | 15.26 | tie_distance, at least 0 |
-| space_margin_um | 2.00 | wide_metal_space, at least 0 |
+| space_margin_um | 0.46 | wide_metal_space, at least 0 |
 
-The spacing margin reads the 2 um cap. The core draws no Metal1 wider than 0.3 um, and none of
-its wide pieces on Metal2 to Metal5 (4, 4, 26 and 4 of them after merging) has a neighbour
-within 2 um over a run above 1 um.
+The core draws no Metal1 wider than 0.3 um, and its nearest pair of facing wide pieces on Metal2
+to Metal5 leaves 0.46 um over the rule's space.
 
 ## 7 Design failures
 
@@ -203,3 +202,13 @@ recognise the resistor. `layout/extblock.py` adds EXTBlock over the resistor's p
 its generated guard ring, which shares the resistor's pSD, fell under Rppd.c (128 errors), so
 the resistors are drawn without a ring on the substrate, tied to VSS by the rings of the
 NMOS rows.
+
+### 7.5 Spacing between two wide lines
+
+The spacing check printed its 2 um cap on the drawn core in every run before this fix, on the
+steered-tail core too, so the row wide_metal_space read 2.00 um. It measured each metal layer
+against its own wide part with KLayout's shielded separation check, and a wide line's metal edges
+coincide with its own wide edges, which shielded every wide neighbour from it. The known cases
+paired each wide line with a narrow one and missed it. The check now runs unshielded, where a
+farther line can only add a larger space, and two cases of two wide lines 0.23 and 0.25 um apart
+hold it. The drawn core then reads 0.46 um.

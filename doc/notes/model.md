@@ -166,9 +166,9 @@ steps and writes t0 and ret, which the pair linearity of section 7 reads.
 
 ## 4 Parameters at the three corners
 
-The following table gives the parameters that the model bench wrote, from
-`signoff sim signoff/goats.toml model --corner tt,slow,fast -j 2`,
-with the extracted core. Where path B's value differs from path A's in the fourth digit, the
+The following table gives the parameters that the model bench wrote in `signoff run
+signoff/goats.toml --release` of 2026-12-26, with the extracted core after the crossing changes
+of the amplifier note (Amplifier, section 12.5). Where path B's value differs from path A's in the fourth digit, the
 cell gives path A's, then path B's. The two buffers are the same circuit on two copies of the
 bias, so their nominal figures agree. The select-path delays and the bus capacitances differ,
 since each bus carries its own gates and wiring. The model's built-in defaults are the tt column.
@@ -183,58 +183,57 @@ since each bus carries its own gates and wiring. The model's built-in defaults a
 | r_tg_90_ohm | 12922 | 13417 | 13766 |
 | r_top_ohm | 10389 | 11241 | 9657 |
 | r_return_ohm | 403.5 | 363.4 | 486.6 |
-| t_on_ret_ns | 0.8105 | 1.149 | 0.71 |
-| t_off_ret_ns | 4.084 | 4.408 | 4.404 |
-| t_on_ns | 0.827, 0.8063 | 1.169, 1.148 | 0.7198, 0.702 |
-| t_off_ns | 4.087, 3.967 | 4.429, 4.309 | 4.401, 4.272 |
-| c_bus_pf | 0.5089, 0.5511 | 0.512, 0.4814 | 0.5092, 0.6164 |
-| offset_mv | -0.008072 | -0.007803 | -0.01137 |
-| gain | 1.00003 | 1.00003 | 1.00004 |
-| swing_low_v | 0.0001674 | 0.0001162 | 0.002091 |
-| headroom_high_v | 0.08681 | 0.08663 | 0.08885 |
-| ugf_10_mhz | 10.86 | 9.533 | 13.66 |
-| ugf_50_mhz | 30.4 | 27.26 | 33.23 |
-| ugf_90_mhz | 12.06 | 10.81 | 13.66 |
-| pm_10_deg | 78.87 | 80.78 | 73.55 |
-| pm_50_deg | 77.16 | 81.64 | 71.1 |
-| pm_90_deg | 77.05 | 80.39 | 71.23 |
-| sr_rise_vus | 26.62 | 18.18 | 43.57 |
-| sr_rise_single_vus | 20.91 | 10.87 | 35.74 |
-| split_rise_v | 1.964 | 2.091 | 2.454 |
-| sr_fall_vus | 17.54 | 11.99 | 27.96 |
-| sr_fall_single_vus | 15.66 | 10.75 | 25.11 |
-| split_fall_v | 1.773 | 1.605 | 1.863 |
-| tail_fraction | 0 | 0.0009918 | 0.006088, 0.006058 |
-| tail_fall_fraction | 0.001238 | 0.001512 | 0.0009745 |
-| tail_ns | 120.9 | 119.5 | 121.9 |
+| t_on_ret_ns | 0.8104 | 1.149 | 0.71 |
+| t_off_ret_ns | 4.086 | 4.408 | 4.404 |
+| t_on_ns | 0.8273, 0.8061 | 1.169, 1.148 | 0.7199, 0.702 |
+| t_off_ns | 4.085, 3.969 | 4.429, 4.31 | 4.401, 4.272 |
+| c_bus_pf | 0.4898, 0.482 | 0.4964, 0.417 | 0.4803, 0.5424 |
+| offset_mv | -0.01052 | -0.01036 | -0.01032 |
+| gain | 0.9999997 | 1.0000010 | 0.9999883 |
+| swing_low_v | 0.0003655 | 0.0002617 | 0.001152 |
+| headroom_high_v | 0.07573 | 0.07488 | 0.07714 |
+| ugf_10_mhz | 14.96 | 12.98 | 17.26 |
+| ugf_50_mhz | 18.64 | 16.08 | 21.13 |
+| ugf_90_mhz | 15.64 | 13.71 | 16.91 |
+| pm_10_deg | 81.93 | 83.12 | 79.19 |
+| pm_50_deg | 84.32 | 87.27 | 77.65 |
+| pm_90_deg | 80.43 | 83.92 | 75.67 |
+| sr_rise_vus | 14.52 | 11.26 | 23.89 |
+| sr_rise_single_vus | 14.64 | 10.35 | 26.81 |
+| split_rise_v | 1.501 | 1.353 | 1.666 |
+| sr_fall_vus | 12.1 | 8.14 | 20.16 |
+| sr_fall_single_vus | 11.25 | 7.653 | 17.87 |
+| split_fall_v | 1.787 | 1.614 | 1.95 |
+| tail_fraction | 0 | 0.006985, 0.007016 | 0.01565, 0.01553 |
+| tail_fall_fraction | 0.002341 | 0.004232 | 0.001309 |
+| tail_ns | 91.36 | 92.9 | 52.76 |
 
 r_sense_ohm is 1000, r_load_ohm 1000 and c_load_pf 10.34 on both paths at every corner. The
-previous table, on the one-path buffer before each buffer's current was cut for the second pad,
-is in this note's history.
+tables of earlier cores are in this note's history.
 
 ## 5 Agreement with the transistors
 
 The following table gives the 0.1% settling times from the select clock edge, from the same
-run. settle_error_pct is 100 x (model - transistors) / transistors on the 10% to 90% tap step of
+release run. settle_error_pct is 100 x (model - transistors) / transistors on the 10% to 90% tap step of
 path A, and the specification's limit is 20% either way. pair_settle_error_pct is the same on
 pair entry (section 3), each pad within 0.1% of its own final value. The large step is the
 fitted one of section 3.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Tap step, transistors (ns) | 379.3 | 386.1 | 437.3 |
-| Tap step, model (ns) | 339.5 | 391.1 | 437.8 |
-| settle_error_pct | -10.49 | +1.30 | +0.12 |
-| Pair entry, transistors (ns) | 388.0 | 408.1 | 380.0 |
-| Pair entry, model (ns) | 387.2 | 404.5 | 397.6 |
-| pair_settle_error_pct | -0.20 | -0.88 | +4.63 |
-| Large step, transistors and fitted model, both paths (ns) | 133.6 | 188.9 | 233.2 |
+| Tap step, transistors (ns) | 421.0 | 451.9 | 368.2 |
+| Tap step, model (ns) | 404.8 | 459.3 | 361.3 |
+| settle_error_pct | -3.84 | +1.63 | -1.86 |
+| Pair entry, transistors (ns) | 458.6 | 500.4 | 408.6 |
+| Pair entry, model (ns) | 438.0 | 483.8 | 374.9 |
+| pair_settle_error_pct | -4.50 | -3.33 | -8.24 |
+| Large step, transistors and fitted model, both paths (ns) | 191.7 | 256.8 | 156.4 |
 
-The model settles 40 ns early on the tap step at tt, inside the limit, where the rising tail's
-amplitude is 0 because the model without a tail already settles later than the transistors on
-the large step. The cause was not isolated. The tap step differs from the fitted large step in
-its source (9 kOhm of ladder against 1 kOhm) and in the select path, and the bus disturbance of
-section 10 depends on the source.
+The model settles 16 ns early on the tap step at tt and 34 ns early on pair entry at fast, inside
+the limit. The rising tail's amplitude is 0 at tt, because the model without a tail already
+settles later than the transistors on the large step there. The tap step differs from the fitted
+large step in its source (9 kOhm of ladder against 1 kOhm) and in the select path, and the bus
+disturbance of section 10 depends on the source.
 
 The bench at tt took 2 min 34 s before path B, and 4 min 23 s with it
 (`signoff sim signoff/goats.toml model --corner tt -j 1`, on a shared machine), of which the pair

@@ -62,12 +62,13 @@ within 0.1% of their own final values, so pad A, stepping from 2.97 V to ret at 
 held to a band of 0.7 mV rather than 0.1% of its step. The bench also prints return_error_mv,
 pad A against sense0 after the release, and readback_errors for register B's nine writes.
 
-The following table gives the figures from `signoff run signoff/goats.toml -j 5` of 2026-12-25.
+The following table gives the figures from `signoff run signoff/goats.toml --release` of
+2026-12-26, on the steered-tail core after the crossing changes (Amplifier, section 12.5).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| pair_error_mv | 0.098 | 0.080 | 0.166 | 12 (pair_function_tt, pair_function) |
-| settle_ns | 373 | 407 | 381 | 1000 (pair_settling) |
+| pair_error_mv | 0.025 | 0.026 | 0.033 | 12 (pair_function_tt, pair_function) |
+| settle_ns | 454 | 469 | 405 | 1000 (pair_settling) |
 | readback_errors | 0 | 0 | 0 | 0 (own row pair_register_readback) |
 
 One run takes about 9 minutes on one core. The reads are DC errors of two buffers with nominal
@@ -85,12 +86,12 @@ and t0 to t3, each select dropped 50 ns before the next rises. It prints pair_er
 pair read, and read_error_mv, the worst single read of either pad, held by the own rows
 pair_static and read_static at 12 mV at every corner. Both channel faults, sense channels 2 and 3
 crossed in mux A and mux B's channel 4 on t0, aim at read_static. The following table gives the
-figures from `signoff run signoff/goats.toml --release` of 2026-12-26, in mV.
+figures from the same release run, in mV.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| pair_error_mv | 0.021 | 0.016 | 0.049 | 12 (pair_static) |
-| read_error_mv | 0.098 | 0.080 | 0.166 | 12 (read_static) |
+| pair_error_mv | 0.014 | 0.014 | 0.019 | 12 (pair_static) |
+| read_error_mv | 0.029 | 0.029 | 0.034 | 12 (read_static) |
 
 In the same run's planted faults, read_error_mv reads 594 to 726 mV over the three corners with the
 sense channels crossed and 46.1 to 54.5 mV with channel 4 on t0.
@@ -99,17 +100,22 @@ sense channels crossed and 46.1 to 54.5 mV with channel 4 on t0.
 
 `benches/pair_offset.spice` holds both buffers on one ladder tap, each through its own gate, and
 prints pad_b - pad_a from an operating point. The pair_offset row takes |mean| + 3 sigma over
-30 seeded samples at each tap. The following table gives the figures from the same run, in mV.
+30 seeded samples at each tap. The following table gives the figures from the same release run,
+in mV.
 
 | Tap | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 10% | 5.41 | 5.32 | 4.84 | 12 |
-| 50% | 2.98 | 2.95 | 3.01 | 12 |
-| 90% | 4.56 | 4.56 | 4.34 | 12 |
+| 10% | 4.25 | 4.13 | 4.34 | 12 |
+| 50% | 5.18 | 5.02 | 5.12 | 12 |
+| 90% | 5.16 | 5.17 | 5.17 | 12 |
 
-At 10% only the PMOS pairs conduct and at 90% only the NMOS pairs, so those taps carry the
-larger offsets, as for one buffer (Amplifier, section 5). The pair's sigma is about 1.4 times one
-buffer's, as two independent offsets give.
+Mid-supply lies above the hand-over of the steered tail at every corner (Amplifier, section 12.4),
+so at 50% and 90% the NMOS pairs read and carry the larger offsets, and at 10% the PMOS pairs. On
+the former core with two fixed tails both pairs conducted at 50%, which then gave the smallest
+offset, 3.0 mV. In the same release run the pair's sigma is 1.5 to 1.9 times one buffer's from
+the offset bench at the same level and corner (1.25 mV against 0.68 mV at 10% at tt), above the
+1.4 that two independent offsets of equal spread give, the largest ratio at 10%. The cause was not
+isolated.
 
 The offset is absolute, so it weighs most on the smallest current, which reads about 50 mV. A
 small current can also be read as two reads of pad B, t_k on channel 0 to 3 and then ret on
@@ -118,35 +124,39 @@ channel 4, where pad B's own offset cancels but for its change between the two i
 ret through TG 8, path B reads t0 and then ret in the same sample, and t0 carries i_read (5 uA
 unless set) while t1 to t3 carry 20, 50 and 100 uA. It prints both errors against V(t0) -
 V(ret). `make pair-mismatch` runs it with 30 seeded samples at each corner, in the configuration
-`mismatch/pair_read.toml`, which lies outside `signoff/`, so CI does not run it. The following
-table gives |mean| + 3 sigma in mV from `make pair-mismatch` of 2026-12-25.
+`mismatch/pair_read.toml`, which lies outside `signoff/`, so CI does not run it, at 5, 20, 50 and
+100 uA. The following table gives the reading and |mean| + 3 sigma of each error in mV at 5 uA from
+`signoff sim mismatch/pair_read.toml pair_read --corner tt,slow,fast --at i_read=5u,20u,50u,100u -j
+2`, which `make pair-mismatch` of 2026-12-26 ran on the steered-tail core after the crossing
+changes (Amplifier, section 12.5).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Reading V(t0) - V(ret), range over the samples (mV) | 49.86 to 50.09 | 54.31 to 54.56 | 45.79 to 46.00 |
-| Pair, pad B on t0 less pad A on ret | 3.39 | 3.25 | 3.59 |
-| Two reads of pad B, t0 then ret | 0.22 | 0.23 | 0.21 |
+| Pair, pad B on t0 less pad A on ret | 2.60 | 2.50 | 2.67 |
+| Two reads of pad B, t0 then ret | 0.003 | 0.003 | 0.004 |
 
-At 5 uA the pair's error is 6 to 8% of the reading. The two reads of pad B come within 0.5%,
-because t0 and ret lie about 50 mV apart, both below the NMOS pair's range, so the same PMOS
-pair reads both. The two-read method needs two settling windows, and ret must hold still
-between them, which at DC it does. At 100 uA t_k lies about 1 V above ret, where both pairs
-conduct, and the two reads no longer share one input region.
+At 5 uA the pair's error is 4.6 to 5.8% of the reading. t0 and ret lie about 50 mV apart, both
+below the hand-over of the input stage, where the current switch holds the NMOS pair's tail off,
+so pad B reads both on its PMOS pair alone and its offset cancels to within 4 uV. The two-read
+method needs two settling windows, and ret must hold still between them, which at DC it does.
 
-`make pair-mismatch` now runs 5, 20, 50 and 100 uA. The following table gives |mean| + 3 sigma
-in mV from `signoff sim mismatch/pair_read.toml pair_read --corner tt,slow,fast --at
-i_read=5u,20u,50u,100u -j 2` of 2026-12-26, whose 5 uA figures repeat those above.
+The following table gives the same figures at every current of that run.
 
 | Current (uA) | Pair, tt | Pair, slow | Pair, fast | Two reads, tt | Two reads, slow | Two reads, fast |
 |---|---|---|---|---|---|---|
-| 5 | 3.39 | 3.25 | 3.59 | 0.22 | 0.23 | 0.21 |
-| 20 | 3.34 | 3.23 | 3.52 | 0.52 | 0.43 | 0.58 |
-| 50 | 3.31 | 3.20 | 3.48 | 0.53 | 0.42 | 0.72 |
-| 100 | 3.27 | 3.17 | 3.42 | 0.48 | 0.38 | 0.66 |
+| 5 | 2.60 | 2.50 | 2.67 | 0.003 | 0.003 | 0.004 |
+| 20 | 2.60 | 2.50 | 2.67 | 0.009 | 0.018 | 0.012 |
+| 50 | 2.62 | 2.63 | 2.68 | 0.13 | 1.70 | 0.036 |
+| 100 | 3.40 | 3.45 | 2.56 | 2.92 | 2.94 | 1.68 |
 
-The pair's error stays with the two offsets at every current, while the two reads' error rises
-to about 0.5 mV once t_k and ret lie 200 mV or more apart. The two reads are the more accurate at
-every current, and the pair is the one-window read that a moving ret does not disturb. The
+The pair's error stays with the two PMOS pairs' offsets until t_k passes the hand-over, at 100 uA
+at tt and slow, where pad B reads on its NMOS pair and the error rises to about 3.4 mV. The two
+reads' error rises where t_k reaches the hand-over, at 50 uA at slow and at 100 uA at every corner,
+as pad B then reads its two levels on different pairs. The two reads are the more accurate at
+every current and corner, and the pair is the one-window read that a moving ret does not disturb.
+On the former core with two fixed tails (`make pair-mismatch` of 2026-12-26, in this note's
+history) the pair read 3.17 to 3.59 mV and the two reads 0.21 to 0.72 mV over the same points. The
 datasheet (GOATS analog test-access macro, section 9) gives the tester's procedure for both, Rs
 over corners and temperature, and both plots.
 
