@@ -17,22 +17,26 @@ LAYERS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 all: $(BUILD)/goats_ctrl.vvp layout
 
-layout: $(BUILD)/layout/goats_amp_core.gds
+DRAWN := goats_amp_core goats_out
 
-# amplifier core layout
-# Magic writes the cells and a GDS into magic/, and the GDS beside it gains
-# the EXTBlock layer that Magic leaves off its rppd resistors.
-$(BUILD)/layout/goats_amp_core.gds: layout/goats_amp_core.tcl layout/extblock.py
-	rm -rf $(BUILD)/layout
-	mkdir -p $(BUILD)/layout/magic
-	cd $(BUILD)/layout/magic && $(MAGIC) ../../../layout/goats_amp_core.tcl < /dev/null > magic.log 2>&1 \
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# drawn blocks
+# Magic writes each block's cells and a GDS into its own folder under
+# magic/, and the GDS beside it gains the EXTBlock layer that Magic leaves
+# off its rppd resistors.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/magic_common.tcl layout/extblock.py
+	rm -rf $(BUILD)/layout/magic/$*
+	mkdir -p $(BUILD)/layout/magic/$*
+	cd $(BUILD)/layout/magic/$* && $(MAGIC) ../../../../layout/$*.tcl < /dev/null > magic.log 2>&1 \
 	    || { cat magic.log; exit 1; }
-	grep -q "^goats_amp_core bbox" $(BUILD)/layout/magic/magic.log || { cat $(BUILD)/layout/magic/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py $(BUILD)/layout/magic/goats_amp_core.gds $@
+	grep -q "^$* bbox" $(BUILD)/layout/magic/$*/magic.log || { cat $(BUILD)/layout/magic/$*/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $(BUILD)/layout/magic/$*/$*.gds $@
 
-# layout picture for the design note
-picture: $(BUILD)/layout/goats_amp_core.gds
-	$(PYTHON) layout/render.py $< $(LAYERS) doc/goats_amp_core.png
+# layout pictures for the design notes
+picture: $(DRAWN:%=$(BUILD)/layout/%.gds)
+	$(PYTHON) layout/render.py $(BUILD)/layout/goats_amp_core.gds $(LAYERS) doc/goats_amp_core.png
+	$(PYTHON) layout/render.py $(BUILD)/layout/goats_out.gds $(LAYERS) doc/goats_out.png 900 300
 
 # controller for d_cosim
 $(BUILD)/goats_ctrl.vvp: $(COSIM) $(CONTROLLER) | $(BUILD)
@@ -229,6 +233,7 @@ datasheet:
 	python3 doc/characteristics.py \
 	    --config signoff/goats.toml=$(SIGNOFF_RUNS)/goats \
 	    --config signoff/goats_core.toml=$(SIGNOFF_RUNS)/goats_core \
+	    --config signoff/goats_out.toml=$(SIGNOFF_RUNS)/goats_out \
 	    --pending signoff/pending --datasheet doc/datasheet.md
 
 # Plot decks run through a configuration outside signoff/, so CI never runs

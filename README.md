@@ -69,13 +69,17 @@ The following table gives the controller's ports that the second pad adds.
 
 ![goats_amp_core layout](doc/goats_amp_core.png)
 
-The picture shows the drawn core (216.9 x 231.2 um), rendered by `make picture`.
+![goats_out layout](doc/goats_out.png)
+
+The pictures show the drawn core (216.9 x 231.2 um) and the drawn output stage (189.9 x 51.9 um),
+rendered by `make picture`.
 
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
 worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release`
-and `signoff run signoff/goats_core.toml --release` of 2026-12-26 with signoff 1.6c,
+and `signoff run signoff/goats_core.toml --release` of 2026-12-26 with signoff 1.6c, and the drawn
+output stage's rows from `signoff run signoff/goats_out.toml --release` of the same day,
 and CI's `make check` repeats them. The amplifier cores of both buffers are simulated from the drawn core's
 Magic extraction in every bench that holds them, and every other block from its schematic. In a
 configuration of kind models signoff words each verdict "on the schematic" even so, and each
@@ -103,6 +107,7 @@ margin is the worst of its six cases.
 | Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 454 | 469 | 405 | whole circuit, extracted core |
 | Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.18 | 5.17 | 5.17 | extracted core, mismatch |
 | Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 80.4 | 83.1 | 75.7 | extracted core |
+| Phase margin around the drawn output stage (deg), out_phase_margin | at least 55 | 83.1 | 84.7 | 80.0 | extracted output stage, core schematic |
 | Model against transistors, 0.1% settling of the tap step (%) | within 20 | -3.84 | +1.63 | -1.86 | model against the whole macro, extracted core |
 | Controller testbench, failed checks | 0 | 0 | | | Icarus, model at its typical parameters |
 | Controller reset test, unknown output bits | 0 | 0 | | | Icarus |
@@ -138,6 +143,8 @@ the locked stretch row of 25 MHz is missed at tt and slow (Amplifier, section 12
 | Model against transistors, 0.1% settling of pair entry (%), model_pair_settling | within 20 | -4.50 | -3.33 | -8.24 | model against the whole macro, extracted core |
 | LU.b margin, own script (um) | at least 0 | 15.26 | | | drawn core |
 | Wide-metal spacing margin, own script (um) | at least 0 | 0.46 | | | drawn core |
+| LU.b margin, own script (um) | at least 0 | 14.63 | | | drawn output stage |
+| Wide-metal spacing margin, own script (um) | at least 0 | 0.56 | | | drawn output stage |
 
 The drawn core passes the kit's KLayout DRC with no error and matches its schematic in LVS. It
 covers 50,149 um2 (goats_amp_core.area_um2) and carries 2,724 fF of extracted wiring. The
@@ -153,7 +160,7 @@ full range of one receiver current, and writes `doc/linearity.md`. The controlle
 self-checking testbench around the model and its reset test in Icarus, and routes through the
 stock OpenROAD flow at 10 MHz on a 158.5 x 158.5 um die with no violation.
 
-The sign-off run catches each of the seven planted faults. The following table lists them.
+The sign-off runs catch each of the eight planted faults. The following table lists them.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -164,6 +171,7 @@ The sign-off run catches each of the seven planted faults. The following table l
 | ret_held_on_release | sel_ret opened one edge late on release from the pair mode in the controller | logic_bench, 12 failed checks |
 | pair_channel_wrong_node | mux B's channel 4 on t0 in place of ret in the macro netlist | read_static, 46.1 to 54.5 mV |
 | core_pair_drain_crossed | the inn half of the NMOS pair on its partner's drain in the layout script | LVS of goats_core |
+| out_clamp_off_pad | the NMOS clamp's drain on out, the core side of the series resistor, in the output stage's layout script | LVS of goats_out |
 
 Each block's shortest bench also runs at the crossings that the specification's ranges allow,
 outside CI, and `doc/crossings.md` records every figure with the command that made it, from
@@ -182,7 +190,7 @@ conditions, electrical characteristics, test register timing, power-up order, th
 procedures for a receiver current read (the pair and two reads of pad B, with their errors at 5,
 20, 50 and 100 uA over mismatch) and its self-test with the ladder taps on either pad.
 
-The two runs above ended with the following last lines. `signoff/pending` still holds three
+The three runs above ended with the following last lines. `signoff/pending` still holds three
 rows of the project's own, each with its reason and figure, and CI prints that list. Two are
 limits that the plan sets for parts not built yet, the bandwidth at 10% to 90% inputs and a
 supply rejection of 60 dB at 100 kHz, whose figures stand in the datasheet, section 12, from
@@ -192,6 +200,7 @@ the project can't edit.
 ```
 SIGNOFF PASS goats: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS goats_core: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS goats_out: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 ## 3 Use
@@ -223,6 +232,6 @@ The following table lists the make targets.
 | `make crossings-core` | runs the amplifier core's shortest benches (ugf_spread, loop, bandwidth, quiescent, idle) at ss_hot, ff_hot_low, tt_cold and tt_hot outside CI and writes their section of `doc/crossings.md`, keeping the rest (about 10 minutes on 2 cores) |
 | `make plots` | runs the plot decks of `plots/plots.toml` outside CI and draws the datasheet's plots into `doc/` |
 | `make datasheet` | writes the characteristics tables of the datasheet from the last `make check` runs |
-| `make picture` | renders the core's layout into `doc/goats_amp_core.png` |
+| `make picture` | renders the drawn blocks into `doc/goats_amp_core.png` and `doc/goats_out.png` |
 
 `make check` is the test command, and CI runs it through `.ci/run`.

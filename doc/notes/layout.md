@@ -81,10 +81,12 @@ source xsn_src (two units) stand in the top row without interdigitation.
 
 ## 3 Commands
 
-The layout is built from source by `make layout`, which `make` includes. Magic writes the unit
-cells, the top cell and a GDS into `build/layout/magic/`, and `layout/extblock.py` copies the
-GDS to `build/layout/goats_amp_core.gds` with EXTBlock (111/0) over the rppd resistors, which
-Magic does not write. The picture `doc/goats_amp_core.png` is made by `make picture`.
+The layout is built from source by `make layout`, which `make` includes. For each drawn block
+Magic writes the unit cells, the top cell and a GDS into `build/layout/magic/BLOCK/`, and
+`layout/extblock.py` copies the GDS to `build/layout/BLOCK.gds` with EXTBlock (111/0) over the
+rppd resistors, which Magic does not write. The drawing procs that both scripts use stand in
+`layout/magic_common.tcl`. The pictures `doc/goats_amp_core.png` and `doc/goats_out.png` are made
+by `make picture`.
 
 The following commands gave the figures of this note.
 
@@ -212,3 +214,44 @@ coincide with its own wide edges, which shielded every wide neighbour from it. T
 paired each wide line with a narrow one and missed it. The check now runs unshielded, where a
 farther line can only add a larger space, and two cases of two wide lines 0.23 and 0.25 um apart
 hold it. The drawn core then reads 0.46 um.
+
+## 8 Output stage
+
+The output stage goats_out is drawn by `layout/goats_out.tcl` with the same generators and procs
+as the core. Its device table holds xout_p as five units of 34 fingers of 10/0.5 um in one PMOS
+row and xout_n as one unit of 18 fingers of 9/0.6 um in the NMOS row below, gates vertical as in
+the core's replicas. The rppd series resistor stands turned a quarter between the output units
+and the clamps, out on its left head and pad on its right, and the clamps stand at the pad edge,
+one at the end of each row. Tracks are 1 um wide for the load current, gp, gn, out, vdd and vss
+have Metal4 spines at the left edge and pad its own at the right edge.
+
+The following table gives the figures of `signoff run signoff/goats_out.toml --release` of
+2026-12-26, which ends SIGNOFF PASS. The kit's KLayout deck finds no error (antenna and density
+rules are not run) and LVS matches five devices and six ports.
+
+| Figure | Value |
+|---|---|
+| Cell | 189.9 x 51.9 um, goats_out.area_um2 = 9900.6 |
+| Extracted wiring capacitance | 647 fF (goats_out.wiring_fF) |
+| tie_margin_um (tie_distance, at least 0) | 14.625 um |
+| space_margin_um (wide_metal_space, at least 0) | 0.56 um |
+| Planted fault `tests/faults/out_clamp_off_pad.patch`, the NMOS clamp on out | caught by LVS |
+
+The locked row out_phase_margin runs the loop bench with the extracted output stage and the
+core and bias as schematics. The following table gives its phase margins in degrees from the
+same run.
+
+| Load, input | tt | slow | fast |
+|---|---|---|---|
+| 1 pF, 10% | 90.7 | 91.5 | 88.7 |
+| 1 pF, 50% | 95.5 | 97.1 | 90.5 |
+| 1 pF, 90% | 89.5 | 92.2 | 85.3 |
+| 10 pF, 10% | 83.1 | 84.7 | 80.0 |
+| 10 pF, 50% | 89.2 | 91.9 | 82.5 |
+| 10 pF, 90% | 85.4 | 88.8 | 80.6 |
+
+The loop deck still carries the wire-load estimates of netlist/goats_buffer.spice (cw_gp, cw_gn,
+cw_out and cw_fb), so these margins count both the estimates and the extraction. The macro's
+configuration signoff/goats.toml still simulates goats_out from its schematic with those
+estimates. Its layout key, which drops them, comes with the guarded channel, so that the macro's
+figures are taken again once for both drawn blocks.
