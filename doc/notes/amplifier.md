@@ -782,7 +782,7 @@ is named.
 |---|---|---|---|---|
 | As first built | | 1.527 (ss_hot) | 58.1 (ff_hot_low) | both rows missed on the extracted core |
 | 1 | sink xdead at two reference currents | 1.476 (ff_hot_low) | 60.3 (ff_hot_low) | the peak falls, but so does 90%, to 9.8 MHz at ss_hot |
-| 2 | output PMOS 1700 um, replica unchanged | 1.382 (ff_hot_low) | 60.0 (ff_hot_low) | idle 0.481 mA and iq_ma 1.696 mA at tt, over the 1.6 mA row (`signoff sim signoff/goats.toml idle quiescent --corner tt,slow,fast --schematic -j 6` on the changed tree) |
+| 2 | output PMOS 1700 um, replica unchanged | 1.382 (ff_hot_low) | 60.0 (ff_hot_low) | idle 0.481 mA and iq_ma 1.696 mA at tt, over the 1.6 mA row (`signoff sim signoff/goats.toml idle quiescent rails powerdown gain bandwidth --corner tt,slow,fast --schematic -j 6` on the changed tree, where the quiescent bench at slow also stopped with a time step too small) |
 | 3 | output PMOS 1700 um and replica xsp_out 100 um | 1.386 (ss_hot) | 56.8 (ff_hot_low) | idle 0.376 mA at tt; the larger gp capacitance costs margin; with both at 1.5 times, 1.419 and 57.4 |
 | 4 | attempt 3, sink at two reference currents and gn resistor 3.2 kOhm (12 um) | 1.348 (ff_hot_low) | 61.1 (ff_hot_low) | adopted |
 
