@@ -245,9 +245,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         lassign $entry instance type drain gate source finger_width length fingers
         lassign $unit_geometry($unit) ring_width unit_height gate_y
         set center [grid_snap [expr {$x + $ring_width / 2.0}]]
-        box values 0 0 0 0
-        getcell $unit child 0 0 parent $center $row_center($row)
-        identify $instance
+        place $unit $center $row_center($row) $instance
         # The generator's finger pitch is the gate length plus one contact
         # column of 0.38 um, drain stripes on the even positions.
         set pitch [expr {$length + 0.38}]
@@ -406,15 +404,10 @@ foreach net $ports {
         set y [expr {$spine_low($net) + 0.3}]
         set layer metal4
     }
-    box values [grid_snap [expr {$x - 0.1}]]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$x + 0.1}]]um [grid_snap [expr {$y + 0.1}]]um
-    label $net center $layer
-    port make
+    port_label $net $x $y $layer
 }
 foreach net $probes {
-    set x $spine($net)
-    set y [expr {$spine_low($net) + 0.3}]
-    box values [grid_snap [expr {$x - 0.1}]]um [grid_snap [expr {$y - 0.1}]]um [grid_snap [expr {$x + 0.1}]]um [grid_snap [expr {$y + 0.1}]]um
-    label $net center metal4
+    net_label $net $spine($net) [expr {$spine_low($net) + 0.3}] metal4
 }
 
 # ---------------------------------------------------------------- output

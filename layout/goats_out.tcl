@@ -167,8 +167,9 @@ draw_stubs $row_count
 foreach key [array names track_left] {
     lassign [split $key ,] channel part net
     if {$net eq $core_net || $net eq $pad_net} {
-        lappend head_tracks [list $channel $part $net [track_y $channel $net $part]]
-        lappend head_ys [track_y $channel $net $part]
+        set y [track_y $channel $net $part]
+        lappend head_tracks [list $channel $part $net $y]
+        lappend head_ys $y
     }
 }
 set res_y [grid_snap [expr {([tcl::mathfunc::min {*}$head_ys] + [tcl::mathfunc::max {*}$head_ys]) / 2.0}]]

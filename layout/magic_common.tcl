@@ -144,11 +144,15 @@ proc track_reach {channel part net x} {
     set track_right($key) [expr {max($track_right($key), $x)}]
 }
 
-# port label on metal, a 0.2 um square at x y
-proc port_label {net x y layer} {
+# label on metal, a 0.2 um square at x y
+proc net_label {net x y layer} {
     box values [grid_snap [expr {$x - 0.1}]]um [grid_snap [expr {$y - 0.1}]]um \
                [grid_snap [expr {$x + 0.1}]]um [grid_snap [expr {$y + 0.1}]]um
     label $net center $layer
+}
+
+proc port_label {net x y layer} {
+    net_label $net $x $y $layer
     port make
 }
 

@@ -35,9 +35,9 @@ def nplus(cell, layout, left, bottom, width=2):
     box(cell, layout, ACTIV, left, bottom, left + width, bottom + 2)
 
 
-def wide_pair(cell, layout, layer, left, space):
+def wide_pair(cell, layout, layer, left, space, second=0.2):
     box(cell, layout, layer, left, 0, left + 1, 5)
-    box(cell, layout, layer, left + 1 + space, 0, left + 1.2 + space, 5)
+    box(cell, layout, layer, left + 1 + space, 0, left + 1 + space + second, 5)
 
 
 def tie_at(distance):
@@ -87,8 +87,7 @@ def space_at(layer, space):
 def wide_wide(space):
     # Two wide lines face each other, so each is the other's wide neighbour.
     layout, cell = tied()
-    box(cell, layout, METAL2, 0, 0, 1, 5)
-    box(cell, layout, METAL2, 1 + space, 0, 2 + space, 5)
+    wide_pair(cell, layout, METAL2, 0, space, second=1.0)
     return layout
 
 
