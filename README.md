@@ -101,7 +101,7 @@ margin is the worst of its six cases.
 | 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.001 | whole circuit, extracted core |
 | 90% tap ratio error (% of VDD) | within 0.4 | -0.031 | -0.034 | -0.031 | whole circuit, extracted core |
 | Off-channel leakage (nA) | at most 2, fast only | | | 1.78 | schematic |
-| Quiescent current, both paths biased (mA) | at most 1.6, tt only | 1.470 | | | extracted core, rest schematic |
+| Quiescent current, no load, path A on a node at mid-supply and path B on the 50% tap (mA) | at most 1.6, tt only | 1.470 | | | extracted core, rest schematic |
 | Reference start-up (us) | at most 5 | 1.020 | 1.027 | 1.010 | schematic |
 | Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.025 | 0.026 | 0.033 | whole circuit, extracted core |
 | Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 454 | 469 | 405 | whole circuit, extracted core |
@@ -182,8 +182,8 @@ margin into 10 pF alone 57.8 degrees or more against 55. Both had missed on the 
 drawn (1.53 and 54.8 degrees), and a larger sink at the NMOS tail mirror, an output PMOS of twice
 the width with its replica, and a gn zero resistor of 3.2 kOhm met them, at the cost of slew
 (Amplifier, section 12.5). The quiescent current, which the specification takes at the typical
-corner alone, is largest at the fast corner, 2.17 mA, which the datasheet gives as the macro's
-maximum supply current (section 3).
+corner alone with both paths at mid-supply, is largest at the fast corner, 2.17 mA, and rises
+with the level of the nodes read (datasheet, section 3).
 
 The datasheet, [GOATS analog test-access macro](doc/datasheet.md), gives the pins, operating
 conditions, electrical characteristics, test register timing, power-up order, the tester's

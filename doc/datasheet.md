@@ -128,13 +128,15 @@ GOATS crossings gives every figure there in section 2 and the rows missed there 
 its section 4 gives the amplifier core's shortest benches with the steered tail at four
 crossings, typical devices at -40 C and 125 C among them.
 
-The quiescent row holds the supply current at the typical corner. Over the conditions above the
-supply current from VDD with both paths biased and no load is largest at the fast corner, at most
-2.17 mA, as the table below gives from `signoff sim crossings/crossings.toml quiescent --corner
+The quiescent row is taken with path A on a node at mid-supply and path B on the 50% tap. The
+supply current rises with the level of the nodes read, and with both paths reading near 90% of
+VDD it exceeds 1.6 mA at tt. With both paths at mid-supply and no load, the supply current from
+VDD over the supply and temperature ranges above is largest at the fast corner, at most 2.17 mA,
+as the table below gives from `signoff sim crossings/crossings.toml quiescent --corner
 fast,ff_passive_wcs,sf_cold,fs_cold,slow,ss_passive_bcs -j 2` and `make crossings-core` of
 2026-12-26, with the typical figure from the sign-off run of section 4.
 
-| Condition | MOS, VDD, temperature | Supply current (mA) |
+| Condition | MOS, VDD, temperature | Supply current, both paths at mid-supply, no load (mA) |
 |---|---|---|
 | tt | tt, 3.3 V, 27 C | 1.47 |
 | slow | ss, 2.97 V, -40 C | 1.06 |
@@ -267,29 +269,7 @@ at mid-supply.
 
 ![Loop gain and phase at 10%, 50% and 90% of VDD](goats_loop.png)
 
-The output noise below is an estimate from a small-signal `.noise` run, since ngspice gives no
-noise in a transient. It covers the path of the gain bench with the extracted core, from the
-1 kOhm source and the selected channel to the pad loaded by 10 pF parallel 1 kOhm, and comes from
-`signoff sim plots/plots.toml noise --corner tt,slow,fast --at vin_frac=0.1,0.5,0.9 -j 3 --out
-build/noise` of 2026-12-25, on the buffer with both paths' power cut. The deck is
-`plots/noise.spice`. The density is that at the pad, and the total is integrated from 1 Hz to
-1 GHz.
-
-| Corner | Input (% of VDD) | At 1 kHz (nV/rtHz) | At 100 kHz (nV/rtHz) | At 10 MHz (nV/rtHz) | Total (uV rms) |
-|---|---|---|---|---|---|
-| tt | 10 | 117 | 23.6 | 19.9 | 127 |
-| tt | 50 | 62.5 | 12.7 | 12.8 | 156 |
-| tt | 90 | 93.9 | 22.6 | 21.7 | 135 |
-| slow | 10 | 101 | 21.0 | 17.5 | 113 |
-| slow | 50 | 55.3 | 11.5 | 11.6 | 142 |
-| slow | 90 | 84.4 | 20.6 | 18.5 | 119 |
-| fast | 10 | 124 | 24.4 | 22.1 | 144 |
-| fast | 50 | 72.2 | 14.5 | 14.5 | 175 |
-| fast | 90 | 102 | 25.4 | 25.3 | 152 |
-
-Near the rails only one input pair conducts and one device of the transmission gate carries the
-signal, so the density there is about twice that at mid-supply. The totals differ less than the
-densities, because the bandwidth at mid-supply is about twice that near the rails.
+The output noise of the buffer is not characterised.
 
 Section 12 gives the figures that no row of this section holds, from benches outside CI: supply
 rejection, bandwidth against input level, charge kicked into a sensed node, the pad's current
@@ -436,8 +416,8 @@ that samples pd low, so the first read comes no earlier than 1 us after that, ab
 pd falls at 10 MHz. The step from the 10% tap to the 90% tap is the one that the settling row of
 section 4 times, from the write's clock edge with break-before-make included. Each read must lie
 within 0.4% of VDD of its tap's fraction, as the tap_ratio rows of section 4 require. A single
-sample of the pad carries up to about 0.18 mV rms of wideband noise (the noise estimate of
-section 4), so the tester averages each read or limits its bandwidth.
+sample of the pad carries wideband noise, so the tester averages each read or limits its
+bandwidth.
 
 The table below gives the expected pad voltage of each tap and its limits at the three supplies.
 The design value is the tap's fraction of VDD, and the limits are 0.4% of VDD either side of it.
