@@ -92,10 +92,12 @@ cload_b pad_b 0 10p
 rload_b pad_b 0 1k
 
 * ---------------------------------------------------------------- run
+* KLU solves this many-device matrix faster than the default solver.
+.option klu
 .control
 save v(pad) v(pad_b) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(t0) v(t1) v(t2) v(t3)
 + v(xdut.ret) v(xdut.tap10) v(xdut.tap50) v(xdut.tap90)
-tran 10n 16u
+tran 10n 16u 0 50n
 
 * read ends, 10 ns before each select falls (t_first and t_slot above)
 let t_first = 5u

@@ -84,9 +84,11 @@ clineb_a padb_a    0      10p
 clineb_b padb_b    0      10p
 
 * ---------------------------------------------------------------- run
+* KLU solves this many-device matrix faster than the default solver.
+.option klu
 .control
 save i(vvdd_a) i(vvdd_b) v(pad_b) v(padb_b) v(en_b)
-tran 2n 10u 0 10n
+tran 2n 10u 0 50n
 meas tran supply_a avg i(vvdd_a) from=8u to=10u
 meas tran supply_b avg i(vvdd_b) from=8u to=10u
 let idd_never_ua = 1e6 * abs(supply_a)

@@ -53,9 +53,11 @@ cpad   pad   0 0.3p
 cpad_b pad_b 0 0.3p
 
 * ---------------------------------------------------------------- run
+* KLU solves this many-device matrix faster than the default solver.
+.option klu
 .control
 save i(vvdd)
-tran 1n 10u 0 10n
+tran 1n 10u 0 50n
 meas tran supply_current avg i(vvdd) from=8u to=10u
 let iq_ma = 1000 * abs(supply_current)
 echo "iq_ma = $&iq_ma"

@@ -78,25 +78,18 @@ vd0    d0_src  0 pwl(0 0
 + {t_w4 - t_setup} {vddl} {t_w4 - t_setup + t_edge} 0
 + {t_w5 - t_setup} 0 {t_w5 - t_setup + t_edge} {vddl})
 
-* 1 kOhm source impedance, then a stdcell buffer on the logic supply
-rclk   clk_src clk_in 1k
-rrst   rst_src rst_in 1k
-rpd    pd_src  pd_in  1k
-rwe    we_src  we_in  1k
-rsa    a_src   a_in   1k
-rd3    d3_src  d3_in  1k
-rd2    d2_src  d2_in  1k
-rd1    d1_src  d1_in  1k
-rd0    d0_src  d0_in  1k
-xbclk  clk  clk_in vddl vss sg13g2_buf_1
-xbrst  rst  rst_in vddl vss sg13g2_buf_1
-xbpd   pd   pd_in  vddl vss sg13g2_buf_1
-xbwe   we   we_in  vddl vss sg13g2_buf_1
-xbsa   sa   a_in   vddl vss sg13g2_buf_1
-xbd3   d3   d3_in  vddl vss sg13g2_buf_1
-xbd2   d2   d2_in  vddl vss sg13g2_buf_1
-xbd1   d1   d1_in  vddl vss sg13g2_buf_1
-xbd0   d0   d0_in  vddl vss sg13g2_buf_1
+* 1 kOhm source impedance into the controller's bridges
+* The controller is a digital model, so a stdcell buffer here would load
+* nothing of the macro, and on the clock it would set most of the time steps.
+rclk   clk_src clk  1k
+rrst   rst_src rst  1k
+rpd    pd_src  pd   1k
+rwe    we_src  we   1k
+rsa    a_src   sa   1k
+rd3    d3_src  d3   1k
+rd2    d2_src  d2   1k
+rd1    d1_src  d1   1k
+rd0    d0_src  d0   1k
 
 * ---------------------------------------------------------------- controller
 * The bridge thresholds are equal on purpose. Between two thresholds the bridge
@@ -153,10 +146,13 @@ cload_b pad_b 0 10p
 rload_b pad_b 0 1k
 
 * ---------------------------------------------------------------- run
+* KLU solves this many-device matrix faster than the default solver. Steps
+* are bounded by their error estimate, and by 20 ns between clock edges.
+.option klu
 .control
 save v(pad) v(clk) v(vddl) v(vdd) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4)
 + v(xdut.tap10) v(xdut.tap50) v(xdut.tap90) v(q3_c) v(q2_c) v(q1_c) v(q0_c)
-tran 1n 15.4u 0 2n
+tran 1n 15.4u 0 20n
 
 * read ends, 10 ns before each next write (t_w1 and t_slot above)
 let t_w1   = 7.0u

@@ -62,39 +62,41 @@ within 0.1% of their own final values, so pad A, stepping from 2.97 V to ret at 
 held to a band of 0.7 mV rather than 0.1% of its step. The bench also prints return_error_mv,
 pad A against sense0 after the release, and readback_errors for register B's nine writes.
 
-The following table gives the figures from `signoff run signoff/goats.toml --release` of
-2026-12-26, on the steered-tail core after the crossing changes (Amplifier, section 12.5).
+The following table gives the figures from `signoff sim signoff/goats.toml pair --corner tt` and
+`--corner slow,fast -j 2` of 2026-12-27, on the steered-tail core after the crossing changes
+(Amplifier, section 12.5).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | pair_error_mv | 0.025 | 0.026 | 0.033 | 12 (pair_function_tt, pair_function) |
-| settle_ns | 454 | 469 | 405 | 1000 (pair_settling) |
+| settle_ns | 454 | 469 | 406 | 1000 (pair_settling) |
 | readback_errors | 0 | 0 | 0 | 0 (own row pair_register_readback) |
 
-One run takes about 9 minutes on one core. The reads are DC errors of two buffers with nominal
-devices, so the pair error is the difference of their systematic offsets and of their gain
-errors at ret and t_k. The planted fault `tests/faults/pair_channel_wrong_node.patch` wires mux
-B's channel 4 to t0 in place of ret, and pad B's own read of channel 4 shows it (50.1 mV at tt in
-the pair bench).
+One run takes about 5.5 minutes on one core of a 2.0 GHz host (GOATS whole circuit and controller,
+section 7). The reads are DC errors of two buffers with nominal devices, so the pair error is the
+difference of their systematic offsets and of their gain errors at ret and t_k. The planted fault
+`tests/faults/pair_channel_wrong_node.patch` wires mux B's channel 4 to t0 in place of ret, and pad
+B's own read of channel 4 shows it (50.1 mV at tt in the pair bench).
 
-Each planted fault reruns its row, and the pair bench takes about 11 minutes on one core, most of
-it in the controller's clock edges. `benches/isense_pair.spice` therefore reads both paths on
-fixed selects through their level shifters, with no controller and no clock, in about 1.5
-minutes. After enable, twelve slots of 1 us (the first 2.7 us) hold the pair reads of t0 to t3 with
-pad A on ret, then pad A alone on sense0 to the 90% tap and pad B alone on ret, the three taps
-and t0 to t3, each select dropped 50 ns before the next rises. It prints pair_error_mv, the worst
-pair read, and read_error_mv, the worst single read of either pad, held by the own rows
-pair_static and read_static at 12 mV at every corner. Both channel faults, sense channels 2 and 3
-crossed in mux A and mux B's channel 4 on t0, aim at read_static. The following table gives the
-figures from the same release run, in mV.
+Each planted fault reruns its row at every corner, so the faults aim at a shorter bench.
+`benches/isense_pair.spice` reads both paths on fixed selects through their level shifters, with no
+controller and no clock, in about 3 minutes on the same host. After enable, twelve slots of 1 us
+(the first 2.7 us) hold the pair reads of t0 to t3 with pad A on ret, then pad A alone on sense0 to
+the 90% tap and pad B alone on ret, the three taps and t0 to t3, each select dropped 50 ns before
+the next rises. It prints pair_error_mv, the worst pair read, and read_error_mv, the worst single
+read of either pad, held by the own rows pair_static and read_static at 12 mV at every corner. Both
+channel faults, sense channels 2 and 3 crossed in mux A and mux B's channel 4 on t0, aim at
+read_static. The following table gives the figures from `signoff sim signoff/goats.toml isense_pair
+--corner tt,slow,fast -j 3` of 2026-12-27, in mV.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | pair_error_mv | 0.014 | 0.014 | 0.019 | 12 (pair_static) |
 | read_error_mv | 0.029 | 0.029 | 0.034 | 12 (read_static) |
 
-In the same run's planted faults, read_error_mv reads 594 to 726 mV over the three corners with the
-sense channels crossed and 46.1 to 54.5 mV with channel 4 on t0.
+In the planted faults of `signoff run signoff/goats.toml --release` of 2026-12-26, read_error_mv
+reads 594 to 726 mV over the three corners with the sense channels crossed and 46.1 to 54.5 mV with
+channel 4 on t0.
 
 ## 4 Offset and the two read methods
 

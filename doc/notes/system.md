@@ -52,8 +52,8 @@ vectors are declared with ascending ranges and read in the order of the bench's 
 `make` compiles the wrapper and the controller with `iverilog -g2012` into
 `build/goats_ctrl.vvp`, which the bench names as `$ROOT/build/goats_ctrl.vvp`. The model's
 output delay of 300 ps stands for the flip-flops' clock-to-output time. The bridges into the
-controller use one threshold at VDDL/2 with 10 ps delays, and the bridges out of it give 100 ps
-edges into the stdcell buffers.
+controller use one threshold at VDDL/2 with 10 ps delays and take the bench's sources through
+1 kOhm, and the bridges out of it give 100 ps edges into the stdcell buffers.
 
 The kit's stdcells need no entry in `signoff/goats.toml`. A deck instantiates them by name
 (`xb sel0 sel0_c vddl vss sg13g2_buf_1`, ports X A VDD VSS), and signoff supplies their
@@ -61,8 +61,9 @@ subcircuits from the kit's `sg13g2_stdcell.spice` with the lv device models of t
 
 ## 4 Whole-circuit sequence
 
-Every input enters through 1 kOhm and a stdcell buffer, and the clock is a 10 MHz pulse with
-1 ns edges. Each sense node is a fraction of VDD behind 1 kOhm, 0.1 VDD from its neighbours and
+Every controller input reaches its bridge through 1 kOhm from a source with 1 ns edges, and the
+clock is a 10 MHz pulse. No stdcell buffer stands at the controller's inputs, since the controller
+is a digital model and a buffer there loads nothing of the macro (section 7). Each sense node is a fraction of VDD behind 1 kOhm, 0.1 VDD from its neighbours and
 from the taps, so a swapped channel reads hundreds of millivolts off. The receiver's currents
 of 5, 20, 50 and 100 uA enter t0 to t3 from hv PMOS mirrors on VDD, as the receiver's own
 mirrors would. Each pad sees 10 pF parallel 1 kOhm and 0.3 pF of estimated pad metal. Path B
@@ -92,19 +93,19 @@ includes break-before-make, the flip-flop, buffer, shifter and gate delays.
 ## 5 Results
 
 The following table gives the figures of the macro with both paths, from
-`signoff run signoff/goats.toml -j 5` of 2026-12-25. The amplifier cores are simulated from the
-drawn core's extraction and every other block from its schematic, with each buffer cut to about
-0.67 mA (Amplifier, section 10).
+`signoff sim signoff/goats.toml system --corner tt,slow,fast -j 3` and `signoff sim
+signoff/goats.toml quiescent --corner tt` of 2026-12-27. The amplifier cores are simulated from
+the drawn core's extraction and every other block from its schematic.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| settle_ns | 380 | 386 | 438 | 1000 max |
-| read_error_mv | 0.097 | 0.089 | 0.166 | 12 max |
-| ratio_error_10_pct | 0.021 | 0.015 | 0.029 | within 0.4 |
+| settle_ns | 423 | 451 | 369 | 1000 max |
+| read_error_mv | 0.029 | 0.029 | 0.033 | 12 max |
+| ratio_error_10_pct | 0.024 | 0.018 | 0.033 | within 0.4 |
 | ratio_error_50_pct | -0.003 | -0.008 | 0.001 | within 0.4 |
-| ratio_error_90_pct | -0.030 | -0.034 | -0.030 | within 0.4 |
+| ratio_error_90_pct | -0.031 | -0.034 | -0.031 | within 0.4 |
 | readback_errors | 0 | 0 | 0 | 0 |
-| iq_ma | 1.405 | | | 1.6 max, tt only |
+| iq_ma | 1.470 | | | 1.6 max, tt only |
 
 Before the power cut, with the one-path output stage, path A's figures matched those of the
 one-path macro to within 1 ns and 0.01 mV (settle_ns 438.6, 439.9 and 390.9, read_error_mv
@@ -112,8 +113,9 @@ one-path macro to within 1 ns and 0.01 mV (settle_ns 438.6, 439.9 and 390.9, rea
 tt,slow,fast`), so path B, the receiver's currents and TG 8 leave path A's reads as they were.
 The quiescent row is taken with both buffers biased, path A on sense0 and path B on the 50% tap,
 and the receiver's currents drawn from a supply of their own, so the figure is the macro's own
-current. With the one-path output stage the row was missed at 1.858 mA, and the cut of each
-buffer brings it to 1.405 mA.
+current. With the one-path output stage the row was missed at 1.858 mA, the cut of each buffer
+brought it to 1.405 mA, and the steered-tail core draws the 1.470 mA of the table (Amplifier,
+section 12.1).
 
 The read error is printed in millivolts and lies under 1% of its limit at tt and slow, which
 signoff takes for a missing unit prefix, so the system bench lists `read_error_mv` under
@@ -122,8 +124,8 @@ samples. A copy of the fast-corner deck with the inputs of channels 1 and 2 swap
 363 mV, so the sequence shows a swapped channel. The same slip is kept as the planted fault
 `tests/faults/sense_channels_swapped.patch` (channels 2 and 3 crossed in mux A of the macro
 netlist). The sign-off run caught it through function_tt (660 mV at tt, one-path macro), and now
-aims it at the static read row read_static, whose bench takes a minute and a half in place of ten
-(Second pad, section 3).
+aims it at the static read row read_static, whose bench runs without the controller and its
+clock (Second pad, section 3).
 
 The bench also reads the test register back (tr_q through dac bridges) at the end of each of
 the eight reads and prints readback_errors, the number of codes that differ from the channel
@@ -154,14 +156,14 @@ The power-down bench holds both pads of each of its two macros through 1 kOhm at
 0, VDD/2 or VDD. One macro is never enabled, and the other reads sense0 on path A and the 50%
 tap on path B, then powers down with the selects a cycle before en. The receiver's mirrors feed
 both macros from their own supply. The following table gives the worst VDD current of the two
-macros, with pad_frac taken from the rows, in `signoff run signoff/goats.toml -j 5` of
-2026-12-25.
+macros, with pad_frac taken from the rows, in `signoff sim signoff/goats.toml powerdown --corner
+tt,slow,fast -j 4` of 2026-12-27.
 
 | Corner | pad at 0 (uA) | pad at VDD/2 (uA) | pad at VDD (uA) | Limit (uA) |
 |---|---|---|---|---|
-| tt | 0.0075 | 0.0091 | 0.0076 | 1 |
-| slow | 0.0055 | 0.0055 | 0.0050 | 1 |
-| fast | 0.229 | 0.164 | 0.049 | 5 |
+| tt | 0.0143 | 0.0142 | 0.0148 | 1 |
+| slow | 0.0071 | 0.0070 | 0.0063 | 1 |
+| fast | 0.399 | 0.295 | 0.068 | 5 |
 
 ## 7 Design failures
 
@@ -171,3 +173,41 @@ break-before-make. The input bridge had two thresholds (0.4 and 0.6 VDDL) and ga
 between them, and Icarus takes both 0 to x and x to 1 as rising edges, so every clock edge
 clocked the controller twice. The bridge now has one threshold at VDDL/2, and the run shows en
 at 2.5 us, ready at 5.7 us and each select 200 ns after its write.
+
+**Whole-circuit benches over their time limit.** CI of d80fb69 on a 2.0 GHz, 8-core host ran
+57 minutes and failed: the pair bench passed signoff's 30-minute limit at all three corners and
+the system bench at slow, against the plan's 360 s a corner (Architecture, section 9). A stdcell
+buffer stood at each controller input, and each clock edge through it took about 100 time points
+at 10 MHz, against 14 with the edge fed straight into the bridge. The transient's step was also
+bound to 2 ns. The buffers at the controller's inputs are gone, the whole-circuit decks bound
+their step at 20 ns between clock edges, and the long decks use KLU. The following table gives
+the scratch runs of the system deck on the same host, each a copy of signoff's tt deck in plain
+ngspice beside three to five others, with its simulated span.
+
+| Run | Span (us) | Change | Time points | Time (s) |
+|---|---|---|---|---|
+| A | 8 | none, step at most 2 ns | 15,222 | 597 |
+| C | 8 | KLU | 15,185 | 475 |
+| J | 15.4 | KLU, step at most 20 ns | 25,453 | 860 |
+| K | 15.4 | KLU, step at most 20 ns, no input buffers | 10,474 | 337 |
+
+The same bench as signoff ran it took 1,064 s at tt before the change (`signoff sim
+signoff/goats.toml system --corner tt`, beside four scratch runs). The following table gives the
+time of each changed bench after it, with five to seven runs sharing the host, from the runs of
+sections 5 and 6 and `signoff sim signoff/goats.toml pair --corner tt` and `--corner slow,fast
+-j 2`, `isense_pair --corner tt,slow,fast -j 3` and `quiescent --corner tt` of 2026-12-27.
+
+| Bench | tt (s) | slow (s) | fast (s) | Budget (s) |
+|---|---|---|---|---|
+| system | 276 | 299 | 281 | 360 |
+| pair | 320 | 343 | 310 | 360 |
+| isense_pair | 170 | 187 | 170 | 60 |
+| powerdown, worst of three pad levels | 110 | 119 | 95 | 60 |
+| quiescent | 40 | | | 60 |
+
+At tt, where both decks ran, settle_ns moved from 421.8 to 422.8 ns, the power-down current with
+the pad at VDD/2 from 0.014222 to 0.014204 uA, and the read errors, ratio errors, static pair
+reads and quiescent current kept their printed digits. The static pair bench and the power-down bench stay over the plan's 60 s a
+case on this host: their time goes to the level shifters' switching, about 100 time points an
+event, and to two whole macros in the power-down bench.
+
