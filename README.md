@@ -77,10 +77,9 @@ rendered by `make picture`.
 ## 2 Results
 
 The following table gives every row of the specification and the project's own rows, with the
-worst figure at each corner. The figures come from `signoff run signoff/goats.toml --release`
-and `signoff run signoff/goats_core.toml --release` of 2026-12-26 with signoff 1.6c, and the drawn
-output stage's rows from `signoff run signoff/goats_out.toml --release` of the same day,
-and CI's `make check` repeats them. The amplifier cores of both buffers are simulated from the drawn core's
+worst figure at each corner. The figures come from `make check` of 2026-12-27 on a clean clone
+(`signoff run` of signoff/goats.toml, signoff/goats_core.toml and signoff/goats_out.toml, signoff
+1.6c), which CI repeats. The amplifier cores of both buffers are simulated from the drawn core's
 Magic extraction in every bench that holds them, and every other block from its schematic. In a
 configuration of kind models signoff words each verdict "on the schematic" even so, and each
 run's cells.spice names the core "extracted by Magic". The specification takes the offset row on
@@ -95,7 +94,7 @@ margin is the worst of its six cases.
 | Offset, stretch (mV) | within 6 | 3.09 | 3.10 | 3.05 | extracted core, mismatch |
 | -3 dB bandwidth (MHz) | at least 15 (stretch 25) | 20.5 | 17.3 | 27.4 | extracted core |
 | Phase margin (deg) | at least 55 | 80.4 | 83.1 | 75.7 | extracted core |
-| Settling to 0.1% (ns) | at most 1000 | 422 | 451 | 369 | whole circuit, extracted core |
+| Settling to 0.1% (ns) | at most 1000 | 423 | 451 | 369 | whole circuit, extracted core |
 | Read error, function_tt and function (mV) | at most 12 | 0.029 | 0.029 | 0.033 | whole circuit, extracted core |
 | 10% tap ratio error (% of VDD) | within 0.4 | +0.024 | +0.018 | +0.033 | whole circuit, extracted core |
 | 50% tap ratio error (% of VDD) | within 0.4 | -0.003 | -0.008 | +0.001 | whole circuit, extracted core |
@@ -104,7 +103,7 @@ margin is the worst of its six cases.
 | Quiescent current, no load, path A on a node at mid-supply and path B on the 50% tap (mA) | at most 1.6, tt only | 1.470 | | | extracted core, rest schematic |
 | Reference start-up (us) | at most 5 | 1.020 | 1.027 | 1.010 | schematic |
 | Pair read error, pair_function_tt and pair_function (mV) | at most 12 | 0.025 | 0.026 | 0.033 | whole circuit, extracted core |
-| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 454 | 469 | 405 | whole circuit, extracted core |
+| Pair settling to 0.1% of each pad's final value (ns) | at most 1000 | 454 | 469 | 406 | whole circuit, extracted core |
 | Pair offset, pad B less pad A on one tap (mV) | within 12 | 5.18 | 5.17 | 5.17 | extracted core, mismatch |
 | Phase margin around the drawn core (deg), core_phase_margin | at least 55 | 80.4 | 83.1 | 75.7 | extracted core |
 | Phase margin around the drawn output stage (deg), out_phase_margin | at least 55 | 83.1 | 84.7 | 80.0 | extracted output stage, core schematic |

@@ -175,7 +175,7 @@ clocked the controller twice. The bridge now has one threshold at VDDL/2, and th
 at 2.5 us, ready at 5.7 us and each select 200 ns after its write.
 
 **Whole-circuit benches over their time limit.** CI of d80fb69 on a 2.0 GHz, 8-core host ran
-57 minutes and failed: the pair bench passed signoff's 30-minute limit at all three corners and
+57 minutes and failed, as the pair bench passed signoff's 30-minute limit at all three corners and
 the system bench at slow, against the plan's 360 s a corner (Architecture, section 9). A stdcell
 buffer stood at each controller input, and each clock edge through it took about 100 time points
 at 10 MHz, against 14 with the edge fed straight into the bridge. The transient's step was also
@@ -207,7 +207,24 @@ sections 5 and 6 and `signoff sim signoff/goats.toml pair --corner tt` and `--co
 
 At tt, where both decks ran, settle_ns moved from 421.8 to 422.8 ns, the power-down current with
 the pad at VDD/2 from 0.014222 to 0.014204 uA, and the read errors, ratio errors, static pair
-reads and quiescent current kept their printed digits. The static pair bench and the power-down bench stay over the plan's 60 s a
-case on this host: their time goes to the level shifters' switching, about 100 time points an
-event, and to two whole macros in the power-down bench.
+reads and quiescent current kept their printed digits.
 
+`.ci/run` on a clean clone of 154c530 with an empty HOME then passed on the same host in 1,991 s,
+with every configuration SIGNOFF PASS. The goats rows took 1,463 s and its six faults 433 s. The
+following table gives each changed bench there, with eight runs and the short tests sharing the
+host, against the plan's budget.
+
+| Bench | tt (s) | slow (s) | fast (s) | Budget (s) |
+|---|---|---|---|---|
+| system | 365 | 377 | 356 | 360 |
+| pair | 438 | 436 | 406 | 360 |
+| isense_pair | 192 | 194 | 154 | 60 |
+| powerdown, worst of three pad levels | 115 | 116 | 115 | 60 |
+| quiescent | 49 | | | 60 |
+
+Under CI's load the pair bench and the system bench at tt and slow stay over the plan's 360 s a
+corner, by up to 22%, and the whole run over its 20 minutes. The static pair bench and the
+power-down bench stay over 60 s a case, as their time goes to the level shifters' switching,
+about 100 time points an event, and to two whole macros in the power-down bench. The model bench's
+transistor decks (tap step, pair entry, large step and bus, 97 to 208 s each at slow) also exceed
+60 s a case.
