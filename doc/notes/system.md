@@ -63,13 +63,13 @@ subcircuits from the kit's `sg13g2_stdcell.spice` with the lv device models of t
 
 Every controller input reaches its bridge through 1 kOhm from a source with 1 ns edges, and the
 clock is a 10 MHz pulse. No stdcell buffer stands at the controller's inputs, since the controller
-is a digital model and a buffer there loads nothing of the macro (section 7). Each sense node is a fraction of VDD behind 1 kOhm, 0.1 VDD from its neighbours and
-from the taps, so a swapped channel reads hundreds of millivolts off. The receiver's currents
-of 5, 20, 50 and 100 uA enter t0 to t3 from hv PMOS mirrors on VDD, as the receiver's own
-mirrors would. Each pad sees 10 pF parallel 1 kOhm and 0.3 pF of estimated pad metal. Path B
-is biased with path A and stays open, so the run also shows that the second buffer, its bias
-pair, the current inputs and the shifters of mux B and TG 8 leave path A's reads as they were.
-The following table gives the sequence.
+is a digital model and a buffer there loads nothing of the macro (section 7). Each sense node is a
+fraction of VDD behind 1 kOhm, 0.1 VDD from its neighbours and from the taps, so a swapped channel
+reads hundreds of millivolts off. The receiver's currents of 5, 20, 50 and 100 uA enter t0 to t3
+from hv PMOS mirrors on VDD, as the receiver's own mirrors would. Each pad sees 10 pF parallel
+1 kOhm and 0.3 pF of estimated pad metal. Path B is biased with path A and stays open, so the run
+also shows that the second buffer, its bias pair, the current inputs and the shifters of mux B and
+TG 8 leave path A's reads as they were. The following table gives the sequence.
 
 | Time | Step |
 |---|---|
